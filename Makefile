@@ -1,0 +1,32 @@
+CELLS := bias bootstrap_sw sha_ota sha_bank sha_dac ref_string comparator sub_mux \
+         resamp cal_sw erramp phase_drv
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+.PHONY: all netlists rtl test signoff trim phase_drv_sch clean
+
+all: netlists rtl
+
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+# xschem exits 1 with no netlist where HOME has no .xschem
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $<
+	@test -s $@
+
+RTL := rtl/adc_ctrl.sv rtl/adc_decode.sv rtl/adc_logic.sv
+
+rtl: build/rtl/adc_cosim.vvp
+
+# the transistor benches run the logic through d_cosim on Icarus
+build/rtl/adc_cosim.vvp: $(RTL) benches/cosim/adc_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s adc_cosim $^
+
+phase_drv_sch:
+	$(PYTHON) tools/draw_phase_drv.py xschem/phase_drv.sch
+
+clean:
+	rm -rf build
