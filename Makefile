@@ -3,7 +3,7 @@ CELLS := bias bootstrap_sw sha_ota sha_bank sha_dac ref_string comparator sub_mu
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists rtl test signoff trim phase_drv_sch clean
+.PHONY: all netlists rtl test trim sine phase_drv_sch clean
 
 all: netlists rtl
 
@@ -30,3 +30,18 @@ phase_drv_sch:
 
 clean:
 	rm -rf build
+
+# scripts' own tests, then the sign-off on every configuration, then what stays open
+test: all
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+trim:
+	signoff sim signoff/adc.toml trim --corner $(or $(CORNER),tt)
+
+sine: all
+	signoff sim signoff/adc.toml conv_sine --corner tt

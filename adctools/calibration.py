@@ -7,11 +7,12 @@ import math
 import numpy as np
 
 from . import MeasurementError, ngspice, servo
-from .converter import (CAL_VECTORS, FRAME, VR, Stimulus, common_mode_drift, frame_start, input_dc,
-                        residue_gain, simulate, cpu_seconds, update_windows)
+from .wave import Waves
+from .converter import (CAL_VECTORS, FRAME, VR, Stimulus, common_mode_drift, cpu_seconds, frame_start,
+                        input_dc, residue_gains, simulate, update_windows)
 
 TARGET = 8.0
-WARMUP = 3            # frames with cal low before the first pair
+WARMUP = 2            # frames with cal low before the first pair
 DRIFT_LIMIT = 1e-4    # common modes move less than 0.1 mV a frame by the end of the warm-up
 TRIM_CODES = (4, 12)
 ROOM = {"temp": 27.0, "vdd": 1.8}
@@ -40,6 +41,7 @@ class Servo:
         self.conditions, self.root, self.warmup = conditions, root, warmup
         self.ledger = Ledger()
         self.runs = 0
+        self.drifts = []
 
     def transient(self, stimulus, name):
         self.runs += 1
@@ -48,7 +50,7 @@ class Servo:
         return waves
 
     def pairs(self, trim, vctrl, count, after=0, name="pairs", room=False, save=()):
-        """Warm-up, then count calibration pairs, then after conversion frames, all at one start of vctrl."""
+        """Warm-up, then count calibration pairs, then after conversion frames, from one start of vctrl."""
         first = self.warmup
         frames = first + 2 * count + after
         stimulus = Stimulus(frames=frames, cal=list(range(first, first + 2 * count)), trim=trim, vctrl=vctrl,
@@ -56,47 +58,60 @@ class Servo:
                             **(ROOM if room else {}))
         waves = self.transient(stimulus, name)
         drift = common_mode_drift(waves, range(first - 2, first))
+        self.drifts.append(drift)
         if drift > DRIFT_LIMIT:
             raise MeasurementError(f"the common modes still move {drift * 1e3:.3f} mV a frame after "
                                    f"{first} warm-up frames")
-        return waves, drift
+        return waves
 
-    def gain_at(self, trim, vctrl, room=False):
-        """Residue gain of one pair with vctrl held at its start (the update comes after the residues)."""
-        waves, _ = self.pairs(trim, vctrl, 1, name=f"gain_t{trim}", room=room)
-        return residue_gain(waves)[0]
+    def trim(self, sweep):
+        """Trim code at 27 C and 1.8 V, from one run of two pairs at two codes.
 
-    def trim(self, vctrl):
-        """Trim code at 27 C and 1.8 V: gains at two codes, interpolated to 8, and checked."""
-        gains = {code: self.gain_at(code, vctrl, room=True) for code in TRIM_CODES}
+        Each pair's gain is moved to the middle of the range with the DC
+        slope, since the first pair's update shifts vctrl a little.
+        """
         low, high = TRIM_CODES
+        change = frame_start(self.warmup + 2) - 2e-9
+        waves = self.pairs([(0.0, low), (change, high)], sweep.middle, 2, name="trim", room=True)
+        found = residue_gains(waves)
+        if len(found) != 2:
+            raise MeasurementError(f"the trim run gave {len(found)} pairs, not 2")
+        gains = {code: pair.gain + sweep.slope(pair.vctrl) * (sweep.middle - pair.vctrl)
+                 for code, pair in zip(TRIM_CODES, found)}
         slope = (gains[high] - gains[low]) / (high - low)
         if slope == 0:
             raise MeasurementError("the trim code does not move the gain")
         code = int(min(15, max(0, round(low + (TARGET - gains[low]) / slope))))
-        gains[code] = gains.get(code) or self.gain_at(code, vctrl, room=True)
         return code, gains
 
+    def check(self, code, sweep):
+        """Gain at the chosen code, one pair at 27 C and 1.8 V, moved to the middle of the range."""
+        pair = residue_gains(self.pairs(code, sweep.middle, 1, name="trim_check", room=True))[0]
+        return pair.gain + sweep.slope(pair.vctrl) * (sweep.middle - pair.vctrl)
+
     def step(self, trim, start):
-        """The servo step near a start of vctrl, from two pairs."""
-        waves, _ = self.pairs(trim, start, 2, name=f"step_{start:.4f}")
+        """The servo step near a start of vctrl, from two pairs; also the first pair's gain."""
+        waves = self.pairs(trim, start, 2, name=f"step_{start:.4f}")
         windows = update_windows(waves)
-        return servo.step_from_windows(start, windows[-2:])
+        found = residue_gains(waves)
+        step = servo.step_from_windows(start, windows[-2:])
+        step.pair = found[0]
+        return step
 
     def settle(self, trim, estimate, spread=0.05):
         return servo.find(lambda start: self.step(trim, start), estimate - spread, estimate + spread)
 
-    def final(self, trim, vctrl, converting=10):
+    def final(self, trim, vctrl, converting=4):
         """Closed loop from the settling point: the gain of the second pair, the remaining
-        change per update, and vctrl's change over the converting frames after it."""
-        waves, drift = self.pairs(trim, vctrl, 2, after=converting, name="final")
-        gain, residues, steps = residue_gain(waves)
+        change per update, and vctrl's change a frame over the converting frames after it."""
+        waves = self.pairs(trim, vctrl, 2, after=converting, name="final")
+        found = residue_gains(waves)
         windows = update_windows(waves)
-        last = frame_start(self.warmup + 4)
-        times = np.array([last + 2.5e-9, last + converting * FRAME - 5e-9])
-        converting_change = float(np.diff(waves.at("v(xadc.vctrl)", times))[0]) / (converting - 0.1)
-        return {"gain": gain, "residues": residues, "steps": steps, "windows": windows,
-                "remaining": windows[-1] - windows[-2], "per_frame": converting_change, "drift": drift}
+        start = frame_start(self.warmup + 4) + 2.5e-9
+        times = np.array([start, start + (converting - 1) * FRAME])
+        per_frame = float(np.diff(waves.at("v(xadc.vctrl)", times))[0]) / (converting - 1)
+        return {"gain": found[-1].gain, "pair": found[-1], "windows": windows,
+                "remaining": windows[-1] - windows[-2], "per_frame": per_frame}
 
     def hold(self, trim, vctrl, seconds=100e-6):
         """vctrl's change over a hold with the clock stopped and the logic in reset,
@@ -167,32 +182,59 @@ vrp vrefp 0 1.3
 vrn vrefn 0 0.5
 vcm vcm 0 0.9
 vvc vctrl 0 0.9
+{trim}
 xbias1 vdd 0 vrefp vrefn nc_ota1 ib1 nc_err1 nc_cmo1 bias
 xbias2 vdd 0 vrefp vrefn nc_ota2 ib2 ib_err nc_cmo2 bias
 vip1 ip1 0 {above}
 vin1 in1 0 {below}
 vip2 ip2 0 {below}
 vin2 in2 0 {above}
-xplus vdd 0 ip1 in1 op1 on1 vctrl {trim} ib1 vcm resamp
-xminus vdd 0 ip2 in2 op2 on2 vctrl {trim} ib2 vcm resamp
-rl1 op1 on1 1g
-rl2 op2 on2 1g
-* error amplifier driven hard positive, its output into the filter
-xerr vdd 0 eip ein vtop ib_err 0 {vdd} {vdd} 0 erramp
-veip eips 0 pwl(0 0.9 20n 0.9 20.1n 1.2)
+xplus vdd 0 ip1 in1 op1 on1 vctrl trim3 trim2 trim1 trim0 ib1 vcm resamp
+xminus vdd 0 ip2 in2 op2 on2 vctrl trim3 trim2 trim1 trim0 ib2 vcm resamp
+* error amplifier: auto-zeroed at 1.2 V, then driven 50 mV positive while a source
+* sweeps its output; its top is where the output current falls to half
+xerr vdd 0 eip ein vtop ib_err eaz eazb upd updb erramp
+vtop vtop 0 pwl(0 1.2 0.2u 1.2 2.2u {vdd})
+veaz eaz 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0)
+veazb eazb 0 pwl(0 0 0.1u 0 0.101u {vdd})
+vupd upd 0 pwl(0 0 0.11u 0 0.111u {vdd})
+vupdb updb 0 pwl(0 {vdd} 0.11u {vdd} 0.111u 0)
+veip eips 0 pwl(0 0.9 0.15u 0.9 0.151u 0.95)
 reip eips eip 100
 vein eins 0 0.9
 rein eins ein 100
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames
 dc vvc 0.2 {vdd} 0.01
 wrdata gain.txt v(op1) v(on1) v(op2) v(on2)
-tran 1n 2u
-meas tran erramp_top max v(vtop) from=1u to=2u
+tran 1n 2.2u
+wrdata top.txt v(vtop) i(vtop)
 .endc
 .end
 """
+
+
+def _top(waves):
+    """Output level at which the error amplifier's current falls to half its value at 1.2 V."""
+    inside = waves.time >= 0.25e-6
+    level, current = waves["v(vtop)"][inside], np.abs(waves["i(vtop)"][inside])
+    reference = float(np.interp(1.25, level, current))
+    below = np.nonzero(current < reference / 2)[0]
+    if reference <= 0 or not below.size:
+        raise MeasurementError("the error amplifier's output current never falls to half on the sweep")
+    return float(level[below[0]])
+
+
+def trimmed(bench):
+    """The room trim and its check, then the settling point at the bench's own corner."""
+    room = servo_range(bench, room=True)
+    code, gains = bench.trim(room)
+    gains["check"] = bench.check(code, room)
+    here = servo_range(bench, trim=code)
+    point = bench.settle(code, here.estimate)
+    return code, gains, here, point
 
 
 def servo_range(bench, trim=8, room=False):
@@ -203,15 +245,11 @@ def servo_range(bench, trim=8, room=False):
     step = VR / 8 / 2
     text = RANGE_DECK.format(header=conditions.header, netlist=conditions.netlist, conditions=extra, vdd=vdd,
                              above=0.8 + step, below=0.8 - step,
-                             trim=" ".join(str(vdd if trim >> bit & 1 else 0) for bit in (3, 2, 1, 0)))
+                             trim="\n".join(f"vtrim{bit} trim{bit} 0 {vdd if trim >> bit & 1 else 0}" for bit in range(4)))
     bench.runs += 1
     folder = conditions.folder / f"{bench.runs:02d}_range{'_room' if room else ''}"
-    log = ngspice.run(text, folder, "range")
-    found = ngspice.values(log)
-    if "erramp_top" not in found:
-        raise MeasurementError("the range run measured no error amplifier top")
-    from .wave import Waves
+    ngspice.run(text, folder, "range")
     waves = Waves(folder / "gain.txt")
     vctrl = waves.time
     gain = ((waves["v(op1)"] - waves["v(on1)"]) - (waves["v(op2)"] - waves["v(on2)"])) / (VR / 4)
-    return Range(vctrl, gain, turn_on(vctrl, gain), found["erramp_top"])
+    return Range(vctrl, gain, turn_on(vctrl, gain), _top(Waves(folder / "top.txt")))

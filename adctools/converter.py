@@ -55,7 +55,7 @@ class Stimulus:
 
     frames: int
     cal: list = dataclasses.field(default_factory=list)     # frame indices with cal high
-    trim: int = 8
+    trim: object = 8                                          # a code, or [(time, code), ...]
     vctrl: float = None
     input_lines: str = ""
     vdd: float = None
@@ -83,7 +83,7 @@ def input_steps(levels, first_frame):
             value = VCM + sign * level / 2
             if not points:
                 points.append(f"0 {value:.6f}")
-            points.append(f"{when:.4e} {points[-1].split()[1]} {when + 0.2e-9:.4e} {value:.6f}")
+            points.append(f"{when:.4e} {points[-1].split()[-1]} {when + 0.2e-9:.4e} {value:.6f}")
     return (f"vinp inps 0 pwl({' '.join(points_p)})\nrinp inps vinp 25\n"
             f"vinn inns 0 pwl({' '.join(points_n)})\nrinn inns vinn 25\n")
 
@@ -106,6 +106,21 @@ def cal_source(frames, vdd):
     return f"vcal cal 0 pwl({' '.join(points)})\n"
 
 
+def trim_source(trim, bit, vdd):
+    """A trim pin: a DC level, or a schedule of codes changed with 0.2 ns edges."""
+    if isinstance(trim, int):
+        return f"{vdd if trim >> bit & 1 else 0}"
+    points, level = [], None
+    for when, code in trim:
+        wanted = vdd if code >> bit & 1 else 0
+        if level is None:
+            points.append(f"0 {wanted}")
+        elif wanted != level:
+            points.append(f"{when:.4e} {level} {when + 0.2e-9:.4e} {wanted}")
+        level = wanted
+    return f"pwl({' '.join(points)})"
+
+
 def deck(conditions, root, stimulus, folder):
     """The text of one transient deck, and the name of its waveform file."""
     vdd = stimulus.vdd if stimulus.vdd is not None else conditions.vdd
@@ -125,8 +140,8 @@ def deck(conditions, root, stimulus, folder):
         clock = f"pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n 0 {edges})" if edges > 0 else "0"
         stop = stimulus.stop_clock + stimulus.hold
     reset = "0" if stimulus.reset else f"pwl(0 0 5n 0 5.1n {vdd})"
-    trim = "\n".join(f"vtrim{bit} trims{bit} 0 {vdd if stimulus.trim >> bit & 1 else 0}\nrtrim{bit} trims{bit} trim{bit} 1k"
-                     for bit in range(4))
+    trim = "\n".join(f"vtrim{bit} trims{bit} 0 {trim_source(stimulus.trim, bit, vdd)}\nrtrim{bit} trims{bit} trim{bit} 1k"
+                      for bit in range(4))
     lines = [
         f"* converter transient, {conditions.corner}",
         f".include {conditions.header}",
@@ -150,16 +165,19 @@ def deck(conditions, root, stimulus, folder):
         f"xadc vdd 0 vinp vinn vrefp vrefn vcm clk trim3 trim2 trim1 trim0 {PHASES} {THERMOMETER} cyclic_adc",
         f"xlogic clk rst_n cal {THERMOMETER} {PHASES} {CODE} valid adc_logic_cosim",
     ]
+    # the OTA's CMFB node floats at the operating point
+    lines.append(".ic v(xadc.xsha.xota.cmc)=0.83")
     if stimulus.vctrl is not None:
         lines.append(f".ic v(xadc.vctrl)={stimulus.vctrl:.6f}")
     vectors = ["v(valid)"] + [f"v(code{bit})" for bit in range(10)] + list(stimulus.save)
     tmax = f" 0 {stimulus.tstep:.3e}" if stimulus.reset else ""
     lines += [
-        ".option acct",
+        ".option acct klu method=gear xtrtol=7 bypass=1",
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         f"tran {stimulus.tstep:.3e} {stop:.6e}{tmax}",
         f"wrdata waves.txt {' '.join(vectors)}",
+        "rusage all",
         ".endc",
         ".end",
     ]
@@ -183,30 +201,47 @@ def cpu_seconds(log):
     raise MeasurementError("the log holds no analysis time")
 
 
-def residue_gain(waves):
-    """Gain of the last calibration pair: residue difference over DAC step difference.
+@dataclasses.dataclass
+class Pair:
+    gain: float
+    residues: tuple
+    steps: tuple
+    vctrl: float
 
-    The DAC levels are read where bank A samples them (az opening) and the
-    residues where the storage capacitors sample them (c1 and c2 opening).
+
+def residue_gains(waves):
+    """Gain of every whole calibration pair: residue difference over DAC step difference.
+
+    The DAC levels are read where bank A samples them (az opening in S) and
+    the residues where the storage capacitors are sampled, at the summing
+    nodes' opening (bank B's b_tie falling at R(15)) in the frames whose
+    c1 or c2 is high.
     """
     high = np.max(waves["v(xadc.c1)"])
-    first = waves.crossings("v(xadc.c1)", high / 2, rising=False)
-    second = waves.crossings("v(xadc.c2)", high / 2, rising=False)
+    firsts = waves.crossings("v(xadc.c1)", high / 2, rising=False)
+    seconds = waves.crossings("v(xadc.c2)", high / 2, rising=False)
+    ties = waves.crossings("v(xadc.b_tie)", high / 2, rising=False)
     az = waves.crossings("v(xadc.az)", high / 2, rising=False)
-    if not first.size or not second.size:
+    pairs = []
+    for second in seconds:
+        before = firsts[(firsts < second) & (firsts > second - 1.5 * FRAME)]
+        if not before.size:
+            continue
+        instants = [ties[ties < end][-1] for end in (before[-1], second)]
+        # the sampling az opening is the one at R(8) of the same frame, before the bridge window
+        samples = [az[(az < when) & (az > when - 8 * TICK)][0] for when in instants]
+        residue = tuple(float(waves.at("v(xadc.rop)", when)[0] - waves.at("v(xadc.ron)", when)[0]) for when in instants)
+        step = tuple(float(waves.at("v(xadc.dacp)", when)[0] - waves.at("v(xadc.dacn)", when)[0]) for when in samples)
+        if step[0] - step[1] <= 0:
+            raise MeasurementError(f"the DAC steps of a pair are not +1 then -1 ({step[0]:.4f} V, {step[1]:.4f} V)")
+        pairs.append(Pair((residue[0] - residue[1]) / (step[0] - step[1]), residue, step,
+                          float(waves.at("v(xadc.vctrl)", instants[1])[0])))
+    if not pairs:
         raise MeasurementError("the run holds no whole calibration pair")
-    end_second = second[-1]
-    end_first = first[first < end_second][-1]
-    az_first = az[az < end_first][-1]
-    az_second = az[az < end_second][-1]
-    residue = [waves.at("v(xadc.rop)", when)[0] - waves.at("v(xadc.ron)", when)[0] for when in (end_first, end_second)]
-    step = [waves.at("v(xadc.dacp)", when)[0] - waves.at("v(xadc.dacn)", when)[0] for when in (az_first, az_second)]
-    if step[0] - step[1] <= 0:
-        raise MeasurementError(f"the DAC steps of the pair are not +1 then -1 ({step[0]:.4f} V, {step[1]:.4f} V)")
-    return (residue[0] - residue[1]) / (step[0] - step[1]), residue, step
+    return pairs
 
 
-CAL_VECTORS = ("v(xadc.c1)", "v(xadc.c2)", "v(xadc.az)", "v(xadc.upd)", "v(xadc.rop)", "v(xadc.ron)",
+CAL_VECTORS = ("v(xadc.c1)", "v(xadc.c2)", "v(xadc.b_tie)", "v(xadc.az)", "v(xadc.upd)", "v(xadc.rop)", "v(xadc.ron)",
                "v(xadc.dacp)", "v(xadc.dacn)", "v(xadc.vctrl)", "v(xadc.vop)", "v(xadc.von)")
 
 

@@ -53,7 +53,7 @@ class Waves:
         return self.time[where] + (self.time[where + 1] - self.time[where]) * start / (start - end)
 
 
-def codes(waves, high, bits=10, prefix="code", strobe="valid"):
+def codes(waves, high, bits=10, prefix="v(code", strobe="v(valid)"):
     """Output codes read in the middle of each valid strobe, with their times."""
     rises = waves.crossings(strobe, high / 2, rising=True)
     falls = waves.crossings(strobe, high / 2, rising=False)
@@ -65,6 +65,6 @@ def codes(waves, high, bits=10, prefix="code", strobe="valid"):
     middles = np.array(middles)
     found = np.zeros(middles.size, dtype=int)
     for bit in range(bits):
-        levels = waves.at(f"{prefix}{bit}", middles)
+        levels = waves.at(f"{prefix}{bit})", middles)
         found += (levels > high / 2).astype(int) << bit
     return middles, found

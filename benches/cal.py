@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from adctools import MeasurementError  # noqa: E402
-from adctools.calibration import Servo, servo_range, vctrl_position  # noqa: E402
+from adctools.calibration import Servo, trimmed, vctrl_position  # noqa: E402
 from adctools.converter import Conditions, frame_start  # noqa: E402
 
 ACCEPT_PCT = 0.05
@@ -19,13 +19,8 @@ def main():
     conditions = Conditions.from_environment()
     bench = Servo(conditions, Path.cwd())
 
-    # trim at room
-    room = servo_range(bench, room=True)
-    code, trim_gains = bench.trim(room.middle)
-
-    # settling point here
-    here = servo_range(bench, trim=code)
-    point = bench.settle(code, here.estimate)
+    # trim at room, settling point here
+    code, trim_gains, here, point = trimmed(bench)
     final = bench.final(code, point.vctrl)
     slope = here.slope(point.vctrl)
     remaining = point.remaining_gain_pct(final["remaining"], slope, final["gain"])
@@ -40,7 +35,7 @@ def main():
     print(f"vctrl_pos = {vctrl_position(point.vctrl, here.low, here.high):.4f}")
     print(f"loop_factor = {point.loop_factor:.4f}")
     print(f"trim_code = {code}")
-    print(f"trim_check_gain = {trim_gains[code]:.5f}")
+    print(f"trim_check_gain = {trim_gains['check']:.5f}")
     print(f"vctrl_settled = {point.vctrl:.5f}")
     print(f"range_low = {here.low:.4f}")
     print(f"range_high = {here.high:.4f}")
@@ -49,7 +44,8 @@ def main():
     print(f"hold_droop_mv = {droop * 1e3:.4f}")
     print(f"converting_uv_per_frame = {final['per_frame'] * 1e6:.4f}")
     print(f"warmup_ns = {frame_start(bench.warmup) * 1e9:.1f}")
-    print(f"warmup_drift_mv = {final['drift'] * 1e3:.4f}")
+    print(f"warmup_drift_mv = {max(bench.drifts) * 1e3:.4f}")
+    print(f"servo_runs = {len(point.steps)}")
     print(f"cpu_s_per_frame = {bench.ledger.per_frame:.2f}")
     print(f"frames = {bench.ledger.frames}")
     if remaining > ACCEPT_PCT:

@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from adctools import MeasurementError  # noqa: E402
-from adctools.calibration import Servo, servo_range  # noqa: E402
+from adctools.calibration import Servo, trimmed  # noqa: E402
 from adctools.converter import (FRAME, LSB, VR, Conditions, Stimulus, frame_start, input_sine,  # noqa: E402
                                 input_steps)
 from adctools.linearity import max_error_lsb  # noqa: E402
@@ -25,10 +25,7 @@ SUPPLIES = (("i(vsup)", "vdd"), ("i(vrp)", 1.3), ("i(vrn)", 0.5), ("i(vcms)", 0.
 def settled(conditions, root):
     """Trim at 27 C and 1.8 V, then the settling point at this corner."""
     bench = Servo(conditions, root)
-    room = servo_range(bench, room=True)
-    code, _ = bench.trim(room.middle)
-    here = servo_range(bench, trim=code)
-    point = bench.settle(code, here.estimate)
+    code, _, _, point = trimmed(bench)
     return bench, code, point
 
 
@@ -76,12 +73,12 @@ def main():
         print(f"sndr_db = {sndr_db(codes, args.cycles):.3f}")
         print(f"power_mw = {power_mw(waves, window, conditions.vdd):.4f}")
         print(f"input_mhz = {frequency / 1e6:.4f}")
-        print("codes = " + " ".join(map(str, codes)), file=sys.stderr)
+        print("codes: " + " ".join(map(str, codes)), file=sys.stderr)
     else:
         levels = np.linspace(-0.94, 0.94, 16) * VR + 0.37 * LSB
         _, codes, _ = convert(bench, code, point.vctrl, levels.size, input_steps(levels, bench.warmup), "dc")
         print(f"max_error_lsb = {max_error_lsb(levels / LSB, codes):.3f}")
-        print("codes = " + " ".join(map(str, codes)), file=sys.stderr)
+        print("codes: " + " ".join(map(str, codes)), file=sys.stderr)
 
     print(f"trim_code = {code}")
     print(f"vctrl_settled = {point.vctrl:.5f}")

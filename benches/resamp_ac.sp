@@ -1,5 +1,5 @@
 resamp ac response and common-mode loop
-.param vc=1.19 code=8
+.param vc=1.28 code=8
 .param t3={vdd*floor(code/8)} t2={vdd*(floor(code/4)-2*floor(code/8))}
 .param t1={vdd*(floor(code/2)-2*floor(code/4))} t0={vdd*(code-2*floor(code/2))}
 
@@ -30,7 +30,7 @@ con von 0 1.2p
 .control
 save v(vop) v(von) v(xdut.ocm) v(vcm) i(vres)
 let bwmin = 1e12
-foreach v 0.96 1.19 1.42
+foreach v 0.98 1.28 1.58
   alterparam vc = $v
   reset
   ac dec 40 1e4 1e10
@@ -48,7 +48,7 @@ foreach v 0.96 1.19 1.42
 end
 echo "bw_mhz = $&bwmin"
 
-alterparam vc = 1.19
+alterparam vc = 1.28
 reset
 alter vip acmag = 0
 alter vin acmag = 0

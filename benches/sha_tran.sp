@@ -47,7 +47,8 @@ rs30 tap29 tap30 100
 rs31 tap30 tap31 100
 rs32 tap31 vrefp 100
 
-* inputs: frame 0 warms up, then -0.04 V with d1 = +0, +0.33 V with d1 = +3, -0.69 V with d1 = -7, +0.77 V with d1 = +7
+* inputs: frame 0 warms up, then -0.04 V with d1 = 0, +0.33 V with d1 = 3, -0.69 V with d1 = -7, +0.77 V with d1 = 7.
+* rop and ron stand in for the residue amplifier: 8 times the first residue, stepped 5 ns into the hold
 vinp vinp_s 0 pwl(0n 0.9100 109.95n 0.9100 110.05n 0.8800 209.95n 0.8800 210.05n 1.0650 309.95n 1.0650 310.05n 0.5550 409.95n 0.5550 410.05n 1.2850)
 rinp vinp_s vinp 50
 vinn vinn_s 0 pwl(0n 0.8900 109.95n 0.8900 110.05n 0.9200 209.95n 0.9200 210.05n 0.7350 309.95n 0.7350 310.05n 1.2450 409.95n 1.2450 410.05n 0.5150)

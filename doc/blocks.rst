@@ -47,7 +47,7 @@ sha_bank
    ``vdd vss sigp sign bp bn vip vin vop von dacp dacn vcm smp smpb top topb tie tieb hold holdb rst rstb``.
    Cs and Cd, 0.8 pF MIM each side, with their switches.
    ``bp``/``bn`` are the bottom plates of Cs (the sampling nodes).
-   ``smp`` closes the bank's own input switch from sigp/sign, a transmission gate of an nfet_01v8 W=2 L=0.15 and a pfet_01v8 W=4 L=0.15 each side; bank B samples the residue through it, and bank A, whose sampling nodes are driven by the bootstrapped switches, keeps it open.
+   ``smp`` closes the bank's own input switch from sigp/sign, a transmission gate of an nfet_01v8_lvt W=4 L=0.15 and a pfet_01v8_lvt W=8 L=0.35 each side; bank B samples the residue through it, and bank A, whose sampling nodes are driven by the bootstrapped switches, keeps it open.
 
    ===== ===================================================================
    smp   input switch sigp/sign to bp/bn
@@ -85,16 +85,20 @@ resamp
    The output common mode is held at ``vcm`` by its own continuous CMFB.
 
 cal_sw
-   ``vdd vss rop ron dacp dacn bp bn vcm vrefp vrefn eip ein cs csb c1 c1b c2 c2b ev evb``.
+   ``vdd vss rop ron dacp dacn bp bn vcm vrefp vrefn eip ein cs csb c1 c1b c2 c2b ev evb tie tieb``.
    Calibration switches and capacitors.
    ``cs`` connects the DAC outputs to bank A's sampling nodes (bp, bn).
    ``c1`` and ``c2`` sample the residue amplifier's outputs (rop, ron) onto the first and second frame's storage capacitors, each through a switch equal to bank B's input switch.
-   The c1 and c2 switches are the same transmission gates as bank B's input switch (nfet_01v8 W=2 L=0.15, pfet_01v8 W=4 L=0.15), so that the residue amplifier sees its conversion load and timing.
-   ``ev`` connects the storage and 2 VR reference capacitors so that v(eip) - v(ein) moves by -alpha ((rop1 - ron1) - (rop2 - ron2) - 2 VR).
+   The c1 and c2 switches are the same transmission gates as bank B's input switch (nfet_01v8_lvt W=4 L=0.15, pfet_01v8_lvt W=8 L=0.35), so that the residue amplifier sees its conversion load and timing.
+   ``tie`` is bank B's b_tie.
+   Each frame's storage capacitors have top plates of their own, tied to vcm while tie and their c1 or c2 are both high, so that they are sampled, like bank B, when tie falls at R(15), before c1 or c2 opens.
+   eip/ein are held at vcm while tie is high.
+   ``ev`` joins the tops onto eip/ein and connects the storage and 2 VR reference capacitors so that v(eip) - v(ein) moves by -alpha ((rop1 - ron1) - (rop2 - ron2) - 2 VR).
 
 erramp
    ``vdd vss eip ein vctrl ib eaz eazb upd updb``.
-   Five-transistor error amplifier, auto-zeroed while ``eaz`` is high, with its update switch (``upd``), filter resistor and MIM filter capacitor on ``vctrl``.
+   Five-transistor error amplifier, auto-zeroed while ``eaz`` is high, with its non-inverting gate at vctrl so that its output starts each update at vctrl.
+   During ``upd`` it works as a transconductor that charges the MIM filter capacitor on ``vctrl`` through the filter resistor, so an update moves vctrl by gm times the input error times the window over the capacitance.
 
 phase_drv
    Inverter chains from the logic's phases to the switch gates (true and complement), the delayed comparator edge and the CMFB clocks.
@@ -127,8 +131,8 @@ The DAC is overridden for the whole frame (ovr), with ovp (first frame) or ovn (
 Phase   High                           Function
 ======= ============================== ================================================
 cs      F(0) to F(8)                   the DAC's +1 or -1 level onto bank A
-c1      F(8) to R(15), first frame     first storage capacitors sample the residue
-c2      F(8) to R(15), second frame    second storage capacitors sample the residue
+c1      F(8) to F(15), first frame     first storage capacitors track the residue
+c2      F(8) to F(15), second frame    second storage capacitors track the residue
 eaz     F(0) first frame to R(16)      error amplifier auto-zero
         second frame
 ev      F(16) to R(0), second frame    storage and reference capacitors summed
@@ -147,7 +151,7 @@ sha (``spice/sha.spice``)
    Bank B: sigp/sign = rop/ron, smp = b_smp, top = hold = b_hold, tie = b_tie, rst = b_rst.
 
 gain_core (``spice/gain_core.spice``)
-   ``vdd vss vip vin rop ron vctrl trim3 trim2 trim1 trim0 ib_res ib_err vcm vrefp vrefn dacp dacn sap san cs csb c1 c1b c2 c2b ev evb eaz eazb upd updb``.
+   ``vdd vss vip vin rop ron vctrl trim3 trim2 trim1 trim0 ib_res ib_err vcm vrefp vrefn dacp dacn sap san cs csb c1 c1b c2 c2b ev evb eaz eazb upd updb tie tieb``.
    resamp, cal_sw and erramp.
 
 sub_adc (``spice/sub_adc.spice``)

@@ -59,8 +59,8 @@ module adc_ctrl (
   // the phase table lands on the clock edge that it names.
   logic [4:0] t;
   logic       convert_next, first_next, second_next;
-  logic       r_az, r_hold_a, r_rst_a, r_rst_b, r_tie_b, r_hold_b, r_cmp;
-  logic       r_eaz, r_ev, r_upd, r_ovr, r_ov, r_first, r_second, r_store;
+  logic       r_az, r_bridge, r_hold_a, r_rst_a, r_rst_b, r_tie_b, r_hold_b, r_cmp;
+  logic       r_eaz, r_ev, r_upd, r_ovr, r_ov, r_first, r_second;
 
   assign t            = tick_next;
   assign convert_next = (mode_next == CONVERT);
@@ -69,10 +69,11 @@ module adc_ctrl (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      {r_az, r_hold_a, r_rst_a, r_rst_b, r_tie_b, r_hold_b, r_cmp} <= '0;
-      {r_eaz, r_ev, r_upd, r_ovr, r_ov, r_first, r_second, r_store} <= '0;
+      {r_az, r_bridge, r_hold_a, r_rst_a, r_rst_b, r_tie_b, r_hold_b, r_cmp} <= '0;
+      {r_eaz, r_ev, r_upd, r_ovr, r_ov, r_first, r_second} <= '0;
     end else begin
       r_az     <= (t <= 5'd7);
+      r_bridge <= (t == 5'd15);
       r_hold_a <= (t >= 5'd9) && (t <= 5'd15);
       r_rst_a  <= (t >= 5'd16);
       r_rst_b  <= (t >= 5'd1) && (t <= 5'd7);
@@ -87,20 +88,20 @@ module adc_ctrl (
       r_ov     <= !convert_next && (t <= 5'd8);
       r_first  <= first_next;
       r_second <= second_next;
-      r_store  <= (t >= 5'd8) && (t <= 5'd14);
     end
 
-  logic f_smp, f_top, f_az, f_hold_a, f_smp_b, f_hold_b, f_cmp;
+  logic f_smp, f_top, f_az, f_bridge, f_hold_a, f_smp_b, f_hold_b, f_cmp;
   logic f_cs, f_c1, f_c2, f_eaz, f_ev, f_upd, f_ov;
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      {f_smp, f_top, f_az, f_hold_a, f_smp_b, f_hold_b, f_cmp} <= '0;
+      {f_smp, f_top, f_az, f_bridge, f_hold_a, f_smp_b, f_hold_b, f_cmp} <= '0;
       {f_cs, f_c1, f_c2, f_eaz, f_ev, f_upd, f_ov} <= '0;
     end else begin
       f_smp    <= (tick <= 5'd7) && (mode == CONVERT);
       f_top    <= (tick <= 5'd14);
       f_az     <= (tick <= 5'd7);
+      f_bridge <= (tick == 5'd15);
       f_hold_a <= (tick >= 5'd8) && (tick <= 5'd14);
       f_smp_b  <= (tick >= 5'd8) && (tick <= 5'd14) && (mode == CONVERT);
       f_hold_b <= (tick >= 5'd15);
@@ -116,7 +117,9 @@ module adc_ctrl (
 
   assign a_smp  = f_smp;
   assign a_top  = f_top;
-  assign az     = f_az & r_az;
+  // between bank A letting go at F(15) and bank B taking over at R(16) the
+  // OTA would run open loop and drag its inputs; auto-zero holds it instead
+  assign az     = (f_az & r_az) | (f_bridge & r_bridge);
   assign a_hold = f_hold_a & r_hold_a;
   assign a_rst  = r_rst_a;
   assign b_rst  = r_rst_b;
@@ -125,9 +128,8 @@ module adc_ctrl (
   assign b_hold = f_hold_b & r_hold_b;
   assign cmp    = f_cmp & r_cmp;
   assign cs     = f_cs;
-  // the storage capacitors stop sampling at R(15), with bank B's top plates
-  assign c1     = f_c1 & r_store;
-  assign c2     = f_c2 & r_store;
+  assign c1     = f_c1;
+  assign c2     = f_c2;
   assign eaz    = f_eaz & r_eaz;
   assign ev     = f_ev & r_ev;
   assign upd    = f_upd & r_upd;

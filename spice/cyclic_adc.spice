@@ -29,7 +29,7 @@ xsub vdd vss vrefp vrefn sap san rop ron sel selb cmpd t1 t2 t3 t4 t5 t6 t7 t8 t
 + tap2 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30  sub_adc
 
 xcore vdd vss vop von rop ron vctrl trim3 trim2 trim1 trim0 ib_res ib_err vcm vrefp vrefn
-+ dacp dacn sap san cs csb c1 c1b c2 c2b ev evb eaz eazb upd updb gain_core
++ dacp dacn sap san cs csb c1 c1b c2 c2b ev evb eaz eazb upd updb b_tie b_tieb gain_core
 
 * reference decoupling, 20 pF each
 xdcp vrefp vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=11 m=11

@@ -16,34 +16,35 @@ C {ipin.sym} -400 320 0 0 {name=p9 lab=upd}
 C {ipin.sym} -400 360 0 0 {name=p10 lab=updb}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ib}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=tail}
-C {lab_pin.sym} 340 30 0 0 {name=l6 lab=vss}
-C {lab_pin.sym} 300 0 0 0 {name=l7 lab=ib}
+C {lab_pin.sym} 300 0 0 0 {name=l6 lab=ib}
+C {lab_pin.sym} 340 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M3 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 0 0 0 {name=M3 W=8 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=dio}
-C {lab_pin.sym} 660 30 0 0 {name=l10 lab=tail}
-C {lab_pin.sym} 620 0 0 0 {name=l11 lab=gp}
+C {lab_pin.sym} 620 0 0 0 {name=l10 lab=gp}
+C {lab_pin.sym} 660 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
-T {long channel for gain} 680 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M4 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {lvt: tail headroom at low vctrl} 680 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 0 0 0 {name=M4 W=8 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=out}
-C {lab_pin.sym} 980 30 0 0 {name=l14 lab=tail}
-C {lab_pin.sym} 940 0 0 0 {name=l15 lab=gn}
+C {lab_pin.sym} 940 0 0 0 {name=l14 lab=gn}
+C {lab_pin.sym} 980 30 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 0 0 0 {name=M5 W=8 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 30 0 0 {name=l17 lab=dio}
-C {lab_pin.sym} 1300 -30 0 0 {name=l18 lab=vdd}
-C {lab_pin.sym} 1260 0 0 0 {name=l19 lab=dio}
+C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=dio}
+C {lab_pin.sym} 1300 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=vdd}
+T {long channel for gain} 1320 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M6 W=8 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l21 lab=out}
-C {lab_pin.sym} 1620 -30 0 0 {name=l22 lab=vdd}
-C {lab_pin.sym} 1580 0 0 0 {name=l23 lab=dio}
+C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=dio}
+C {lab_pin.sym} 1620 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 0 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1920 -30 0 0 {name=l25 lab=eip}
@@ -52,45 +53,45 @@ T {input cap, holds the offset} 1960 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 0 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2240 -30 0 0 {name=l27 lab=ein}
 C {lab_pin.sym} 2240 30 0 0 {name=l28 lab=gn}
-C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M7 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l29 lab=gn}
-C {lab_pin.sym} 20 270 0 0 {name=l30 lab=out}
-C {lab_pin.sym} -20 240 0 0 {name=l31 lab=eaz}
+C {lab_pin.sym} -20 240 0 0 {name=l30 lab=eaz}
+C {lab_pin.sym} 20 270 0 0 {name=l31 lab=out}
 C {lab_pin.sym} 20 240 0 0 {name=l32 lab=vss}
-T {auto-zero} 40 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 240 0 0 {name=M8 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {small: its charge lands on out} 40 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 240 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 270 0 0 {name=l33 lab=gn}
-C {lab_pin.sym} 340 210 0 0 {name=l34 lab=out}
-C {lab_pin.sym} 300 240 0 0 {name=l35 lab=eazb}
+C {lab_pin.sym} 300 240 0 0 {name=l34 lab=eazb}
+C {lab_pin.sym} 340 210 0 0 {name=l35 lab=out}
 C {lab_pin.sym} 340 240 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 640 240 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 240 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 210 0 0 {name=l37 lab=gp}
-C {lab_pin.sym} 660 270 0 0 {name=l38 lab=vctrl}
-C {lab_pin.sym} 620 240 0 0 {name=l39 lab=eaz}
+C {lab_pin.sym} 620 240 0 0 {name=l38 lab=eaz}
+C {lab_pin.sym} 660 270 0 0 {name=l39 lab=vctrl}
 C {lab_pin.sym} 660 240 0 0 {name=l40 lab=vss}
-T {zeroes at vctrl, not at a fixed level} 680 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 240 0 0 {name=M10 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {zeroes at vctrl, matches m7} 680 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 240 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 270 0 0 {name=l41 lab=gp}
-C {lab_pin.sym} 980 210 0 0 {name=l42 lab=vctrl}
-C {lab_pin.sym} 940 240 0 0 {name=l43 lab=eazb}
+C {lab_pin.sym} 940 240 0 0 {name=l42 lab=eazb}
+C {lab_pin.sym} 980 210 0 0 {name=l43 lab=vctrl}
 C {lab_pin.sym} 980 240 0 0 {name=l44 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 240 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 210 0 0 {name=l45 lab=out}
-C {lab_pin.sym} 1300 270 0 0 {name=l46 lab=fm}
-C {lab_pin.sym} 1260 240 0 0 {name=l47 lab=upd}
+C {lab_pin.sym} 1260 240 0 0 {name=l46 lab=upd}
+C {lab_pin.sym} 1300 270 0 0 {name=l47 lab=fm}
 C {lab_pin.sym} 1300 240 0 0 {name=l48 lab=vss}
 T {update switch} 1320 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 240 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l49 lab=out}
-C {lab_pin.sym} 1620 210 0 0 {name=l50 lab=fm}
-C {lab_pin.sym} 1580 240 0 0 {name=l51 lab=updb}
+C {lab_pin.sym} 1580 240 0 0 {name=l50 lab=updb}
+C {lab_pin.sym} 1620 210 0 0 {name=l51 lab=fm}
 C {lab_pin.sym} 1620 240 0 0 {name=l52 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1920 240 0 0 {name=R1 W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1920 240 0 0 {name=R1 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1920 210 0 0 {name=l53 lab=fm}
 C {lab_pin.sym} 1920 270 0 0 {name=l54 lab=vctrl}
 C {lab_pin.sym} 1900 240 0 0 {name=l55 lab=vss}
-T {filter, sets the loop factor} 1960 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 240 0 0 {name=C3 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+T {low: the pair charges the cap} 1960 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 240 0 0 {name=C3 model=cap_mim_m3_1 W=27.0 L=27.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2240 210 0 0 {name=l56 lab=vctrl}
 C {lab_pin.sym} 2240 270 0 0 {name=l57 lab=vss}
-T {filter cap} 2280 290 0 0 0.2 0.2 {}
+T {filter cap, sets the loop factor} 2280 290 0 0 0.2 0.2 {}

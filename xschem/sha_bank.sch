@@ -35,13 +35,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Cdp model=cap_mim_m3_1 W=20 L=
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=topp}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=dbotp}
 T {cd 0.8 pf} 240 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=Msmppn W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=Msmppn W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=sigp}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=smp}
 C {lab_pin.sym} 620 30 0 0 {name=l7 lab=bp}
 C {lab_pin.sym} 620 0 0 0 {name=l8 lab=vss}
-T {fixed input switch} 540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=Msmppp W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {lvt: conducts at 0.9 v from 1.71 v, ss 0 c} 540 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=Msmppp W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 30 0 0 {name=l9 lab=sigp}
 C {lab_pin.sym} 880 0 0 0 {name=l10 lab=smpb}
 C {lab_pin.sym} 920 -30 0 0 {name=l11 lab=bp}
@@ -120,12 +120,12 @@ C {lab_pin.sym} 1500 630 0 0 {name=l64 lab=bn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=Cdn model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l65 lab=topn}
 C {lab_pin.sym} 0 930 0 0 {name=l66 lab=dbotn}
-C {sky130_fd_pr/nfet_01v8.sym} 300 900 0 0 {name=Msmpnn W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 900 0 0 {name=Msmpnn W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 870 0 0 {name=l67 lab=sign}
 C {lab_pin.sym} 280 900 0 0 {name=l68 lab=smp}
 C {lab_pin.sym} 320 930 0 0 {name=l69 lab=bn}
 C {lab_pin.sym} 320 900 0 0 {name=l70 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=Msmpnp W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=Msmpnp W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 930 0 0 {name=l71 lab=sign}
 C {lab_pin.sym} 580 900 0 0 {name=l72 lab=smpb}
 C {lab_pin.sym} 620 870 0 0 {name=l73 lab=bn}

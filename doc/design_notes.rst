@@ -1,0 +1,128 @@
+Design notes
+============
+
+Each design failure met while building the converter, with its cause and fix.
+
+Logic and benches
+-----------------
+
+d_cosim time reversal
+   With a 1 ps Verilog precision, ngspice's rejected time steps sent Icarus back in time, and the shim printed an error on each.
+   The d_cosim model cannot abandon a step.
+   The logic now runs at a 100 ps precision and the co-simulation's output delay is 200 ps, so that a rejected step never reaches back a whole Verilog tick.
+
+Forced small time step
+   A 10 ps print step in ``.tran`` also set the largest step to 10 ps, and the phase driver's bench took 58 s for 250 ns.
+   The benches give 0.1 ns, which the edges and the integration error control refine where needed.
+
+XSPICE tightens the truncation error
+   ngspice cuts trtol from 7 to 1 as soon as an XSPICE device is in the circuit, and the converter's transient took about 3750 time points a frame.
+   The converter benches set ``xtrtol=7``.
+
+Input steps held the old level
+   The bench's piecewise-linear input repeated the first value of the previous point, so four of six DC levels were converted at the wrong input.
+   The step now ends on the new level, and a test reads the source back at each sampling instant.
+
+Comparator decisions under trapezoidal integration
+   With trapezoidal integration at a 0.1 ns step, a comparator 5 mV from its threshold decided wrongly.
+   The converter benches integrate with Gear's method.
+
+Phase driver
+------------
+
+Comparator edge
+   Two long-channel inverters ahead of the comparators' clock driver give the 0.4 ns delay after the bank's top plate opens (drv_tran, tcmp_ns).
+   With L = 0.5 um the delay was 0.31 ns at typical, with L = 0.8 um 0.60 ns.
+
+Sample-and-hold
+---------------
+
+Mid-rail switches
+   Regular-threshold switches at 0.8 to 0.9 V barely conducted; Cd's bottom plate reset to vcm with a 10 ns time constant and left 3 to 5 mV of hold error proportional to the input.
+   Every switch between 0.75 and 0.95 V is an lvt transmission gate.
+
+Bank B's input switch at ss
+   Regular devices at 0.9 V from a 1.71 V supply at 0 C barely turned on, and bank B tracked the residue 88 mV short.
+   The input switch, and the equal c1 and c2 switches of the calibration network, are lvt gates (nfet W = 4 um, pfet W = 8 um, L = 0.35 um).
+
+Slow DAC path
+   Regular PMOS switches on taps up to 1.25 V left a 12 ns settling tail.
+   lvt PMOS for every tap from 0.95 V, and lvt gates in the bank's Cd path.
+
+Pole in the hold loop
+   The hold switch in series with Cs put a pole near 1 GHz, and the phase margin was 53 degrees.
+   Larger lvt hold (W = 12 um) and top-plate (W = 8 um) switches.
+
+OTA gain
+   An L = 0.35 um lvt input pair gave 48 dB.
+   L = 0.5 um, W = 96 um, and current sinks at L = 1 um.
+
+OTA open between the banks
+   Both bank A switches open at F(15) and bank B connects at R(16); in between the OTA ran open loop, its inputs moved, and their charge was shared with bank B (about 27 mV in one frame).
+   The logic closes the auto-zero switches from F(15) to R(16).
+
+Bootstrap flatness
+   A regular switch with a 0.5 pF boost capacitor varied +-4% in on-resistance over the input range.
+   An lvt switch with a 1 pF capacitor, +-2.1%.
+
+Gain core
+---------
+
+Summing nodes wandered
+   The hold switches on the calibration summing nodes were 0.42 um wide, about 25 kohm, with a 70 ns time constant, and the nodes moved about 100 mV.
+   Widened to 4/8 um, and the ev switches likewise.
+
+Servo settled 2.2% low
+   The error amplifier's output was a high-impedance node behind 0.9 Mohm of filter resistance and barely moved in the 12.5 ns update, so the update was set by where the output started, and the auto-zero switch's charge set that (+37 mV when it opened).
+   The error amplifier now charges the filter capacitor directly through 0.35/20 um of res_high_po, and its auto-zero switches are small and matched; the settling point is at a gain of 7.990 (gain_tran, tt), with a loop factor of 0.074.
+
+Re-tying the summing nodes
+   With one pair of summing nodes, tying them to vcm again in the second frame put the first frame's c1 switching error back in.
+   Each frame's storage capacitors have top plates of their own, joined at ev.
+
+Storage tops off vcm
+   NMOS-only ties at 0.9 V left the storage tops 10 mV off vcm at R(15).
+   Transmission gates equal to bank B's tie.
+
+Gain spread over process
+   The L = 0.15 um input pair's output resistance was part of the gain, and the gain at fixed vctrl spread +-10.5% over the process corners.
+   L = 0.25 um and a smaller load resistor, +-4.7%.
+
+Range sweep with floating trim pins
+   The range sweep wrote the trim levels as bare numbers on the instance line, so they became nodes and trim bit 3 floated; the gain read 7.35 where it was 7.91.
+   The sweep drives the trim pins from sources.
+
+Servo ran the wrong way at low gain
+   The error amplifier auto-zeroed to a fixed level and its output could not leave it within the update window.
+   It now auto-zeroes with its non-inverting gate at vctrl, so its output starts each update at vctrl.
+
+Auto-zero switch too weak
+   The 0.42 um switch barely conducted at about 0.8 V of gate drive, and the output dropped about 0.36 V when it opened.
+   Widened to 2/4 um.
+
+Bias start-up
+   The start-up's sense transistor was too weak to leave the zero-current state.
+   An lvt device, W = 4 um.
+
+Simulator behaviour
+   The sign-off tool runs ngspice with ``ngbehavior=hsa``; the same deck in plain ngspice gave a gain of 7.72 where the sign-off run gave 8.39.
+   Every figure is taken through the sign-off tool, and hand runs use its start-up file.
+
+Sub-ADC
+-------
+
+Kickback of a two-pair StrongARM
+   Each pair's tail floated up during reset and was pulled down at the clock edge by a swing that followed that pair's common mode; the 14 comparators pulled one input down by 430 mV, and comparator 1 read high 46 mV below its threshold.
+   Replaced by a latch whose inputs work as resistors into its sources.
+
+SR latch on the latch nodes
+   The held state loaded the two nodes unequally, and a 10 mV input was decided wrongly.
+   Inverters, then a NOR SR latch.
+
+Memory in the latch
+   The latch's source nodes kept the last decision's level, about 7 mV apart, and the comparator toggled from cycle to cycle.
+   Reset PMOS on those nodes.
+
+Fast clocked switch
+   A W = 1 um, L = 0.15 um switch let the charge-sharing step decide before the inputs acted, 50 mV wrong.
+   A slow switch, W = 0.42 um, L = 0.5 um.

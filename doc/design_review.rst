@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, each looking for one class of fault: ordinary operation (O), limits, errors and mode changes (L), and budgets (B).
+A second reading of the plan and the specification added the cases C1 to C5.
+Each row gives the failing case, its severity, the fix and the test or run that covers it.
+A row whose test needs a part that is not built yet is listed in ``signoff/pending``.
+
+Severity: *blocks* means the converter or a row fails outright; *margin* means a budget closes only with the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - In a calibration frame the comparators see the sampled +1 level and set D1 = +1, the DAC follows and the bank holds 0 in both frames, so the servo runs the gain to its top.
+     - blocks
+     - adc_ctrl overrides sha_dac for the whole calibration frame (+-1 in S, 0 in C1), registered at the frame boundary, and masks the comparator code.
+     - cal (the sampled DAC steps are checked to be +1 then -1 before a gain is computed); the logic testbench is pending.
+   * - O2
+     - Comparators fired on the edge that opens the sampling bank would put their kickback into the sampled charge, nonlinear in the residue.
+     - blocks
+     - phase_drv delays the comparator edge by about 0.4 ns (drv_tran prints tcmp_ns); the holding bank lets go only at the falling edge, after the decision.
+     - drv_tran, conv_dc, conv_sine
+   * - O3
+     - Storage capacitors that load the amplifier only in calibration change its settling, so the servo corrects a gain that conversion never sees.
+     - blocks
+     - The storage capacitors equal Cs and sit behind switches equal to bank B's input switch; their summing nodes open at R(15) with bank B's top plates.
+     - cal, gain_trimmed
+   * - O4
+     - At ff, 85 C the input pair's drain-source voltage at -VR output falls below saturation at the points where the servo takes its secant.
+     - blocks
+     - The OTA's output common mode is 0.8 V, the amplifier's output 0.9 V, and the split tails are sized for low saturation voltage.
+     - cal and resamp_ac at 0 and 85 C
+   * - O5
+     - The stage offset was missing from the redundancy budget.
+     - margin
+     - A budget line; the OTA auto-zeroes on bank A's top plates in S.
+     - conv_dc; inl_mismatch (model) is pending.
+   * - L1
+     - A fixed point taken while the common modes still move reads common-mode drift as vctrl; uic leaves extracted gate pieces at 0 V.
+     - blocks
+     - Warm-up frames with cal low, checked to move the common modes less than 0.1 mV a frame; vctrl changes are taken between update windows; every .ic without uic.
+     - cal (warmup_ns, warmup_drift_mv), startup
+   * - L2
+     - Interpolation between starts 100 mV apart on a curved step puts the point mV away, and compression makes a ringing loop read below 1.
+     - blocks
+     - Secant steps until the bracket is within +-10 mV, the loop factor from that bracket, acceptance by the remaining change per update, and a sign check on every start.
+     - tests/test_servo.py (known loops, a curved one and a ringing one), servo_stability
+   * - L3
+     - A five-transistor error amplifier of 30 to 40 dB settles with an input error (vctrl - Vo0)/A.
+     - blocks
+     - The error amplifier auto-zeroes with its non-inverting gate at vctrl, so its output starts each update at vctrl and Vo0 follows vctrl.
+     - cal, gain_trimmed at every corner
+   * - L4
+     - At ss, 0 C the degeneration MOS turns on only near the middle of the error amplifier's swing, so the servo has little authority there.
+     - blocks
+     - The range runs from the MOS's turn-on (dG/dvctrl at a third of its peak) to the error amplifier's top, both measured in one run; the trim centres the settling point in it.
+     - vctrl_window (cal prints range_low, range_high and dgain_dvctrl)
+   * - L5
+     - The update was lost when cal fell after a pair, never came in a two-frame blanking, and a stopped clock could leave the filter switch closed.
+     - margin
+     - The update is in C2 of the pair's own second frame; pairs start on a frame boundary, restart when cal rises, and are dropped when cal is low at their second frame; rst_n opens the filter switch.
+     - The logic testbench (cal high for 1, 2 and 3 frames, cal falling in every phase) is pending.
+   * - B1
+     - Each command run repeated a trim search and a long fixed point, 290 to 530 CPU-minutes in all, and a clocked 100 us hold is 1000 frames.
+     - margin
+     - The trim is interpolated from two codes; the hold runs with the clock stopped; CPU time per frame is measured and each bench's minutes set from it.
+     - CI's printed bench times
+   * - B2
+     - No storage capacitor size met both the 0.1% ratio and the error amplifier's offset divided by the network's attenuation.
+     - blocks
+     - Equal load as in O3; the error amplifier is auto-zeroed on its input capacitors, so its offset is not divided by the attenuation.
+     - gain_trimmed_mismatch
+   * - B3
+     - String segment mismatch of a minimum res_high_po gave DAC level errors of 2.2 LSB.
+     - blocks
+     - Segments of about 215 um2 (sigma 0.2%), the middle four of 0.1%.
+     - inl_mismatch and gain_trimmed_mismatch; the model is pending.
+   * - B4
+     - Each pair carries 0.16 to 0.19% rms of gain noise, which a loop factor near 1 passes to the gain; no transient shows it.
+     - margin
+     - The design aims at a loop factor of 0.1 or less; the model's update carries the per-pair noise.
+     - servo_stability and the project row loop_factor_noise (C5); the model is pending.
+   * - B5
+     - With 1/gm a large share of the gain-setting resistance and a fixed bias current, the gain falls 4 to 10% from 27 to 85 C.
+     - margin
+     - The tails come from a constant-gm bias on res_high_po, so 1/gm tracks the resistors; trim steps of 1% or less.
+     - vctrl_window at 0 and 85 C
+   * - C1
+     - cal falls at tick 10 of a pair's second frame and clk stops at tick 17, with the filter switch closed, so the error amplifier drives vctrl open loop for the whole stop.
+     - blocks
+     - clk may stop only after the first valid pulse that follows the fall of cal (stated at the pin).
+     - The logic testbench's check that the filter switch is then open is pending.
+   * - C2
+     - A model with no frequency-dependent input path reports the same SNDR at 1 and 4.9 MHz, hiding a weak bootstrap at ss.
+     - blocks
+     - The model must take the sampling network's signal-dependent gain and delay and the comparator edge delay from transistor runs at each corner.
+     - Pending with the model.
+   * - C3
+     - The hold row is measured with the clock stopped, while in use vctrl is held for about 1000 converting frames.
+     - margin
+     - cal measures vctrl's change over converting frames after the final pair and uses 1000 times that per-frame change where it exceeds the stopped-clock droop.
+     - gain_after_hold (cal prints converting_uv_per_frame and hold_droop_mv)
+   * - C4
+     - The gain is read from calibration residues only, so a difference between calibration and conversion timing or reset stays unseen.
+     - margin
+     - Every storage capacitor is reset before it samples, and it is sampled at R(15) like bank B.
+     - The suggested check, the gain from bank B's residues in conversion timing with D1 forced to +-1, needs a D1 override in the logic and is pending.
+   * - C5
+     - A loop factor that passes its row (up to 1) can break the gain limit through update noise that no transient shows.
+     - margin
+     - A project row limits cal.loop_factor to 0.1.
+     - loop_factor_noise
