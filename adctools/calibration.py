@@ -12,7 +12,8 @@ from .converter import (CAL_VECTORS, FRAME, VR, Stimulus, common_mode_drift, cpu
                         input_dc, residue_gains, simulate, update_windows)
 
 TARGET = 8.0
-WARMUP = 2            # frames with cal low before the first pair
+WARMUP = 5            # frames with cal low before the first pair, from the operating point
+SHORT_WARMUP = 2      # the same from a saved state of an earlier run at the same conditions
 DRIFT_LIMIT = 1e-4    # common modes move less than 0.1 mV a frame by the end of the warm-up
 TRIM_CODES = (4, 12)
 ROOM = {"temp": 27.0, "vdd": 1.8}
@@ -37,32 +38,54 @@ class Ledger:
 class Servo:
     """One corner and sample of the converter, with the runs the servo needs."""
 
-    def __init__(self, conditions, root, warmup=WARMUP):
-        self.conditions, self.root, self.warmup = conditions, root, warmup
+    def __init__(self, conditions, root):
+        self.conditions, self.root = conditions, root
         self.ledger = Ledger()
         self.runs = 0
         self.drifts = []
+        self.states = {}
+        self.load = None
+        self.warmups = []
 
     def transient(self, stimulus, name):
         self.runs += 1
-        waves, log = simulate(self.conditions, self.root, stimulus, f"{self.runs:02d}_{name}")
+        label = f"{self.runs:02d}_{name}"
+        waves, log = simulate(self.conditions, self.root, stimulus, label)
         self.ledger.add(log, stimulus.frames)
+        self.last_folder = self.conditions.folder / label
         return waves
 
-    def pairs(self, trim, vctrl, count, after=0, name="pairs", room=False, save=()):
-        """Warm-up, then count calibration pairs, then after conversion frames, from one start of vctrl."""
-        first = self.warmup
-        frames = first + 2 * count + after
-        stimulus = Stimulus(frames=frames, cal=list(range(first, first + 2 * count)), trim=trim, vctrl=vctrl,
-                            input_lines=input_dc(0.0), save=CAL_VECTORS + tuple(save),
-                            **(ROOM if room else {}))
-        waves = self.transient(stimulus, name)
+    def warm(self, room):
+        """Warm-up frames and the state to start from at these conditions."""
+        state = self.states.get(room)
+        return (SHORT_WARMUP if state else WARMUP), state
+
+    def checked(self, waves, first, room):
+        """Hold the run to the warm-up rule, and keep its final state for the next run."""
         drift = common_mode_drift(waves, range(first - 2, first))
         self.drifts.append(drift)
+        self.warmups.append(first)
         if drift > DRIFT_LIMIT:
             raise MeasurementError(f"the common modes still move {drift * 1e3:.3f} mV a frame after "
                                    f"{first} warm-up frames")
+        self.states[room] = self.last_folder / "state.ic"
         return waves
+
+    def pairs(self, trim, vctrl, count, after=0, name="pairs", room=False, save=()):
+        """Warm-up, then count calibration pairs, then after conversion frames, from one start of vctrl.
+
+        The servo's runs see the comparators as their measured load; the
+        conversions themselves run on the whole converter.
+        """
+        if self.load is None:
+            self.load = comparator_load(self)
+        first, state = self.warm(room)
+        frames = first + 2 * count + after
+        stimulus = Stimulus(frames=frames, cal=list(range(first, first + 2 * count)), trim=trim, vctrl=vctrl,
+                            input_lines=input_dc(0.0), save=CAL_VECTORS + tuple(save), load=self.load,
+                            state=state, save_state=True, **(ROOM if room else {}))
+        self.warmup = first
+        return self.checked(self.transient(stimulus, name), first, room)
 
     def trim(self, sweep):
         """Trim code at 27 C and 1.8 V, from one run of two pairs at two codes.
@@ -71,7 +94,8 @@ class Servo:
         slope, since the first pair's update shifts vctrl a little.
         """
         low, high = TRIM_CODES
-        change = frame_start(self.warmup + 2) - 2e-9
+        first, _ = self.warm(True)
+        change = frame_start(first + 2) - 2e-9
         waves = self.pairs([(0.0, low), (change, high)], sweep.middle, 2, name="trim", room=True)
         found = residue_gains(waves)
         if len(found) != 2:
@@ -117,7 +141,7 @@ class Servo:
         """vctrl's change over a hold with the clock stopped and the logic in reset,
         so that every switch, the filter switch with them, is open."""
         stimulus = Stimulus(frames=0, trim=trim, vctrl=vctrl, input_lines=input_dc(0.0), save=("v(xadc.vctrl)",),
-                            stop_clock=2.5e-9, hold=seconds, tstep=seconds / 200, reset=True)
+                            stop_clock=2.5e-9, hold=seconds, tstep=seconds / 200, reset=True, load=self.load)
         waves = self.transient(stimulus, "hold")
         values = waves["v(xadc.vctrl)"]
         start = waves.at("v(xadc.vctrl)", [waves.time[-1] / 100])[0]
@@ -225,6 +249,57 @@ def _top(waves):
     if reference <= 0 or not below.size:
         raise MeasurementError("the error amplifier's output current never falls to half on the sweep")
     return float(level[below[0]])
+
+
+LOAD_DECK = """* input and clock capacitance of the 14 comparators, in reset
+.include {header}
+.param vdd={vdd}
+.include {netlist}
+.include {root}/spice/sub_adc.spice
+vsup vdd 0 {vdd}
+vrp vrefp 0 1.3
+vrn vrefn 0 0.5
+vsp sp 0 0.9
+vsn sn 0 0.9
+vres rp 0 dc 0.9 ac 1
+vrn2 rn 0 0.9
+vclk clk 0 dc 0 ac 1
+vsel sel 0 0
+vselb selb 0 {vdd}
+xsub vdd 0 vrefp vrefn sp sn rp rn sel selb clk {ports} sub_adc
+vmux mp 0 dc 0.9 ac 1
+vmux2 mn 0 0.9
+xmux vdd 0 sp sn mp mn 0 {vdd} mop mon sub_mux
+.control
+ac lin 1 10meg 10meg
+let whole = imag(-i(vres)) / (2 * pi * 1e7)
+let switch = imag(-i(vmux)) / (2 * pi * 1e7)
+let clock = imag(-i(vclk)) / (2 * pi * 1e7)
+echo "load_whole_ff = $&whole"
+echo "load_switch_ff = $&switch"
+echo "load_clock_ff = $&clock"
+.endc
+.end
+"""
+
+
+def comparator_load(bench):
+    """The comparators' input capacitance a side (behind the input switch) and clock capacitance, in farads."""
+    conditions = bench.conditions
+    taps = " ".join(f"t{k}" for k in range(1, 15)) + " " + " ".join(f"t{k}b" for k in range(1, 15))
+    taps += " " + " ".join(f"tap{k}" for k in range(2, 31, 2))
+    text = LOAD_DECK.format(header=conditions.header, netlist=conditions.netlist, root=bench.root,
+                            vdd=conditions.vdd, ports=taps)
+    bench.runs += 1
+    log = ngspice.run(text, conditions.folder / f"{bench.runs:02d}_load", "load")
+    found = ngspice.values(log)
+    missing = {"load_whole_ff", "load_switch_ff", "load_clock_ff"} - set(found)
+    if missing:
+        raise MeasurementError(f"the load run printed no {', '.join(sorted(missing))}")
+    inputs = found["load_whole_ff"] - found["load_switch_ff"]
+    if not 0 < inputs < 5e-12 or not 0 < found["load_clock_ff"] < 5e-12:
+        raise MeasurementError(f"implausible comparator load: {inputs:.3g} F a side, {found['load_clock_ff']:.3g} F on the clock")
+    return inputs, found["load_clock_ff"]
 
 
 def trimmed(bench):

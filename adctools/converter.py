@@ -64,6 +64,9 @@ class Stimulus:
     stop_clock: float = None                                  # clock held low from this time on
     hold: float = 0.0                                         # extra time after the clock stops
     reset: bool = False                                       # logic held in reset throughout
+    load: tuple = None                                        # comparators' input and clock farads, in place of them
+    state: Path = None                                        # node voltages to start from (wrnodev)
+    save_state: bool = False
     tstep: float = 0.1e-9
 
 
@@ -124,7 +127,7 @@ def trim_source(trim, bit, vdd):
 def deck(conditions, root, stimulus, folder):
     """The text of one transient deck, and the name of its waveform file."""
     vdd = stimulus.vdd if stimulus.vdd is not None else conditions.vdd
-    stop = frame_start(stimulus.frames) + 2 * TICK
+    stop = frame_start(stimulus.frames) - 0.1e-9
     vvp = Path(root, "build/rtl/adc_cosim.vvp")
     if not vvp.exists():
         raise MeasurementError(f"{vvp} is missing: run make rtl")
@@ -151,6 +154,15 @@ def deck(conditions, root, stimulus, folder):
     lines += [
         f".param vdd={vdd}",
         f".include {conditions.netlist}",
+        f".include {Path(root, 'spice/sha.spice')}",
+        f".include {Path(root, 'spice/gain_core.spice')}",
+    ]
+    if stimulus.load is None:
+        lines.append(f".include {Path(root, 'spice/sub_adc.spice')}")
+    else:
+        lines += [f".param cmp_cin={stimulus.load[0]:.4e} cmp_cclk={stimulus.load[1]:.4e}",
+                  f".include {Path(root, 'benches/servo/sub_adc_load.spice')}"]
+    lines += [
         f".include {Path(root, 'spice/cyclic_adc.spice')}",
         ".include adc_logic.spice",
         f"vsup vdds 0 {vdd}", "rsup vdds vdd 0.2",
@@ -165,18 +177,23 @@ def deck(conditions, root, stimulus, folder):
         f"xadc vdd 0 vinp vinn vrefp vrefn vcm clk trim3 trim2 trim1 trim0 {PHASES} {THERMOMETER} cyclic_adc",
         f"xlogic clk rst_n cal {THERMOMETER} {PHASES} {CODE} valid adc_logic_cosim",
     ]
-    # the OTA's CMFB node floats at the operating point
-    lines.append(".ic v(xadc.xsha.xota.cmc)=0.83")
+    if stimulus.state is not None:
+        lines += [line for line in Path(stimulus.state).read_text().splitlines()
+                  if line.startswith(".ic ") and "xadc." in line and "xadc.vctrl)" not in line]
+    else:
+        # the OTA's CMFB node floats at the operating point
+        lines.append(".ic v(xadc.xsha.xota.cmc)=0.83")
     if stimulus.vctrl is not None:
         lines.append(f".ic v(xadc.vctrl)={stimulus.vctrl:.6f}")
     vectors = ["v(valid)"] + [f"v(code{bit})" for bit in range(10)] + list(stimulus.save)
     tmax = f" 0 {stimulus.tstep:.3e}" if stimulus.reset else ""
     lines += [
-        ".option acct klu method=gear xtrtol=7 bypass=1",
+        ".option acct klu method=gear xtrtol=7",
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         f"tran {stimulus.tstep:.3e} {stop:.6e}{tmax}",
         f"wrdata waves.txt {' '.join(vectors)}",
+        *(["wrnodev state.ic"] if stimulus.save_state else []),
         "rusage all",
         ".endc",
         ".end",
@@ -246,9 +263,9 @@ CAL_VECTORS = ("v(xadc.c1)", "v(xadc.c2)", "v(xadc.b_tie)", "v(xadc.az)", "v(xad
 
 
 def update_windows(waves):
-    """vctrl after each update window: read 2.5 ns after the filter switch opens."""
+    """vctrl after each update window: read 1 ns after the filter switch opens."""
     high = np.max(waves["v(xadc.upd)"])
-    ends = waves.crossings("v(xadc.upd)", high / 2, rising=False) + TICK / 2
+    ends = waves.crossings("v(xadc.upd)", high / 2, rising=False) + 1e-9
     ends = ends[ends <= waves.time[-1]]
     return waves.at("v(xadc.vctrl)", ends)
 

@@ -43,7 +43,7 @@ def main():
     print(f"remaining_pct = {remaining:.4f}")
     print(f"hold_droop_mv = {droop * 1e3:.4f}")
     print(f"converting_uv_per_frame = {final['per_frame'] * 1e6:.4f}")
-    print(f"warmup_ns = {frame_start(bench.warmup) * 1e9:.1f}")
+    print(f"warmup_ns = {frame_start(max(bench.warmups)) * 1e9:.1f}")
     print(f"warmup_drift_mv = {max(bench.drifts) * 1e3:.4f}")
     print(f"servo_runs = {len(point.steps)}")
     print(f"cpu_s_per_frame = {bench.ledger.per_frame:.2f}")

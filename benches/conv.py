@@ -29,12 +29,14 @@ def settled(conditions, root):
     return bench, code, point
 
 
-def convert(bench, code, vctrl, levels, input_lines, name):
-    """Conversions of consecutive frames after the warm-up; the code of frame k leaves in frame k + 1."""
-    first = bench.warmup
-    stimulus = Stimulus(frames=first + levels + 2, trim=code, vctrl=vctrl, input_lines=input_lines,
-                        save=tuple(current for current, _ in SUPPLIES) + ("v(xadc.vctrl)",))
-    waves = bench.transient(stimulus, name)
+def convert(bench, code, vctrl, levels, lines, name):
+    """Conversions of consecutive frames after the warm-up, on the whole converter, from the
+    servo's last state; the code of frame k leaves in frame k + 1."""
+    first, state = bench.warm(False)
+    stimulus = Stimulus(frames=first + levels + 2, trim=code, vctrl=vctrl, input_lines=lines(first), state=state,
+                        save=tuple(current for current, _ in SUPPLIES) + ("v(xadc.vctrl)", "v(xadc.vop)",
+                                                                           "v(xadc.von)", "v(xadc.rop)", "v(xadc.ron)"))
+    waves = bench.checked(bench.transient(stimulus, name), first, False)
     times, found = read_codes(waves, bench.conditions.vdd)
     wanted = [frame_start(first + index + 1) + 2.5 * 5e-9 for index in range(levels)]
     picked = []
@@ -69,14 +71,14 @@ def main():
         frequency = args.cycles / args.samples / FRAME
         amplitude = VR * 10 ** (-1 / 20)
         waves, codes, window = convert(bench, code, point.vctrl, args.samples,
-                                       input_sine(amplitude, frequency), "sine")
+                                       lambda first: input_sine(amplitude, frequency), "sine")
         print(f"sndr_db = {sndr_db(codes, args.cycles):.3f}")
         print(f"power_mw = {power_mw(waves, window, conditions.vdd):.4f}")
         print(f"input_mhz = {frequency / 1e6:.4f}")
         print("codes: " + " ".join(map(str, codes)), file=sys.stderr)
     else:
         levels = np.linspace(-0.94, 0.94, 16) * VR + 0.37 * LSB
-        _, codes, _ = convert(bench, code, point.vctrl, levels.size, input_steps(levels, bench.warmup), "dc")
+        _, codes, _ = convert(bench, code, point.vctrl, levels.size, lambda first: input_steps(levels, first), "dc")
         print(f"max_error_lsb = {max_error_lsb(levels / LSB, codes):.3f}")
         print("codes: " + " ".join(map(str, codes)), file=sys.stderr)
 
@@ -84,6 +86,7 @@ def main():
     print(f"vctrl_settled = {point.vctrl:.5f}")
     print(f"cpu_s_per_frame = {bench.ledger.per_frame:.2f}")
     print(f"frames = {bench.ledger.frames}")
+    print(f"warmup_drift_mv = {max(bench.drifts) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -104,8 +104,8 @@ cloadb14 t14b vss 5f
 .control
 save v(sp) v(sn) v(t1) v(t7) v(t8) v(t14) v(vrefp) v(vrefn) i(vrefp) i(vdd) v(clk)
 
-* thresholds: the first step decided high, less half a step
-tran 0.1n 505n 0 0.1n
+* thresholds: midway between the last step decided low and the next
+tran 0.1n 515n 0 0.1n
 linearize v(sp) v(sn) v(t1) v(t7) v(t8) v(t14) v(vrefp) v(vrefn) i(vrefp) i(vdd)
 let input = v(sp) - v(sn)
 let range = mean(v(vrefp)) - mean(v(vrefn))
@@ -128,17 +128,13 @@ foreach k 1 7 8 14
   if $k = 14
     let decided = v(t14)
   end
-  let j = window * 25 + 1
-  let found = 0
+  let j = window * 25
   while j < (window + 1) * 25
     let sample = 10 * (5 * j + 9.5)
-    if found = 0
-      if decided[sample] > 0.9
-        let edge = 10 * (5 * j + 6)
-        let previous = edge - 50
-        let levels[window] = 500 * (input[edge] + input[previous])
-        let found = 1
-      end
+    if decided[sample] < 0.9
+      let edge = 10 * (5 * j + 11)
+      let previous = edge - 50
+      let levels[window] = 500 * (input[edge] + input[previous])
     end
     let j = j + 1
   end

@@ -1,8 +1,5 @@
 * cyclic ADC macro, analog part; adc_logic drives the l_ phases and reads t1..t14
-
-.include sha.spice
-.include gain_core.spice
-.include sub_adc.spice
+* decks include sha.spice, gain_core.spice and sub_adc.spice ahead of this file
 
 .subckt cyclic_adc vdd vss vinp vinn vrefp vrefn vcm clk trim3 trim2 trim1 trim0
 + l_a_smp l_a_top l_az l_a_hold l_a_rst l_b_smp l_b_tie l_b_hold l_b_rst l_cmp

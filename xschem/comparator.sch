@@ -51,7 +51,7 @@ C {lab_pin.sym} 920 370 0 1 {name=l25 lab=clk}
 C {lab_pin.sym} 880 400 0 0 {name=l26 lab=inp}
 C {lab_pin.sym} 920 430 0 1 {name=l27 lab=clk}
 C {lab_pin.sym} 920 400 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 400 0 0 {name=M20 W=2 L=0.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 400 0 0 {name=M20 W=2 L=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1070 370 0 1 {name=l29 lab=clk}
 C {lab_pin.sym} 1030 400 0 0 {name=l30 lab=refp}
 C {lab_pin.sym} 1070 430 0 1 {name=l31 lab=clk}
@@ -61,13 +61,13 @@ C {lab_pin.sym} 1220 370 0 1 {name=l33 lab=clk}
 C {lab_pin.sym} 1180 400 0 0 {name=l34 lab=inn}
 C {lab_pin.sym} 1220 430 0 1 {name=l35 lab=clk}
 C {lab_pin.sym} 1220 400 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 400 0 0 {name=M22 W=2 L=0.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 400 0 0 {name=M22 W=2 L=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1370 370 0 1 {name=l37 lab=clk}
 C {lab_pin.sym} 1330 400 0 0 {name=l38 lab=refn}
 C {lab_pin.sym} 1370 430 0 1 {name=l39 lab=clk}
 C {lab_pin.sym} 1370 400 0 1 {name=l40 lab=vss}
 T {cancel the pair channel kickback} 900 460 0 0 0.2 0.2 {}
-T {length set on subadc_tran} 900 490 0 0 0.2 0.2 {}
+T {lengths set on subadc_tran thresholds} 900 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=M7 W=1 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l41 lab=latch_x}
 C {lab_pin.sym} 80 200 0 0 {name=l42 lab=latch_y}
@@ -99,12 +99,12 @@ C {lab_pin.sym} 380 -100 0 0 {name=l62 lab=clk}
 C {lab_pin.sym} 420 -130 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 420 -100 0 1 {name=l64 lab=vdd}
 T {drains recharge through the latch nfets} 100 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -100 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -100 0 0 {name=M13 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 920 -70 0 1 {name=l65 lab=outp}
 C {lab_pin.sym} 880 -100 0 0 {name=l66 lab=latch_x}
 C {lab_pin.sym} 920 -130 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 920 -100 0 1 {name=l68 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 -100 0 0 {name=M14 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1320 -70 0 1 {name=l69 lab=outn}
 C {lab_pin.sym} 1280 -100 0 0 {name=l70 lab=latch_y}
 C {lab_pin.sym} 1320 -130 0 1 {name=l71 lab=vdd}
@@ -130,6 +130,7 @@ C {lab_pin.sym} 1280 200 0 0 {name=l86 lab=outp}
 C {lab_pin.sym} 1320 230 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1320 200 0 1 {name=l88 lab=vss}
 T {weak keeper: set pfet wins} 900 260 0 0 0.2 0.2 {}
+T {hvt: off while both latch nodes sag} 900 -160 0 0 0.2 0.2 {}
 C {capa.sym} 700 50 0 0 {name=C1 m=1 value=1f}
 C {lab_pin.sym} 700 20 0 0 {name=l89 lab=latch_x}
 C {lab_pin.sym} 700 80 0 0 {name=l90 lab=vss}
