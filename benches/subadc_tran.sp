@@ -111,7 +111,6 @@ let input = v(sp) - v(sn)
 let range = mean(v(vrefp)) - mean(v(vrefn))
 let string_ua = -1e6 * mean(i(vrefp))
 let supply_ua = -1e6 * mean(i(vdd))
-let outputs = vector(4)
 let levels = vector(4)
 let targets = vector(4)
 let window = 0
@@ -162,6 +161,7 @@ alterparam centre=$&shift8
 reset
 tran 0.01n 40n 0 0.1n
 linearize v(t8) v(clk)
+* from the clk edge at 26 ns, half swing 50 ps later
 let after = 2601
 let tdec_ns = 99
 while after < 3500

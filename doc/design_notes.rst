@@ -111,6 +111,23 @@ Simulator behaviour
 Sub-ADC
 -------
 
+Kickback on the shared comparator inputs
+   The 14 dynamic comparators hang on one pair of nodes behind about 1 kohm (source and input switch).
+   Each clock edge moves them by hundreds of mV, and the split tails, floating up during reset, recharge them after the edge.
+   A StrongARM with split clocked tails and no compensation kicked op by -330 mV and put thresholds 48 to 76 mV off.
+   Four clock-driven dummy devices on the inputs cancel most of the charge; the thresholds are within 9.4 mV at tt, but the cancellation is steep in the dummies' length and does not hold at ss and ff (subadc_tran).
+
+Triode-input latch
+   The first comparator acted on the latch only through a 0.1 to 0.2 V shift of its sources, so the latch's own mismatch was multiplied by about 7; a mismatch sample decided at random within +-20 mV.
+   Replaced by the StrongARM above.
+
+Tail-less StrongARM
+   With its sources at vss and W = 0.5, L = 4 um inputs (about 10 uA) it made no decision at 1 mV within 2.5 ns; enough speed needed about 60 uA of static current a comparator.
+
+Output latch hysteresis
+   Set devices driven straight from the latch nodes conducted while both nodes sagged to about 0.8 V during integration, and coupled back: +-1.5 mV of hysteresis.
+   hvt set devices; wider ones are faster at ss but worsen the thresholds at tt.
+
 Kickback of a two-pair StrongARM
    Each pair's tail floated up during reset and was pulled down at the clock edge by a swing that followed that pair's common mode; the 14 comparators pulled one input down by 430 mV, and comparator 1 read high 46 mV below its threshold.
    Replaced by a latch whose inputs work as resistors into its sources.

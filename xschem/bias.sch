@@ -45,19 +45,19 @@ C {lab_pin.sym} 1600 -30 0 0 {name=l19 lab=pg}
 C {lab_pin.sym} 1600 30 0 0 {name=l20 lab=pcas}
 C {lab_pin.sym} 1580 0 0 0 {name=l21 lab=vss}
 T {splits vsd of M6 and M7} 1640 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 240 0 0 {name=M4 W=30 L=3 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 240 0 0 {name=M4 W=20 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l22 lab=src1}
 C {lab_pin.sym} 20 210 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} -20 240 0 0 {name=l24 lab=pg}
 C {lab_pin.sym} 20 240 0 0 {name=l25 lab=vdd}
-T {l=3: vdsat 0.15 v, matching} 40 290 0 0 0.2 0.2 {}
+T {l=2: light pg for start-up} 40 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 240 0 0 {name=M5 W=40 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 270 0 0 {name=l26 lab=ncas}
 C {lab_pin.sym} 340 210 0 0 {name=l27 lab=src1}
 C {lab_pin.sym} 300 240 0 0 {name=l28 lab=pcas}
 C {lab_pin.sym} 340 240 0 0 {name=l29 lab=vdd}
 T {l=1: cascode gain 70} 360 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 240 0 0 {name=M6 W=30 L=3 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 240 0 0 {name=M6 W=20 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 270 0 0 {name=l30 lab=src2}
 C {lab_pin.sym} 660 210 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 620 240 0 0 {name=l32 lab=pg}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 980 270 0 0 {name=l34 lab=pg}
 C {lab_pin.sym} 980 210 0 0 {name=l35 lab=src2}
 C {lab_pin.sym} 940 240 0 0 {name=l36 lab=pcas}
 C {lab_pin.sym} 980 240 0 0 {name=l37 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=M8 W=60 L=3 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=M8 W=40 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 510 0 0 {name=l38 lab=src_ota}
 C {lab_pin.sym} 20 450 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} -20 480 0 0 {name=l40 lab=pg}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 340 510 0 0 {name=l42 lab=ib_ota}
 C {lab_pin.sym} 340 450 0 0 {name=l43 lab=src_ota}
 C {lab_pin.sym} 300 480 0 0 {name=l44 lab=pcas}
 C {lab_pin.sym} 340 480 0 0 {name=l45 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 480 0 0 {name=M10 W=60 L=3 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 480 0 0 {name=M10 W=40 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 510 0 0 {name=l46 lab=src_res}
 C {lab_pin.sym} 660 450 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 620 480 0 0 {name=l48 lab=pg}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 980 510 0 0 {name=l50 lab=ib_res}
 C {lab_pin.sym} 980 450 0 0 {name=l51 lab=src_res}
 C {lab_pin.sym} 940 480 0 0 {name=l52 lab=pcas}
 C {lab_pin.sym} 980 480 0 0 {name=l53 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 480 0 0 {name=M12 W=60 L=3 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 480 0 0 {name=M12 W=40 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 510 0 0 {name=l54 lab=src_err}
 C {lab_pin.sym} 1300 450 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 1260 480 0 0 {name=l56 lab=pg}
@@ -98,58 +98,65 @@ C {lab_pin.sym} 1620 510 0 0 {name=l58 lab=ib_err}
 C {lab_pin.sym} 1620 450 0 0 {name=l59 lab=src_err}
 C {lab_pin.sym} 1580 480 0 0 {name=l60 lab=pcas}
 C {lab_pin.sym} 1620 480 0 0 {name=l61 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=M14 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 750 0 0 {name=l62 lab=st}
-C {lab_pin.sym} 20 690 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} -20 720 0 0 {name=l64 lab=vss}
-C {lab_pin.sym} 20 720 0 0 {name=l65 lab=vdd}
+C {capa.sym} 1280 240 0 0 {name=C2 m=1 value=5f}
+C {lab_pin.sym} 1280 210 0 0 {name=l62 lab=pg}
+C {lab_pin.sym} 1280 270 0 0 {name=l63 lab=vss}
+C {capa.sym} 1600 240 0 0 {name=C3 m=1 value=5f}
+C {lab_pin.sym} 1600 210 0 0 {name=l64 lab=pcas}
+C {lab_pin.sym} 1600 270 0 0 {name=l65 lab=vss}
+T {wire load estimate} 1320 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=M14 W=0.42 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 750 0 0 {name=l66 lab=st}
+C {lab_pin.sym} 20 690 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} -20 720 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} 20 720 0 0 {name=l69 lab=vdd}
 T {start-up: weak pull-up} 40 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 720 0 0 {name=M15 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 340 690 0 0 {name=l66 lab=st}
-C {lab_pin.sym} 340 750 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 300 720 0 0 {name=l68 lab=ng}
-C {lab_pin.sym} 340 720 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 640 720 0 0 {name=M16 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 690 0 0 {name=l70 lab=pg}
-C {lab_pin.sym} 660 750 0 0 {name=l71 lab=ng}
-C {lab_pin.sym} 620 720 0 0 {name=l72 lab=st}
-C {lab_pin.sym} 660 720 0 0 {name=l73 lab=vss}
-T {kicks the core on} 680 770 0 0 0.2 0.2 {}
+C {lab_pin.sym} 340 690 0 0 {name=l70 lab=st}
+C {lab_pin.sym} 340 750 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 300 720 0 0 {name=l72 lab=ng}
+C {lab_pin.sym} 340 720 0 0 {name=l73 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 640 720 0 0 {name=M16 W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 690 0 0 {name=l74 lab=pg}
+C {lab_pin.sym} 660 750 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 620 720 0 0 {name=l76 lab=st}
+C {lab_pin.sym} 660 720 0 0 {name=l77 lab=vss}
+T {weak kick: no overshoot} 680 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 960 0 0 {name=R4 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 930 0 0 {name=l74 lab=vrefp}
-C {lab_pin.sym} 0 990 0 0 {name=l75 lab=d4}
-C {lab_pin.sym} -20 960 0 0 {name=l76 lab=vss}
+C {lab_pin.sym} 0 930 0 0 {name=l78 lab=vrefp}
+C {lab_pin.sym} 0 990 0 0 {name=l79 lab=d4}
+C {lab_pin.sym} -20 960 0 0 {name=l80 lab=vss}
 T {vcmo divider, 5 of 8} 40 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 960 0 0 {name=R5 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 320 930 0 0 {name=l77 lab=d4}
-C {lab_pin.sym} 320 990 0 0 {name=l78 lab=d3}
-C {lab_pin.sym} 300 960 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 320 930 0 0 {name=l81 lab=d4}
+C {lab_pin.sym} 320 990 0 0 {name=l82 lab=d3}
+C {lab_pin.sym} 300 960 0 0 {name=l83 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 640 960 0 0 {name=R6 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 640 930 0 0 {name=l80 lab=d3}
-C {lab_pin.sym} 640 990 0 0 {name=l81 lab=d2}
-C {lab_pin.sym} 620 960 0 0 {name=l82 lab=vss}
+C {lab_pin.sym} 640 930 0 0 {name=l84 lab=d3}
+C {lab_pin.sym} 640 990 0 0 {name=l85 lab=d2}
+C {lab_pin.sym} 620 960 0 0 {name=l86 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 960 960 0 0 {name=R7 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 960 930 0 0 {name=l83 lab=d2}
-C {lab_pin.sym} 960 990 0 0 {name=l84 lab=d1}
-C {lab_pin.sym} 940 960 0 0 {name=l85 lab=vss}
+C {lab_pin.sym} 960 930 0 0 {name=l87 lab=d2}
+C {lab_pin.sym} 960 990 0 0 {name=l88 lab=d1}
+C {lab_pin.sym} 940 960 0 0 {name=l89 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1280 960 0 0 {name=R8 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1280 930 0 0 {name=l86 lab=d1}
-C {lab_pin.sym} 1280 990 0 0 {name=l87 lab=vcmo}
-C {lab_pin.sym} 1260 960 0 0 {name=l88 lab=vss}
+C {lab_pin.sym} 1280 930 0 0 {name=l90 lab=d1}
+C {lab_pin.sym} 1280 990 0 0 {name=l91 lab=vcmo}
+C {lab_pin.sym} 1260 960 0 0 {name=l92 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R9 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1170 0 0 {name=l89 lab=vcmo}
-C {lab_pin.sym} 0 1230 0 0 {name=l90 lab=e2}
-C {lab_pin.sym} -20 1200 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} 0 1170 0 0 {name=l93 lab=vcmo}
+C {lab_pin.sym} 0 1230 0 0 {name=l94 lab=e2}
+C {lab_pin.sym} -20 1200 0 0 {name=l95 lab=vss}
 T {3 of 8} 40 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 1200 0 0 {name=R10 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 320 1170 0 0 {name=l92 lab=e2}
-C {lab_pin.sym} 320 1230 0 0 {name=l93 lab=e1}
-C {lab_pin.sym} 300 1200 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 320 1170 0 0 {name=l96 lab=e2}
+C {lab_pin.sym} 320 1230 0 0 {name=l97 lab=e1}
+C {lab_pin.sym} 300 1200 0 0 {name=l98 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 640 1200 0 0 {name=R11 W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 640 1170 0 0 {name=l95 lab=e1}
-C {lab_pin.sym} 640 1230 0 0 {name=l96 lab=vrefn}
-C {lab_pin.sym} 620 1200 0 0 {name=l97 lab=vss}
+C {lab_pin.sym} 640 1170 0 0 {name=l99 lab=e1}
+C {lab_pin.sym} 640 1230 0 0 {name=l100 lab=vrefn}
+C {lab_pin.sym} 620 1200 0 0 {name=l101 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1200 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 960 1170 0 0 {name=l98 lab=vcmo}
-C {lab_pin.sym} 960 1230 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 960 1170 0 0 {name=l102 lab=vcmo}
+C {lab_pin.sym} 960 1230 0 0 {name=l103 lab=vss}
 T {holds vcmo against cmfb kicks} 1000 1250 0 0 0.2 0.2 {}

@@ -99,12 +99,12 @@ C {lab_pin.sym} 380 -100 0 0 {name=l62 lab=clk}
 C {lab_pin.sym} 420 -130 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 420 -100 0 1 {name=l64 lab=vdd}
 T {drains recharge through the latch nfets} 100 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -100 0 0 {name=M13 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -100 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 920 -70 0 1 {name=l65 lab=outp}
 C {lab_pin.sym} 880 -100 0 0 {name=l66 lab=latch_x}
 C {lab_pin.sym} 920 -130 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 920 -100 0 1 {name=l68 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 -100 0 0 {name=M14 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 -100 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1320 -70 0 1 {name=l69 lab=outn}
 C {lab_pin.sym} 1280 -100 0 0 {name=l70 lab=latch_y}
 C {lab_pin.sym} 1320 -130 0 1 {name=l71 lab=vdd}
