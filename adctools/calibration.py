@@ -109,9 +109,10 @@ class Servo:
         return code, gains
 
     def check(self, code, sweep):
-        """Gain at the chosen code, one pair at 27 C and 1.8 V, moved to the middle of the range."""
+        """Gain at the chosen code, one pair at 27 C and 1.8 V, moved to the middle of the range,
+        and how far vctrl moved from its start before the pair."""
         pair = residue_gains(self.pairs(code, sweep.middle, 1, name="trim_check", room=True))[0]
-        return pair.gain + sweep.slope(pair.vctrl) * (sweep.middle - pair.vctrl)
+        return pair.gain + sweep.slope(pair.vctrl) * (sweep.middle - pair.vctrl), pair.vctrl - sweep.middle
 
     def step(self, trim, start):
         """The servo step near a start of vctrl, from two pairs; also the first pair's gain."""
@@ -306,9 +307,9 @@ def trimmed(bench):
     """The room trim and its check, then the settling point at the bench's own corner."""
     room = servo_range(bench, room=True)
     code, gains = bench.trim(room)
-    gains["check"] = bench.check(code, room)
+    gains["check"], drift = bench.check(code, room)
     here = servo_range(bench, trim=code)
-    point = bench.settle(code, here.estimate)
+    point = bench.settle(code, here.estimate - drift)
     return code, gains, here, point
 
 

@@ -9,6 +9,8 @@ factor is -dg/dv, the share of the error that one update removes.
 import dataclasses
 import math
 
+import numpy as np
+
 from . import MeasurementError
 
 
@@ -40,35 +42,57 @@ def step_from_windows(start, windows):
     return Step(start, values[0], values[1] - values[0])
 
 
-def find(run, low, high, bracket=0.010, most=8):
+def find(run, low, high, bracket=0.010, most=8, reach=0.05):
     """Secant steps between bracketing starts until the bracket is within +-bracket.
 
-    run(v0) returns a Step. Each new start lies half a bracket past the
-    secant estimate, on the side of the farther end, so that a curved g(v)
-    can't hold one end still.
+    run(v0) returns a Step. The first update window lies away from the start
+    (warm-up drift and the first update), so every new start is placed by a
+    straight-line fit of window against start, to put its window where the
+    search wants it. Starts that don't bracket the settling point are
+    extended by reach past the secant estimate; inside a bracket, each new
+    window is aimed half a bracket past the estimate, towards the farther
+    end, so that a curved g(v) can't hold one end still.
     """
     steps = [run(low), run(high)]
-    lower, upper = sorted(steps, key=lambda step: step.at)
-    if not lower.change > 0 > upper.change:
-        raise MeasurementError(
-            f"the starts {low:.3f} V and {high:.3f} V do not bracket the settling point "
-            f"({lower.change * 1e3:+.2f} mV a pair at {lower.at:.4f} V, {upper.change * 1e3:+.2f} at {upper.at:.4f} V)")
-    while upper.at - lower.at > 2 * bracket:
-        if len(steps) >= most + 2:
-            raise MeasurementError(f"no bracket within +-{bracket * 1e3:.0f} mV after {most} secant steps")
-        slope = (upper.change - lower.change) / (upper.at - lower.at)
-        estimate = lower.at - lower.change / slope
-        # aim half a bracket past the estimate, towards the farther end, so
-        # that the end near the estimate is not the only one to move
-        side = 1 if upper.at - estimate > estimate - lower.at else -1
-        spread = 1 + slope
-        spread = math.copysign(max(abs(spread), 0.2), spread)
-        middle = run(estimate + side * min(bracket / 2 / abs(spread), 3 * bracket) * math.copysign(1, spread))
-        steps.append(middle)
-        if middle.change > 0:
-            lower = middle
+
+    def start_for(target):
+        starts = np.array([step.start for step in steps])
+        windows = np.array([step.at for step in steps])
+        if np.ptp(starts) == 0:
+            return target - float(np.mean(windows - starts))
+        slope, offset = np.polyfit(starts, windows, 1)
+        if abs(slope) < 0.1:
+            raise MeasurementError("the first update window hardly follows the start of vctrl")
+        return (target - offset) / slope
+
+    while True:
+        rising = [step for step in steps if step.change > 0]
+        falling = [step for step in steps if step.change <= 0]
+        if rising and falling:
+            lower = max(rising, key=lambda step: step.at)
+            upper = min(falling, key=lambda step: step.at)
+            if upper.at - lower.at <= 2 * bracket:
+                break
+            slope = (upper.change - lower.change) / (upper.at - lower.at)
+            estimate = lower.at - lower.change / slope
+            side = 1 if upper.at - estimate > estimate - lower.at else -1
+            target = estimate + side * bracket / 2
         else:
-            upper = middle
+            near = sorted(steps, key=lambda step: abs(step.change))[:2]
+            if near[0].at == near[1].at or near[0].change == near[1].change:
+                raise MeasurementError("two servo steps alike: no secant through them")
+            slope = (near[1].change - near[0].change) / (near[1].at - near[0].at)
+            if slope >= 0:
+                raise MeasurementError(
+                    f"the servo step grows with vctrl ({slope * 1e3:+.2f} mV a pair per V): no settling point near "
+                    + ", ".join(f"{step.at:.4f} V" for step in steps))
+            estimate = near[0].at - near[0].change / slope
+            target = estimate + (reach if falling == [] else -reach)
+        if len(steps) >= most + 2:
+            raise MeasurementError(
+                f"no bracket within +-{bracket * 1e3:.0f} mV after {most} more runs; steps "
+                + ", ".join(f"{step.change * 1e3:+.2f} mV at {step.at:.4f} V" for step in steps))
+        steps.append(run(start_for(target)))
     slope = (upper.change - lower.change) / (upper.at - lower.at)
     point = lower.at - lower.change / slope
     _check_signs(point, steps)

@@ -17,7 +17,7 @@ def main():
     code, gains = bench.trim(room)
     for tried, gain in sorted(gains.items()):
         print(f"gain_code{tried} = {gain:.5f}")
-    print(f"gain_check = {bench.check(code, room):.5f}")
+    print(f"gain_check = {bench.check(code, room)[0]:.5f}")
     print(f"vctrl_middle = {room.middle:.4f}")
     print(f"trim_code = {code}")
 

@@ -104,6 +104,22 @@ Bias start-up
    The start-up's sense transistor was too weak to leave the zero-current state.
    An lvt device, W = 4 um.
 
+Bias supply sensitivity
+   The uncascoded bias delivered 15.8 uA where 20 uA was asked, and moved +4.6% from 1.71 to 1.89 V, which moved the residue gain about 3% over the supply range.
+   Cascoded mirrors: 20.15 uA at tt and 0.19 to 0.28% over the supply range at every corner (bias_dc).
+
+pfet_01v8 threshold
+   At 10 uA the regular PMOS needs 1.26 V of gate drive in these models, which left no room for a cascode under the mirror's gate.
+   lvt PMOS for the mirrors and cascodes.
+
+Bias cascode bias
+   Two stacked NMOS diodes put the cascode gate at 1.3 V at ss, 0 C; a cascode weaker than the reference device pushed the gm device into triode (1.4 uA at 1.71 V).
+   A resistor above the reference diode sets the cascode gate, and the cascode matches the reference device.
+
+Bias start-up kick
+   The old kick into the NMOS gate cut itself off before the PMOS gate came down, and at ss, 0 C the bias took 1.5 us; a stronger kick drove the core to 3 to 4 times its current.
+   A small long device pulls the PMOS gate down; start-up takes 409 to 774 ns over the corners (startup).
+
 Simulator behaviour
    The sign-off tool runs ngspice with ``ngbehavior=hsa``; the same deck in plain ngspice gave a gain of 7.72 where the sign-off run gave 8.39.
    Every figure is taken through the sign-off tool, and hand runs use its start-up file.

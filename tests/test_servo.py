@@ -1,17 +1,20 @@
+import math
+
 import pytest
 
 from adctools import MeasurementError
 from adctools.servo import find, step_from_windows
 
 
-def loop(settle, factor, curve=0.0):
-    """A servo whose update maps v to v - factor (v - settle) - curve (v - settle)^2."""
+def loop(settle, factor, curve=0.0, warmup=0.0):
+    """A servo whose update maps v to v - factor (v - settle) - curve (v - settle)^2,
+    started at start + warmup (the drift of vctrl before the first pair)."""
 
     def update(value):
         return value - factor * (value - settle) - curve * (value - settle) ** 2
 
     def run(start):
-        first = update(start)
+        first = update(start + warmup)
         return step_from_windows(start, [first, update(first)])
 
     return run
@@ -36,9 +39,26 @@ def test_ringing_loop_reads_above_one():
     assert found.loop_factor == pytest.approx(1.3, rel=0.02)
 
 
-def test_starts_that_do_not_bracket_fail():
-    with pytest.raises(MeasurementError, match="bracket"):
-        find(loop(1.20, 0.1), 0.90, 1.00)
+def test_starts_below_the_point_are_extended():
+    found = find(loop(1.20, 0.1), 0.90, 1.00)
+    assert found.vctrl == pytest.approx(1.20, abs=1e-3)
+
+
+def test_drift_before_the_first_pair_is_allowed_for():
+    # vctrl falls 40 mV before the first update window, as in the converter
+    found = find(loop(1.12, 0.07, warmup=-0.04), 1.05, 1.15)
+    assert found.vctrl == pytest.approx(1.12, abs=1e-3)
+    assert found.loop_factor == pytest.approx(0.07, rel=0.02)
+
+
+def test_point_out_of_reach_fails():
+    # the gain never reaches its target: the step shrinks but keeps its sign
+    def run(start):
+        first = start + 0.005 * math.exp(-4 * start)
+        return step_from_windows(start, [first, first + 0.005 * math.exp(-4 * first)])
+
+    with pytest.raises(MeasurementError, match="no bracket"):
+        find(run, 0.90, 1.00, most=4)
 
 
 def test_wrong_sign_loop_fails():
