@@ -12,8 +12,9 @@ from .converter import (CAL_VECTORS, FRAME, VR, Stimulus, common_mode_drift, cpu
                         input_dc, residue_gains, simulate, update_windows)
 
 TARGET = 8.0
-WARMUP = 5            # frames with cal low before the first pair, from the operating point
-SHORT_WARMUP = 2      # the same from a saved state of an earlier run at the same conditions
+WARMUP = 7            # frames with cal low before the first pair, from the operating point
+SHORT_WARMUP = 3      # the same from a saved state of an earlier run at the same conditions
+MORE_WARMUP = 4       # frames added, up to twice, to a run whose common modes still move
 DRIFT_LIMIT = 1e-4    # common modes move less than 0.1 mV a frame by the end of the warm-up
 TRIM_CODES = (4, 12)
 ROOM = {"temp": 27.0, "vdd": 1.8}
@@ -60,16 +61,25 @@ class Servo:
         state = self.states.get(room)
         return (SHORT_WARMUP if state else WARMUP), state
 
-    def checked(self, waves, first, room):
-        """Hold the run to the warm-up rule, and keep its final state for the next run."""
-        drift = common_mode_drift(waves, range(first - 2, first))
+    def warmed(self, make, room, name):
+        """Run make(first) with longer warm-ups until the common modes move less than
+        DRIFT_LIMIT a frame at its end; keep the run's final state for the next run."""
+        first, state = self.warm(room)
+        for attempt in range(3):
+            stimulus = make(first, state)
+            waves = self.transient(stimulus, name)
+            drift = common_mode_drift(waves, range(first - 2, first))
+            if drift <= DRIFT_LIMIT:
+                break
+            first += MORE_WARMUP
+        else:
+            raise MeasurementError(f"the common modes still move {drift * 1e3:.3f} mV a frame after "
+                                   f"{first - MORE_WARMUP} warm-up frames")
         self.drifts.append(drift)
         self.warmups.append(first)
-        if drift > DRIFT_LIMIT:
-            raise MeasurementError(f"the common modes still move {drift * 1e3:.3f} mV a frame after "
-                                   f"{first} warm-up frames")
+        self.warmup = first
         self.states[room] = self.last_folder / "state.ic"
-        return waves
+        return waves, first
 
     def pairs(self, trim, vctrl, count, after=0, name="pairs", room=False, save=()):
         """Warm-up, then count calibration pairs, then after conversion frames, from one start of vctrl.
@@ -79,13 +89,15 @@ class Servo:
         """
         if self.load is None:
             self.load = comparator_load(self)
-        first, state = self.warm(room)
-        frames = first + 2 * count + after
-        stimulus = Stimulus(frames=frames, cal=list(range(first, first + 2 * count)), trim=trim, vctrl=vctrl,
-                            input_lines=input_dc(0.0), save=CAL_VECTORS + tuple(save), load=self.load,
-                            state=state, save_state=True, **(ROOM if room else {}))
-        self.warmup = first
-        return self.checked(self.transient(stimulus, name), first, room)
+
+        def make(first, state):
+            shifted = trim if isinstance(trim, int) else [(0.0, trim[0][1])] + [
+                (when + frame_start(first) - frame_start(0), code) for when, code in trim[1:]]
+            return Stimulus(frames=first + 2 * count + after, cal=list(range(first, first + 2 * count)),
+                            trim=shifted, vctrl=vctrl, input_lines=input_dc(0.0), save=CAL_VECTORS + tuple(save),
+                            load=self.load, state=state, save_state=True, **(ROOM if room else {}))
+
+        return self.warmed(make, room, name)[0]
 
     def trim(self, sweep):
         """Trim code at 27 C and 1.8 V, from one run of two pairs at two codes.
@@ -94,8 +106,8 @@ class Servo:
         slope, since the first pair's update shifts vctrl a little.
         """
         low, high = TRIM_CODES
-        first, _ = self.warm(True)
-        change = frame_start(first + 2) - 2e-9
+        # the code changes after the first pair's update, timed from frame 0 and moved with the warm-up
+        change = frame_start(2) - 2e-9
         waves = self.pairs([(0.0, low), (change, high)], sweep.middle, 2, name="trim", room=True)
         found = residue_gains(waves)
         if len(found) != 2:

@@ -13,8 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from adctools import MeasurementError  # noqa: E402
 from adctools.calibration import Servo, trimmed  # noqa: E402
-from adctools.converter import (FRAME, LSB, VR, Conditions, Stimulus, frame_start, input_sine,  # noqa: E402
-                                input_steps)
+from adctools.converter import (FRAME, LSB, TICK, VR, Conditions, Stimulus, frame_start,  # noqa: E402
+                                input_sine, input_steps)
 from adctools.linearity import max_error_lsb  # noqa: E402
 from adctools.spectrum import sndr_db  # noqa: E402
 from adctools.wave import codes as read_codes  # noqa: E402
@@ -32,11 +32,12 @@ def settled(conditions, root):
 def convert(bench, code, vctrl, levels, lines, name):
     """Conversions of consecutive frames after the warm-up, on the whole converter, from the
     servo's last state; the code of frame k leaves in frame k + 1."""
-    first, state = bench.warm(False)
-    stimulus = Stimulus(frames=first + levels + 2, trim=code, vctrl=vctrl, input_lines=lines(first), state=state,
+    def make(first, state):
+        return Stimulus(frames=first + levels + 2, trim=code, vctrl=vctrl, input_lines=lines(first), state=state,
                         save=tuple(current for current, _ in SUPPLIES) + ("v(xadc.vctrl)", "v(xadc.vop)",
                                                                            "v(xadc.von)", "v(xadc.rop)", "v(xadc.ron)"))
-    waves = bench.checked(bench.transient(stimulus, name), first, False)
+
+    waves, first = bench.warmed(make, False, name)
     times, found = read_codes(waves, bench.conditions.vdd)
     wanted = [frame_start(first + index + 1) + 2.5 * 5e-9 for index in range(levels)]
     picked = []
@@ -71,7 +72,8 @@ def main():
         frequency = args.cycles / args.samples / FRAME
         amplitude = VR * 10 ** (-1 / 20)
         waves, codes, window = convert(bench, code, point.vctrl, args.samples,
-                                       lambda first: input_sine(amplitude, frequency), "sine")
+                                       lambda first: input_sine(amplitude, frequency, frame_start(first) - 2 * TICK),
+                                       "sine")
         print(f"sndr_db = {sndr_db(codes, args.cycles):.3f}")
         print(f"power_mw = {power_mw(waves, window, conditions.vdd):.4f}")
         print(f"input_mhz = {frequency / 1e6:.4f}")
