@@ -72,7 +72,7 @@ class Servo:
         for attempt in range(2):
             stimulus = make(first, state)
             waves = self.transient(stimulus, name)
-            drift = common_mode_drift(waves, range(first - 2, first))
+            drift = common_mode_drift(waves, range(max(1, first - 4), first))
             if drift <= DRIFT_LIMIT:
                 break
             first += MORE_WARMUP

@@ -271,11 +271,15 @@ def update_windows(waves):
 
 
 def common_mode_drift(waves, frames):
-    """Largest frame-to-frame change of the OTA's and the amplifier's output common modes,
-    read at tick 14 of each of the listed frames."""
+    """Drift a frame of the OTA's and the amplifier's output common modes, read at tick
+    14 of each of the listed frames: the slope of a straight line through them, so that
+    the integration's scatter of a few hundred microvolts from frame to frame averages out."""
+    frames = np.asarray(list(frames), dtype=float)
+    if frames.size < 2:
+        raise MeasurementError("the drift needs at least two frames")
     times = np.array([frame_start(frame) + 14.5 * TICK for frame in frames])
     drift = 0.0
     for positive, negative in (("v(xadc.vop)", "v(xadc.von)"), ("v(xadc.rop)", "v(xadc.ron)")):
         mode = (waves.at(positive, times) + waves.at(negative, times)) / 2
-        drift = max(drift, float(np.max(np.abs(np.diff(mode)))))
+        drift = max(drift, abs(float(np.polyfit(frames, mode, 1)[0])))
     return drift

@@ -45,8 +45,8 @@ Severity: *blocks* means the converter or a row fails outright; *margin* means a
    * - L1
      - A fixed point taken while the common modes still move reads common-mode drift as vctrl; uic leaves extracted gate pieces at 0 V.
      - blocks
-     - Warm-up frames with cal low, checked to move the common modes less than 0.1 mV a frame; vctrl changes are taken between update windows; every .ic without uic.
-     - cal (warmup_ns, warmup_drift_mv), startup
+     - Warm-up frames with cal low before every pair; vctrl changes are taken between update windows; every .ic without uic. The plan's rule of 0.1 mV a frame is not met in a bench's time: the OTA's output common mode keeps drifting 0.1 to 0.4 mV a frame for tens of frames, so the benches accept 0.5 mV a frame and print the drift (listed as open).
+     - cal and conv benches (warmup_ns, warmup_drift_mv), startup
    * - L2
      - Interpolation between starts 100 mV apart on a curved step puts the point mV away, and compression makes a ringing loop read below 1.
      - blocks

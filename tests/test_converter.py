@@ -34,3 +34,30 @@ def test_cal_high_over_its_frames_only():
     for frame, wanted in [(1, 0), (2, 0), (3, 1.8), (4, 1.8), (5, 0)]:
         # the logic takes cal at the end of the frame before
         assert np.interp(frame_start(frame) - TICK, times, values) == pytest.approx(wanted)
+
+
+class FakeWaves:
+    """Common modes that drift a fixed amount a frame, with alternating scatter."""
+
+    def __init__(self, drift, scatter):
+        from adctools.converter import FRAME
+        self.drift, self.scatter, self.frame = drift, scatter, FRAME
+
+    def at(self, name, times):
+        frames = np.round((np.asarray(times) - frame_start(0)) / self.frame)
+        level = 0.8 + self.drift * frames + self.scatter * (-1) ** frames
+        return level if name.endswith("p)") else level
+
+
+@pytest.mark.parametrize("drift, scatter", [(1e-4, 4e-4), (-6e-4, 2e-4), (0.0, 5e-4)])
+def test_drift_is_the_slope_not_the_scatter(drift, scatter):
+    from adctools.converter import common_mode_drift
+    found = common_mode_drift(FakeWaves(drift, scatter), range(3, 7))
+    # four frames leave 0.4 of an alternating scatter in the slope
+    assert found == pytest.approx(abs(drift), abs=0.41 * scatter)
+
+
+def test_drift_needs_two_frames():
+    from adctools.converter import common_mode_drift
+    with pytest.raises(MeasurementError):
+        common_mode_drift(FakeWaves(0, 0), [3])

@@ -27,64 +27,64 @@ C {ipin.sym} -400 760 0 0 {name=p20 lab=ev}
 C {ipin.sym} -400 800 0 0 {name=p21 lab=evb}
 C {ipin.sym} -400 840 0 0 {name=p22 lab=tie}
 C {ipin.sym} -400 880 0 0 {name=p23 lab=tieb}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=dacp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=cs}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=bp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {dac level onto bank a} 40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=M2 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {lvt: dac levels are mid rail} 40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 0 0 {name=M2 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 30 0 0 {name=l5 lab=dacp}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=csb}
 C {lab_pin.sym} 340 -30 0 0 {name=l7 lab=bp}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M3 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 0 0 0 {name=M3 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=dacn}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=cs}
 C {lab_pin.sym} 660 30 0 0 {name=l11 lab=bn}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M4 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=M4 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 30 0 0 {name=l13 lab=dacn}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=csb}
 C {lab_pin.sym} 980 -30 0 0 {name=l15 lab=bn}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=M5 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 0 0 0 {name=M5 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l17 lab=rop}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=c1}
 C {lab_pin.sym} 1300 30 0 0 {name=l19 lab=a1p}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=vss}
-T {same as bank b input switch} 1320 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M6 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {lvt: same as bank b input switch} 1320 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M6 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l21 lab=rop}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=c1b}
 C {lab_pin.sym} 1620 -30 0 0 {name=l23 lab=a1p}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 0 0 0 {name=M7 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 0 0 0 {name=M7 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 0 {name=l25 lab=ron}
 C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=c1}
 C {lab_pin.sym} 1940 30 0 0 {name=l27 lab=a1n}
 C {lab_pin.sym} 1940 0 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 0 0 0 {name=M8 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 0 0 0 {name=M8 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 30 0 0 {name=l29 lab=ron}
 C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=c1b}
 C {lab_pin.sym} 2260 -30 0 0 {name=l31 lab=a1n}
 C {lab_pin.sym} 2260 0 0 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=M9 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l33 lab=rop}
 C {lab_pin.sym} -20 240 0 0 {name=l34 lab=c2}
 C {lab_pin.sym} 20 270 0 0 {name=l35 lab=a2p}
 C {lab_pin.sym} 20 240 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 320 240 0 0 {name=M10 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 240 0 0 {name=M10 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 270 0 0 {name=l37 lab=rop}
 C {lab_pin.sym} 300 240 0 0 {name=l38 lab=c2b}
 C {lab_pin.sym} 340 210 0 0 {name=l39 lab=a2p}
 C {lab_pin.sym} 340 240 0 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 640 240 0 0 {name=M11 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 240 0 0 {name=M11 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 210 0 0 {name=l41 lab=ron}
 C {lab_pin.sym} 620 240 0 0 {name=l42 lab=c2}
 C {lab_pin.sym} 660 270 0 0 {name=l43 lab=a2n}
 C {lab_pin.sym} 660 240 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 960 240 0 0 {name=M12 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 240 0 0 {name=M12 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 270 0 0 {name=l45 lab=ron}
 C {lab_pin.sym} 940 240 0 0 {name=l46 lab=c2b}
 C {lab_pin.sym} 980 210 0 0 {name=l47 lab=a2n}
@@ -246,43 +246,43 @@ C {lab_pin.sym} 980 1170 0 0 {name=l165 lab=s2}
 C {lab_pin.sym} 940 1200 0 0 {name=l166 lab=s2b}
 C {lab_pin.sym} 980 1230 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 980 1200 0 0 {name=l168 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1200 0 0 {name=M41 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 1200 0 0 {name=M41 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 1170 0 0 {name=l169 lab=a1p}
 C {lab_pin.sym} 1260 1200 0 0 {name=l170 lab=ev}
 C {lab_pin.sym} 1300 1230 0 0 {name=l171 lab=vrefp}
 C {lab_pin.sym} 1300 1200 0 0 {name=l172 lab=vss}
 T {refs replace the samples} 1320 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=M42 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=M42 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1230 0 0 {name=l173 lab=a1p}
 C {lab_pin.sym} 1580 1200 0 0 {name=l174 lab=evb}
 C {lab_pin.sym} 1620 1170 0 0 {name=l175 lab=vrefp}
 C {lab_pin.sym} 1620 1200 0 0 {name=l176 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1200 0 0 {name=M43 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 1200 0 0 {name=M43 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1940 1170 0 0 {name=l177 lab=a2n}
 C {lab_pin.sym} 1900 1200 0 0 {name=l178 lab=ev}
 C {lab_pin.sym} 1940 1230 0 0 {name=l179 lab=vrefp}
 C {lab_pin.sym} 1940 1200 0 0 {name=l180 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 1200 0 0 {name=M44 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 1200 0 0 {name=M44 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 1230 0 0 {name=l181 lab=a2n}
 C {lab_pin.sym} 2220 1200 0 0 {name=l182 lab=evb}
 C {lab_pin.sym} 2260 1170 0 0 {name=l183 lab=vrefp}
 C {lab_pin.sym} 2260 1200 0 0 {name=l184 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=M45 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1440 0 0 {name=M45 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 0 {name=l185 lab=a1n}
 C {lab_pin.sym} -20 1440 0 0 {name=l186 lab=ev}
 C {lab_pin.sym} 20 1470 0 0 {name=l187 lab=vrefn}
 C {lab_pin.sym} 20 1440 0 0 {name=l188 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 320 1440 0 0 {name=M46 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1440 0 0 {name=M46 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 1470 0 0 {name=l189 lab=a1n}
 C {lab_pin.sym} 300 1440 0 0 {name=l190 lab=evb}
 C {lab_pin.sym} 340 1410 0 0 {name=l191 lab=vrefn}
 C {lab_pin.sym} 340 1440 0 0 {name=l192 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1440 0 0 {name=M47 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 1440 0 0 {name=M47 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 1410 0 0 {name=l193 lab=a2p}
 C {lab_pin.sym} 620 1440 0 0 {name=l194 lab=ev}
 C {lab_pin.sym} 660 1470 0 0 {name=l195 lab=vrefn}
 C {lab_pin.sym} 660 1440 0 0 {name=l196 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1440 0 0 {name=M48 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1440 0 0 {name=M48 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 1470 0 0 {name=l197 lab=a2p}
 C {lab_pin.sym} 940 1440 0 0 {name=l198 lab=evb}
 C {lab_pin.sym} 980 1410 0 0 {name=l199 lab=vrefn}
@@ -308,44 +308,44 @@ C {lab_pin.sym} 2260 1470 0 0 {name=l213 lab=ein}
 C {lab_pin.sym} 2220 1440 0 0 {name=l214 lab=tieb}
 C {lab_pin.sym} 2260 1410 0 0 {name=l215 lab=vcm}
 C {lab_pin.sym} 2260 1440 0 0 {name=l216 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1680 0 0 {name=M53 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1680 0 0 {name=M53 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1650 0 0 {name=l217 lab=a2p}
 C {lab_pin.sym} -20 1680 0 0 {name=l218 lab=c1}
 C {lab_pin.sym} 20 1710 0 0 {name=l219 lab=vcm}
 C {lab_pin.sym} 20 1680 0 0 {name=l220 lab=vss}
 T {second pair reset in c1} 40 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 1680 0 0 {name=M54 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1680 0 0 {name=M54 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 1710 0 0 {name=l221 lab=a2p}
 C {lab_pin.sym} 300 1680 0 0 {name=l222 lab=c1b}
 C {lab_pin.sym} 340 1650 0 0 {name=l223 lab=vcm}
 C {lab_pin.sym} 340 1680 0 0 {name=l224 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1680 0 0 {name=M55 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 1680 0 0 {name=M55 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 1650 0 0 {name=l225 lab=a2n}
 C {lab_pin.sym} 620 1680 0 0 {name=l226 lab=c1}
 C {lab_pin.sym} 660 1710 0 0 {name=l227 lab=vcm}
 C {lab_pin.sym} 660 1680 0 0 {name=l228 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1680 0 0 {name=M56 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1680 0 0 {name=M56 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 1710 0 0 {name=l229 lab=a2n}
 C {lab_pin.sym} 940 1680 0 0 {name=l230 lab=c1b}
 C {lab_pin.sym} 980 1650 0 0 {name=l231 lab=vcm}
 C {lab_pin.sym} 980 1680 0 0 {name=l232 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1680 0 0 {name=M57 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 1680 0 0 {name=M57 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 1650 0 0 {name=l233 lab=a1p}
 C {lab_pin.sym} 1260 1680 0 0 {name=l234 lab=r1}
 C {lab_pin.sym} 1300 1710 0 0 {name=l235 lab=vcm}
 C {lab_pin.sym} 1300 1680 0 0 {name=l236 lab=vss}
 T {first pair reset after ev} 1320 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1680 0 0 {name=M58 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1680 0 0 {name=M58 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1710 0 0 {name=l237 lab=a1p}
 C {lab_pin.sym} 1580 1680 0 0 {name=l238 lab=r1b}
 C {lab_pin.sym} 1620 1650 0 0 {name=l239 lab=vcm}
 C {lab_pin.sym} 1620 1680 0 0 {name=l240 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1680 0 0 {name=M59 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1920 1680 0 0 {name=M59 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1940 1650 0 0 {name=l241 lab=a1n}
 C {lab_pin.sym} 1900 1680 0 0 {name=l242 lab=r1}
 C {lab_pin.sym} 1940 1710 0 0 {name=l243 lab=vcm}
 C {lab_pin.sym} 1940 1680 0 0 {name=l244 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 1680 0 0 {name=M60 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 1680 0 0 {name=M60 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 1710 0 0 {name=l245 lab=a1n}
 C {lab_pin.sym} 2220 1680 0 0 {name=l246 lab=r1b}
 C {lab_pin.sym} 2260 1650 0 0 {name=l247 lab=vcm}
