@@ -24,6 +24,12 @@ THERMOMETER = " ".join(f"t{k}" for k in range(14, 0, -1))
 CODE = " ".join(f"code{bit}" for bit in range(9, -1, -1))
 
 
+# The error amplifier's gate behind its input capacitor is auto-zeroed onto vctrl
+# and shares about 40% of its charge with the filter; started elsewhere it moves
+# vctrl by tens of mV in the first pair. Its other inner nodes follow vctrl too.
+ERRAMP_NODES = ("gp", "gn", "out", "fm")
+
+
 def frame_start(frame):
     return START + frame * FRAME
 
@@ -177,14 +183,17 @@ def deck(conditions, root, stimulus, folder):
         f"xadc vdd 0 vinp vinn vrefp vrefn vcm clk trim3 trim2 trim1 trim0 {PHASES} {THERMOMETER} cyclic_adc",
         f"xlogic clk rst_n cal {THERMOMETER} {PHASES} {CODE} valid adc_logic_cosim",
     ]
+    # vctrl and the error amplifier's nodes that share charge with it start together
+    started = ["xadc.vctrl"] + [f"xadc.xcore.xerr.{node}" for node in ERRAMP_NODES]
     if stimulus.state is not None:
         lines += [line for line in Path(stimulus.state).read_text().splitlines()
-                  if line.startswith(".ic ") and "xadc." in line and "xadc.vctrl)" not in line]
+                  if line.startswith(".ic ") and "xadc." in line
+                  and not (stimulus.vctrl is not None and ("v(xadc.vctrl)" in line or "v(xadc.xcore.xerr." in line))]
     else:
         # the OTA's CMFB node floats at the operating point
         lines.append(".ic v(xadc.xsha.xota.cmc)=0.83")
     if stimulus.vctrl is not None:
-        lines.append(f".ic v(xadc.vctrl)={stimulus.vctrl:.6f}")
+        lines += [f".ic v({node})={stimulus.vctrl:.6f}" for node in started]
     vectors = ["v(valid)"] + [f"v(code{bit})" for bit in range(10)] + list(stimulus.save)
     tmax = f" 0 {stimulus.tstep:.3e}" if stimulus.reset else ""
     lines += [
