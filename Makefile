@@ -2,6 +2,10 @@ CELLS := bias bootstrap_sw sha_ota sha_bank sha_dac ref_string comparator sub_mu
          resamp cal_sw erramp phase_drv
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+# Every bench run is one single-threaded ngspice job. The sign-off tool starts
+# them in the order of the rows, the long calibration runs first; with a slot
+# for every run, the conversions start at once instead of after them.
+SIGNOFF_JOBS ?= 32
 
 .PHONY: all netlists rtl test trim sine phase_drv_sch clean
 
@@ -36,7 +40,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -39,7 +39,7 @@ It is found on transistors by ``make trim CORNER=name``, which measures the gain
 Performance
 -----------
 
-PERFORMANCE_TABLE
+The limits and the figures measured so far, each with its corners and the run that made it, are in the results table of the README, and the rows not met yet are in ``signoff/pending``.
 
 Curves
 ------
@@ -48,4 +48,4 @@ Curves
 
 .. image:: img/gain_vctrl.png
 
-Both plots are made by ``tools/plots.py`` from the run named in the performance table.
+Both plots are made by ``tools/plots.py``: the spectrum from the codes of conv_sine at tt, the gain from the range sweep of cal at tt, 0 C, trimmed, both runs of commit ec22660.

@@ -28,6 +28,15 @@ Warm-up per run
    The fixed-point search repeats the warm-up in every run, and from the operating point the common modes needed 4 to 5 frames to come within a millivolt.
    Carrying the state between runs cut the warm-up of the later runs to 3 frames.
 
+Error amplifier's gate carried between runs
+   The error amplifier's auto-zeroed gate sits behind a 1 pF input capacitor and shares about 40% of its charge with the 1.5 pF filter when the auto-zero closes.
+   Carried over from an earlier run at another vctrl, it moved vctrl by up to 57 mV in the first pair, so that a higher start gave a lower first update window and the search's starts missed their aim.
+   Each run starts the error amplifier's inner nodes at the start value of vctrl; the fixed point itself is read between update windows, so the first pair's move only shifts where the first window lands.
+
+Calibration switches at ss
+   The calibration network's DAC and storage switches were regular transmission gates; at ss, 0 C and 1.71 V they barely conducted at the mid-rail levels, and the servo's pairs read a gain of 5.4 to 6.0 that no vctrl could raise to 8.
+   Every switch of cal_sw between 0.75 and 1.3 V is an lvt gate, the storage switches equal to bank B's input switch.
+
 Input steps held the old level
    The bench's piecewise-linear input repeated the first value of the previous point, so four of six DC levels were converted at the wrong input.
    The step now ends on the new level, and a test reads the source back at each sampling instant.
@@ -80,6 +89,12 @@ Gain core
 Summing nodes wandered
    The hold switches on the calibration summing nodes were 0.42 um wide, about 25 kohm, with a 70 ns time constant, and the nodes moved about 100 mV.
    Widened to 4/8 um, and the ev switches likewise.
+
+vctrl falls while converting (open)
+   After the final pair, vctrl falls 156 to 209 uV in every converting frame (cal, ff 0 C to ff 85 C and tt), while with the clock stopped it moves only 0.03 to 0.07 mV in 100 us.
+   The filter switch is open in converting frames, so the charge must come through a path that switches every frame.
+   A likely one, not yet checked by a run, is the error amplifier's auto-zero switch between its gate and vctrl, whose gate side follows the summing nodes as they are tied and released each frame.
+   Not mended yet; gain_after_hold is open.
 
 Servo settled 2.2% low
    The error amplifier's output was a high-impedance node behind 0.9 Mohm of filter resistance and barely moved in the 12.5 ns update, so the update was set by where the output started, and the auto-zero switch's charge set that (+37 mV when it opened).

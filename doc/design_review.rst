@@ -106,6 +106,7 @@ Severity: *blocks* means the converter or a row fails outright; *margin* means a
      - The hold row is measured with the clock stopped, while in use vctrl is held for about 1000 converting frames.
      - margin
      - cal measures vctrl's change over converting frames after the final pair and uses 1000 times that per-frame change where it exceeds the stopped-clock droop.
+       The case holds for this design: vctrl falls 156 to 209 uV a converting frame against a stopped-clock droop of 0.03 to 0.07 mV in 100 us, and the row is open.
      - gain_after_hold (cal prints converting_uv_per_frame and hold_droop_mv)
    * - C4
      - The gain is read from calibration residues only, so a difference between calibration and conversion timing or reset stays unseen.

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a sign-off run's bench folders (needs matplotlib).
+"""Datasheet plots from a run's files (needs matplotlib); writes doc/img/*.png.
 
-    python3 tools/plots.py build/signoff/adc   # writes doc/img/*.png
+    python3 tools/plots.py CONV_SINE_COMMAND_LOG RANGE_GAIN_TXT
 """
 import re
 import sys
@@ -21,8 +21,7 @@ from adctools.wave import Waves  # noqa: E402
 OUT = Path(__file__).resolve().parents[1] / "doc" / "img"
 
 
-def spectrum(run):
-    log = next(run.glob("spec/conv_sine/tt*/command.log"))
+def spectrum(log):
     codes = np.array([int(word) for word in re.search(r"codes: ([\d ]+)", log.read_text())[1].split()])
     power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
     full = (512 * len(codes) / 2) ** 2
@@ -37,8 +36,7 @@ def spectrum(run):
     figure.savefig(OUT / "sine_spectrum.png", dpi=100)
 
 
-def gain_curve(run):
-    sweep = next(run.glob("spec/cal/tt*/*_range/gain.txt"), None) or next(run.glob("spec/conv_sine/tt*/*_range/gain.txt"))
+def gain_curve(sweep):
     waves = Waves(sweep)
     gain = ((waves["v(op1)"] - waves["v(on1)"]) - (waves["v(op2)"] - waves["v(on2)"])) / (VR / 4)
     figure, axes = plt.subplots(figsize=(5, 3))
@@ -52,7 +50,6 @@ def gain_curve(run):
 
 
 if __name__ == "__main__":
-    run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/adc")
     OUT.mkdir(parents=True, exist_ok=True)
-    spectrum(run)
-    gain_curve(run)
+    spectrum(Path(sys.argv[1]))
+    gain_curve(Path(sys.argv[2]))

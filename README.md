@@ -45,7 +45,59 @@ A rise of cal restarts the pairing, and a pair whose second frame would start wi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout exists yet) and from runs of commit ec22660 on this machine.
+The model rows wait for the real-number model, and the logic rows for its testbench and flow; `signoff/pending` gives the reason of every row not met.
+
+| Row | Limit | Figure | Corners | Run |
+|---|---|---|---|---|
+| conversion_typical | SNDR >= 52 dB | CONV_SINE_SNDR | tt | CONV_RUN |
+| power | <= 12 mW | CONV_SINE_POWER | tt | CONV_RUN |
+| conversion_corners | <= 2 LSB after a line fit | CONV_DC_ERR | tt, ss, ff | CONV_RUN |
+| gain_trimmed | 7.96 to 8.04 | 7.9887 (ff 0 C), 7.9885 (ff 85 C); at tt 0 C 7.9923 but the fixed point is not accepted (0.185% of gain left per update), so the row is not met | 0 and 85 C | cal, CI rehearsal |
+| gain_trimmed_mismatch | 7.96 to 8.04 | sample 1: 8.0130, fixed point not accepted (0.243%) | tt, 6 samples | cal, CI rehearsal |
+| gain_after_hold | 7.96 to 8.04 | 7.546 (ff 85 C): vctrl falls about 190 uV a converting frame | 85 C | cal, CI rehearsal |
+| vctrl_window | 0.2 to 0.8 | 0.366 (ff 0 C), 0.678 (ff 85 C), 0.429 (tt 0 C, not accepted) | 0 and 85 C | cal, CI rehearsal |
+| servo_stability | 0.01 to 1 | 0.069 to 0.143 | 0 and 85 C | cal, CI rehearsal |
+| loop_factor_noise (project) | <= 0.1 | 0.143 (ff 0 C), 0.128 (tt 0 C), 0.102 (ff 85 C), 0.069 (sample 1) | 0 and 85 C | cal, CI rehearsal |
+| resamp_bandwidth | >= 50 MHz | 71.8 (ss 85 C) to 96.7 (ff 0 C) | all six | `signoff sim ... resamp_ac` |
+| resamp_cmfb_stability | >= 45 deg | 50.2 to 52.0 | all six | `signoff sim ... resamp_ac` |
+| sha_phase_margin | >= 60 deg | 77.0 (ss 0 C) to 91.7 (ff 0 C) | all six | `signoff sim ... sha_stb` |
+| sha_cm_stability | >= 45 deg | 96.6 to 113.8 | all six | `signoff sim ... sha_stb` |
+| startup | <= 2000 ns | 409 (tt), 534 (ss), 774 (ff) | tt, ss, ff | `signoff sim ... startup` |
+| sndr_1mhz, sndr_4p9mhz, inl, inl_mismatch, model_agreement | | not built (model) | | |
+| logic_bench, logic_reset, logic_routed, slacks | | not built | | |
+
+The CI rehearsal ran `.ci/run` on a fresh clone of commit ec22660 with an empty HOME; the deck figures come from `signoff sim` on the same commit.
+
+## Benches
+
+| Bench | Kind | Figures | What it runs |
+|---|---|---|---|
+| cal | command | gain, gain_held, vctrl_pos, loop_factor | Trim at 27 C and 1.8 V, the servo's fixed point at the corner, a final closed-loop run, the 100 us hold |
+| conv_sine | command | sndr_db, power_mw | Its own trim and fixed point, then 32 conversions of a 0.94 MHz sine at -1 dBFS on the whole converter |
+| conv_dc | command | max_error_lsb | Its own trim and fixed point, then 16 DC levels from -0.94 VR to +0.94 VR on the whole converter |
+| resamp_ac | deck | bw_mhz, cmfb_pm_deg | Residue amplifier loaded by bank B and the sub-ADC, at three vctrl points in the middle 60% of the range |
+| sha_stb | deck | pm_deg, cm_pm_deg | Differential and common-mode loops of the S/H in hold, broken by double injection |
+| startup | deck | settle_ns | Supply ramp with the bias, OTA, residue amplifier and error amplifier |
+| trim | command | trim_code | The trim search of cal alone (`make trim`) |
+| drv_tran, sha_tran, gain_tran, subadc_tran, bias_dc | deck | block figures | Development benches of the blocks |
+
+The command benches share their code in `adctools/`.
+The fixed point follows the plan: runs from bracketing starts of the filter capacitor, two pairs each after a warm-up with cal low, the change of vctrl between consecutive update windows, and secant steps until the bracket is within +-10 mV.
+Each run starts from the node voltages of the previous run at the same conditions, so that its warm-up is short.
+To fit CI's time, the servo's runs see the 14 comparators as their input and clock capacitance, measured in the same bench (comparator_load), and the conversions run the whole converter with every comparator.
+This is an open item in `signoff/pending`.
+
+CPU time per 100 ns frame, on this machine, schematic at tt:
+
+| Circuit | CPU-s a frame | Run |
+|---|---|---|
+| Gain core with its bias, controls from sources | 1.9 | gain_tran, 18 frames in 36.9 s |
+| Converter with the comparators as their load (the servo's runs) | 19.5 alone, 27 to 29 with eight runs beside it | trim at tt (176 s for 9 frames); cal in the CI rehearsal of commit ec22660 |
+| Whole converter | about 42 | a 9-frame conversion of six DC levels (391 s) |
+
+Measured bench times, with eight runs side by side (CI rehearsal of commit ec22660): cal 32 to 37 minutes a point where its search took 4 or 5 runs and more where it took up to 9; resamp_ac and sha_stb a few seconds a point; startup 1 to 3 minutes.
+The whole of CI was not timed end to end in this session: the rehearsal was stopped after 37 minutes, once every cal row had a point that decided it, and the conversions were run on their own.
 
 ## Tools
 
