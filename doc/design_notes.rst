@@ -90,6 +90,11 @@ Summing nodes wandered
    The hold switches on the calibration summing nodes were 0.42 um wide, about 25 kohm, with a 70 ns time constant, and the nodes moved about 100 mV.
    Widened to 4/8 um, and the ev switches likewise.
 
+Outer decisions of the converter (open)
+   On the whole converter at tt the codes of the DC levels beyond about +-0.5 V lie 33 to 99 LSB toward mid-scale of the line through the others (conv_dc, max_error_lsb 47.1), and the top two levels both read 895.
+   The error is a whole decision or more, so the first stage's outer decisions (D1 of +-6 and +-7, thresholds at +-0.55 and +-0.65 V, DAC taps 2, 4, 28 and 30) are the place to look; the sub-ADC's own bench, with 100 ohm sources, put comparators 1 and 14 within 8 mV.
+   Not mended yet; conversion_corners is open.
+
 vctrl falls while converting (open)
    After the final pair, vctrl falls 156 to 209 uV in every converting frame (cal, ff 0 C to ff 85 C and tt), while with the clock stopped it moves only 0.03 to 0.07 mV in 100 us.
    The filter switch is open in converting frames, so the charge must come through a path that switches every frame.

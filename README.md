@@ -50,9 +50,9 @@ The model rows wait for the real-number model, and the logic rows for its testbe
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
-| conversion_typical | SNDR >= 52 dB | CONV_SINE_SNDR | tt | CONV_RUN |
-| power | <= 12 mW | CONV_SINE_POWER | tt | CONV_RUN |
-| conversion_corners | <= 2 LSB after a line fit | CONV_DC_ERR | tt, ss, ff | CONV_RUN |
+| conversion_typical | SNDR >= 52 dB | 25.8 dB, not met: the codes clip at 129 and 895 | tt | conv_sine, `signoff sim` on a fresh clone |
+| power | <= 12 mW | 5.69 mW (the logic, simulated as RTL, is not in it) | tt | conv_sine, `signoff sim` on a fresh clone |
+| conversion_corners | <= 2 LSB after a line fit | 47.1 (tt), 16.3 (ff), not met: the outer first-stage decisions are wrong; ss not finished in this session | tt, ss, ff | conv_dc, `signoff sim` on a fresh clone |
 | gain_trimmed | 7.96 to 8.04 | 7.9887 (ff 0 C), 7.9885 (ff 85 C); at tt 0 C 7.9923 but the fixed point is not accepted (0.185% of gain left per update), so the row is not met | 0 and 85 C | cal, CI rehearsal |
 | gain_trimmed_mismatch | 7.96 to 8.04 | sample 1: 8.0130, fixed point not accepted (0.243%) | tt, 6 samples | cal, CI rehearsal |
 | gain_after_hold | 7.96 to 8.04 | 7.546 (ff 85 C): vctrl falls about 190 uV a converting frame | 85 C | cal, CI rehearsal |
