@@ -97,6 +97,7 @@ CPU time per 100 ns frame, on this machine, schematic at tt:
 | Whole converter | about 42 | a 9-frame conversion of six DC levels (391 s) |
 
 Measured bench times, with eight runs side by side (CI rehearsal of commit ec22660): cal 32 to 37 minutes a point where its search took 4 or 5 runs and more where it took up to 9; resamp_ac and sha_stb a few seconds a point; startup 1 to 3 minutes.
+In CI every bench run starts within minutes (16 slots on 8 cores) and cal's runs are stopped at 50 minutes, before they finish, so its rows, all open, fail there by the time limit; the figures above are from the rehearsal.
 The whole of CI was not timed end to end in this session: the rehearsal was stopped after 37 minutes, once every cal row had a point that decided it, and the conversions were run on their own.
 
 ## Tools
