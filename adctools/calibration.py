@@ -52,9 +52,13 @@ class Servo:
         self.load = None
         self.warmups = []
 
-    def transient(self, stimulus, name):
+    def label(self, name):
+        """The next run's folder name, numbered in the order of the runs."""
         self.runs += 1
-        label = f"{self.runs:02d}_{name}"
+        return f"{self.runs:02d}_{name}"
+
+    def transient(self, stimulus, name):
+        label = self.label(name)
         waves, log = simulate(self.conditions, self.root, stimulus, label)
         self.ledger.add(log, stimulus.frames)
         self.last_folder = self.conditions.folder / label
@@ -307,8 +311,7 @@ def comparator_load(bench):
     taps += " " + " ".join(f"tap{k}" for k in range(2, 31, 2))
     text = LOAD_DECK.format(header=conditions.header, netlist=conditions.netlist, root=bench.root,
                             vdd=conditions.vdd, ports=taps)
-    bench.runs += 1
-    log = ngspice.run(text, conditions.folder / f"{bench.runs:02d}_load", "load")
+    log = ngspice.run(text, conditions.folder / bench.label("load"), "load")
     found = ngspice.values(log)
     missing = {"load_whole_ff", "load_switch_ff", "load_clock_ff"} - set(found)
     if missing:
@@ -329,6 +332,11 @@ def trimmed(bench):
     return code, gains, here, point
 
 
+def sweep_gain(waves):
+    """vctrl and the DC gain from the range sweep's two amplifiers, at the +VR/8 and -VR/8 steps."""
+    return waves.time, ((waves["v(op1)"] - waves["v(on1)"]) - (waves["v(op2)"] - waves["v(on2)"])) / (VR / 4)
+
+
 def servo_range(bench, trim=8, room=False):
     """Gain against vctrl (DC, both DAC steps) and the error amplifier's upper output limit, in one run."""
     conditions = bench.conditions
@@ -338,10 +346,7 @@ def servo_range(bench, trim=8, room=False):
     text = RANGE_DECK.format(header=conditions.header, netlist=conditions.netlist, conditions=extra, vdd=vdd,
                              above=0.8 + step, below=0.8 - step,
                              trim="\n".join(f"vtrim{bit} trim{bit} 0 {vdd if trim >> bit & 1 else 0}" for bit in range(4)))
-    bench.runs += 1
-    folder = conditions.folder / f"{bench.runs:02d}_range{'_room' if room else ''}"
+    folder = conditions.folder / bench.label("range_room" if room else "range")
     ngspice.run(text, folder, "range")
-    waves = Waves(folder / "gain.txt")
-    vctrl = waves.time
-    gain = ((waves["v(op1)"] - waves["v(on1)"]) - (waves["v(op2)"] - waves["v(on2)"])) / (VR / 4)
+    vctrl, gain = sweep_gain(Waves(folder / "gain.txt"))
     return Range(vctrl, gain, turn_on(vctrl, gain), _top(Waves(folder / "top.txt")))

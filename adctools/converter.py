@@ -215,8 +215,7 @@ def simulate(conditions, root, stimulus, name):
     folder = Path(conditions.folder, name)
     folder.mkdir(parents=True, exist_ok=True)
     log = ngspice.run(deck(conditions, root, stimulus, folder), folder, name)
-    (folder / "waves.txt").rename(folder / "waves.dat") if (folder / "waves.txt").exists() else None
-    return Waves(folder / "waves.dat"), log
+    return Waves(folder / "waves.txt"), log
 
 
 def cpu_seconds(log):

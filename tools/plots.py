@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from adctools.converter import VR  # noqa: E402
+from adctools.calibration import sweep_gain  # noqa: E402
 from adctools.wave import Waves  # noqa: E402
 
 OUT = Path(__file__).resolve().parents[1] / "doc" / "img"
@@ -37,10 +37,9 @@ def spectrum(log):
 
 
 def gain_curve(sweep):
-    waves = Waves(sweep)
-    gain = ((waves["v(op1)"] - waves["v(on1)"]) - (waves["v(op2)"] - waves["v(on2)"])) / (VR / 4)
+    vctrl, gain = sweep_gain(Waves(sweep))
     figure, axes = plt.subplots(figsize=(5, 3))
-    axes.plot(waves.time, gain)
+    axes.plot(vctrl, gain)
     axes.axhline(8, color="grey", linewidth=0.5)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("DC residue gain (V/V)")
