@@ -19,7 +19,7 @@ VR = VREFP - VREFN
 LSB = 2 * VR / 1024
 
 PHASES = ("l_a_smp l_a_top l_az l_a_hold l_a_rst l_b_smp l_b_tie l_b_hold l_b_rst l_cmp "
-          "l_cs l_c1 l_c2 l_ev l_eaz l_upd l_ovr ovp ovn")
+          "l_cs l_c1 l_c2 l_ev l_eaz l_upd l_ovr l_ovp l_ovn")
 THERMOMETER = " ".join(f"t{k}" for k in range(14, 0, -1))
 CODE = " ".join(f"code{bit}" for bit in range(9, -1, -1))
 

@@ -22,12 +22,12 @@ rt12 t12 t8 1
 rt13 t13 t8 1
 
 xlogic clk rst_n cal t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 
-+ l_a_smp l_a_top l_az l_a_hold l_a_rst l_b_smp l_b_tie l_b_hold l_b_rst l_cmp l_cs l_c1 l_c2 l_ev l_eaz l_upd l_ovr ovp ovn
++ l_a_smp l_a_top l_az l_a_hold l_a_rst l_b_smp l_b_tie l_b_hold l_b_rst l_cmp l_cs l_c1 l_c2 l_ev l_eaz l_upd l_ovr l_ovp l_ovn
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid adc_logic_cosim
 
-xdrv vdd 0 clk l_a_smp l_a_top l_az l_a_hold l_a_rst l_b_smp l_b_tie l_b_hold l_b_rst l_cs l_c1 l_c2 l_ev l_eaz l_upd l_ovr l_cmp
+xdrv vdd 0 clk l_a_smp l_a_top l_az l_a_hold l_a_rst l_b_smp l_b_tie l_b_hold l_b_rst l_cs l_c1 l_c2 l_ev l_eaz l_upd l_ovr l_ovp l_ovn l_cmp
 + a_smp a_smpb sel selb a_top a_topb az azb a_hold a_holdb a_rst a_rstb b_smp b_smpb b_tie b_tieb b_hold b_holdb b_rst b_rstb
-+ cs csb c1 c1b c2 c2b ev evb eaz eazb upd updb ovr ovrb cmpd ck1 ck1b ck2 ck2b phase_drv
++ cs csb c1 c1b c2 c2b ev evb eaz eazb upd updb ovr ovrb ovp ovpb ovn ovnb cmpd trk trkb ck1 ck1b ck2 ck2b phase_drv
 
 * switch loads
 caz az 0 40f

@@ -12,9 +12,9 @@ vaz l_az 0 pwl(0 0 200n {vdd})
 vlow low 0 0
 
 xbias vdd 0 vrefp vrefn ib_ota ib_res ib_err vcmo bias
-xdrv vdd 0 clk low low l_az low low low low low low low low low low low low low low
+xdrv vdd 0 clk low low l_az low low low low low low low low low low low low low low low low
 + a_smp a_smpb sel selb a_top a_topb az azb a_hold a_holdb a_rst a_rstb b_smp b_smpb b_tie b_tieb b_hold b_holdb
-+ b_rst b_rstb cs csb c1 c1b c2 c2b ev evb eaz eazb upd updb ovr ovrb cmpd ck1 ck1b ck2 ck2b phase_drv
++ b_rst b_rstb cs csb c1 c1b c2 c2b ev evb eaz eazb upd updb ovr ovrb ovp ovpb ovn ovnb cmpd trk trkb ck1 ck1b ck2 ck2b phase_drv
 xota vdd 0 vip vin vop von vcmo ib_ota az azb ck1 ck1b ck2 ck2b sha_ota
 cip vip 0 1.6p
 cin vin 0 1.6p

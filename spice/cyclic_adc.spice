@@ -3,15 +3,15 @@
 
 .subckt cyclic_adc vdd vss vinp vinn vrefp vrefn vcm clk trim3 trim2 trim1 trim0
 + l_a_smp l_a_top l_az l_a_hold l_a_rst l_b_smp l_b_tie l_b_hold l_b_rst l_cmp
-+ l_cs l_c1 l_c2 l_ev l_eaz l_upd l_ovr ovp ovn t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 
++ l_cs l_c1 l_c2 l_ev l_eaz l_upd l_ovr l_ovp l_ovn t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 
 
 xbias vdd vss vrefp vrefn ib_ota ib_res ib_err vcmo bias
 
 xdrv vdd vss clk l_a_smp l_a_top l_az l_a_hold l_a_rst l_b_smp l_b_tie l_b_hold l_b_rst
-+ l_cs l_c1 l_c2 l_ev l_eaz l_upd l_ovr l_cmp
++ l_cs l_c1 l_c2 l_ev l_eaz l_upd l_ovr l_ovp l_ovn l_cmp
 + a_smp a_smpb sel selb a_top a_topb az azb a_hold a_holdb a_rst a_rstb
 + b_smp b_smpb b_tie b_tieb b_hold b_holdb b_rst b_rstb
-+ cs csb c1 c1b c2 c2b ev evb eaz eazb upd updb ovr ovrb cmpd ck1 ck1b ck2 ck2b phase_drv
++ cs csb c1 c1b c2 c2b ev evb eaz eazb upd updb ovr ovrb ovp ovpb ovn ovnb cmpd trk trkb ck1 ck1b ck2 ck2b phase_drv
 
 xsha vdd vss vinp vinn rop ron vop von dacp dacn vcm vcmo ib_ota sap san
 + a_smp a_smpb a_top a_topb az azb a_hold a_holdb a_rst a_rstb
@@ -21,7 +21,7 @@ xdac vdd vss t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + t1b t2b t3b t4b t5b t6b t7b t8b t9b t10b t11b t12b t13b t14b 
 + ovr ovrb ovp ovn tap2 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30  dacp dacn sha_dac
 
-xsub vdd vss vrefp vrefn sap san rop ron sel selb cmpd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 
+xsub vdd vss vrefp vrefn sap san rop ron sel selb trk trkb cmpd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 
 + t1b t2b t3b t4b t5b t6b t7b t8b t9b t10b t11b t12b t13b t14b 
 + tap2 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30  sub_adc
 

@@ -1,4 +1,4 @@
-.subckt sub_adc vdd vss vrefp vrefn sp sn rp rn sel selb clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12
+.subckt sub_adc vdd vss vrefp vrefn sp sn rp rn sel selb trk trkb clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12
 + t13 t14 t1b t2b t3b t4b t5b t6b t7b t8b t9b t10b t11b t12b t13b t14b tap2 tap4 tap6 tap8 tap10
 + tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30
 

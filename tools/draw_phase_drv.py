@@ -11,6 +11,7 @@ PHASES = [
     ("a_smp", 1.5), ("sel", 1.0), ("a_top", 1.5), ("az", 1.5), ("a_hold", 2.5), ("a_rst", 1.5),
     ("b_smp", 1.5), ("b_tie", 1.5), ("b_hold", 2.5), ("b_rst", 1.5),
     ("cs", 1.5), ("c1", 1.0), ("c2", 1.0), ("ev", 1.5), ("eaz", 1.0), ("upd", 1.0), ("ovr", 1.0),
+    ("ovp", 1.0), ("ovn", 1.0),
 ]
 # the sub-ADC's select follows bank A's sampling phase
 SOURCE = {"sel": "a_smp"}
@@ -79,7 +80,7 @@ class Sheet:
 def draw():
     sheet = Sheet()
     inputs = ["clk"] + [f"l_{name}" for name, _ in PHASES if name not in SOURCE] + ["l_cmp"]
-    outputs = [net for name, _ in PHASES for net in (name, name + "b")] + ["cmpd", "ck1", "ck1b", "ck2", "ck2b"]
+    outputs = [net for name, _ in PHASES for net in (name, name + "b")] + ["cmpd", "trk", "trkb", "ck1", "ck1b", "ck2", "ck2b"]
     for net in ("vdd", "vss"):
         sheet.pin("iopin", -400, -200 + 40 * sheet.pins, net)
     for net in inputs:
@@ -109,6 +110,20 @@ def draw():
     sheet.lines.append(f"C {{capa.sym}} 760 {y} 0 0 {{name=CWC m=1 value=30f}}")
     sheet.label(760, y - 30, "cmpd")
     sheet.label(760, y + 30, "vss")
+
+    # comparators' track-and-hold, opened on the undelayed edge ahead of cmpd
+    y += 400
+    sheet.lines.append(TEXT.format(text="track low while the comparators evaluate: 56 switch gates", x=0, y=y - 150))
+    sheet.inverter(0, y, "l_cmp", "trk_d1", 1.0, 2.0)
+    sheet.inverter(200, y, "trk_d1", "trk_d2", 2.0, 4.0)
+    sheet.inverter(400, y, "trk_d2", "trk", 6.0, 12.0)
+    sheet.inverter(600, y, "trk_d1", "trkb", 6.0, 12.0)
+    sheet.lines.append(f"C {{capa.sym}} 760 {y} 0 0 {{name=CWT m=1 value=30f}}")
+    sheet.label(760, y - 30, "trk")
+    sheet.label(760, y + 30, "vss")
+    sheet.lines.append(f"C {{capa.sym}} 860 {y} 0 0 {{name=CWTB m=1 value=30f}}")
+    sheet.label(860, y - 30, "trkb")
+    sheet.label(860, y + 30, "vss")
 
     # cmfb clocks
     y += 400

@@ -23,46 +23,54 @@ C {ipin.sym} -400 400 0 0 {name=p16 lab=l_ev}
 C {ipin.sym} -400 440 0 0 {name=p17 lab=l_eaz}
 C {ipin.sym} -400 480 0 0 {name=p18 lab=l_upd}
 C {ipin.sym} -400 520 0 0 {name=p19 lab=l_ovr}
-C {ipin.sym} -400 560 0 0 {name=p20 lab=l_cmp}
-C {opin.sym} -400 600 0 0 {name=p21 lab=a_smp}
-C {opin.sym} -400 640 0 0 {name=p22 lab=a_smpb}
-C {opin.sym} -400 680 0 0 {name=p23 lab=sel}
-C {opin.sym} -400 720 0 0 {name=p24 lab=selb}
-C {opin.sym} -400 760 0 0 {name=p25 lab=a_top}
-C {opin.sym} -400 800 0 0 {name=p26 lab=a_topb}
-C {opin.sym} -400 840 0 0 {name=p27 lab=az}
-C {opin.sym} -400 880 0 0 {name=p28 lab=azb}
-C {opin.sym} -400 920 0 0 {name=p29 lab=a_hold}
-C {opin.sym} -400 960 0 0 {name=p30 lab=a_holdb}
-C {opin.sym} -400 1000 0 0 {name=p31 lab=a_rst}
-C {opin.sym} -400 1040 0 0 {name=p32 lab=a_rstb}
-C {opin.sym} -400 1080 0 0 {name=p33 lab=b_smp}
-C {opin.sym} -400 1120 0 0 {name=p34 lab=b_smpb}
-C {opin.sym} -400 1160 0 0 {name=p35 lab=b_tie}
-C {opin.sym} -400 1200 0 0 {name=p36 lab=b_tieb}
-C {opin.sym} -400 1240 0 0 {name=p37 lab=b_hold}
-C {opin.sym} -400 1280 0 0 {name=p38 lab=b_holdb}
-C {opin.sym} -400 1320 0 0 {name=p39 lab=b_rst}
-C {opin.sym} -400 1360 0 0 {name=p40 lab=b_rstb}
-C {opin.sym} -400 1400 0 0 {name=p41 lab=cs}
-C {opin.sym} -400 1440 0 0 {name=p42 lab=csb}
-C {opin.sym} -400 1480 0 0 {name=p43 lab=c1}
-C {opin.sym} -400 1520 0 0 {name=p44 lab=c1b}
-C {opin.sym} -400 1560 0 0 {name=p45 lab=c2}
-C {opin.sym} -400 1600 0 0 {name=p46 lab=c2b}
-C {opin.sym} -400 1640 0 0 {name=p47 lab=ev}
-C {opin.sym} -400 1680 0 0 {name=p48 lab=evb}
-C {opin.sym} -400 1720 0 0 {name=p49 lab=eaz}
-C {opin.sym} -400 1760 0 0 {name=p50 lab=eazb}
-C {opin.sym} -400 1800 0 0 {name=p51 lab=upd}
-C {opin.sym} -400 1840 0 0 {name=p52 lab=updb}
-C {opin.sym} -400 1880 0 0 {name=p53 lab=ovr}
-C {opin.sym} -400 1920 0 0 {name=p54 lab=ovrb}
-C {opin.sym} -400 1960 0 0 {name=p55 lab=cmpd}
-C {opin.sym} -400 2000 0 0 {name=p56 lab=ck1}
-C {opin.sym} -400 2040 0 0 {name=p57 lab=ck1b}
-C {opin.sym} -400 2080 0 0 {name=p58 lab=ck2}
-C {opin.sym} -400 2120 0 0 {name=p59 lab=ck2b}
+C {ipin.sym} -400 560 0 0 {name=p20 lab=l_ovp}
+C {ipin.sym} -400 600 0 0 {name=p21 lab=l_ovn}
+C {ipin.sym} -400 640 0 0 {name=p22 lab=l_cmp}
+C {opin.sym} -400 680 0 0 {name=p23 lab=a_smp}
+C {opin.sym} -400 720 0 0 {name=p24 lab=a_smpb}
+C {opin.sym} -400 760 0 0 {name=p25 lab=sel}
+C {opin.sym} -400 800 0 0 {name=p26 lab=selb}
+C {opin.sym} -400 840 0 0 {name=p27 lab=a_top}
+C {opin.sym} -400 880 0 0 {name=p28 lab=a_topb}
+C {opin.sym} -400 920 0 0 {name=p29 lab=az}
+C {opin.sym} -400 960 0 0 {name=p30 lab=azb}
+C {opin.sym} -400 1000 0 0 {name=p31 lab=a_hold}
+C {opin.sym} -400 1040 0 0 {name=p32 lab=a_holdb}
+C {opin.sym} -400 1080 0 0 {name=p33 lab=a_rst}
+C {opin.sym} -400 1120 0 0 {name=p34 lab=a_rstb}
+C {opin.sym} -400 1160 0 0 {name=p35 lab=b_smp}
+C {opin.sym} -400 1200 0 0 {name=p36 lab=b_smpb}
+C {opin.sym} -400 1240 0 0 {name=p37 lab=b_tie}
+C {opin.sym} -400 1280 0 0 {name=p38 lab=b_tieb}
+C {opin.sym} -400 1320 0 0 {name=p39 lab=b_hold}
+C {opin.sym} -400 1360 0 0 {name=p40 lab=b_holdb}
+C {opin.sym} -400 1400 0 0 {name=p41 lab=b_rst}
+C {opin.sym} -400 1440 0 0 {name=p42 lab=b_rstb}
+C {opin.sym} -400 1480 0 0 {name=p43 lab=cs}
+C {opin.sym} -400 1520 0 0 {name=p44 lab=csb}
+C {opin.sym} -400 1560 0 0 {name=p45 lab=c1}
+C {opin.sym} -400 1600 0 0 {name=p46 lab=c1b}
+C {opin.sym} -400 1640 0 0 {name=p47 lab=c2}
+C {opin.sym} -400 1680 0 0 {name=p48 lab=c2b}
+C {opin.sym} -400 1720 0 0 {name=p49 lab=ev}
+C {opin.sym} -400 1760 0 0 {name=p50 lab=evb}
+C {opin.sym} -400 1800 0 0 {name=p51 lab=eaz}
+C {opin.sym} -400 1840 0 0 {name=p52 lab=eazb}
+C {opin.sym} -400 1880 0 0 {name=p53 lab=upd}
+C {opin.sym} -400 1920 0 0 {name=p54 lab=updb}
+C {opin.sym} -400 1960 0 0 {name=p55 lab=ovr}
+C {opin.sym} -400 2000 0 0 {name=p56 lab=ovrb}
+C {opin.sym} -400 2040 0 0 {name=p57 lab=ovp}
+C {opin.sym} -400 2080 0 0 {name=p58 lab=ovpb}
+C {opin.sym} -400 2120 0 0 {name=p59 lab=ovn}
+C {opin.sym} -400 2160 0 0 {name=p60 lab=ovnb}
+C {opin.sym} -400 2200 0 0 {name=p61 lab=cmpd}
+C {opin.sym} -400 2240 0 0 {name=p62 lab=trk}
+C {opin.sym} -400 2280 0 0 {name=p63 lab=trkb}
+C {opin.sym} -400 2320 0 0 {name=p64 lab=ck1}
+C {opin.sym} -400 2360 0 0 {name=p65 lab=ck1b}
+C {opin.sym} -400 2400 0 0 {name=p66 lab=ck2}
+C {opin.sym} -400 2440 0 0 {name=p67 lab=ck2b}
 T {complement drives the true stage} 0 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP1 W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -60 0 1 {name=l1 lab=l_a_smp}
@@ -455,159 +463,252 @@ C {lab_pin.sym} 220 6460 0 1 {name=l304 lab=vss}
 C {capa.sym} 560 6400 0 0 {name=CW16 m=1 value=5f}
 C {lab_pin.sym} 560 6370 0 1 {name=l305 lab=ovr}
 C {lab_pin.sym} 560 6430 0 1 {name=l306 lab=vss}
-T {about 0.4 ns behind the phases: long-channel stages} 0 6650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 6740 0 0 {name=MP35 W=0.84 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 6740 0 1 {name=l307 lab=l_cmp}
+C {sky130_fd_pr/pfet_01v8.sym} 0 6740 0 0 {name=MP35 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 6740 0 1 {name=l307 lab=l_ovp}
 C {lab_pin.sym} 20 6710 0 1 {name=l308 lab=vdd}
 C {lab_pin.sym} 20 6740 0 1 {name=l309 lab=vdd}
-C {lab_pin.sym} 20 6770 0 1 {name=l310 lab=cmp_d1}
-C {sky130_fd_pr/nfet_01v8.sym} 0 6860 0 0 {name=MN35 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 6860 0 1 {name=l311 lab=l_cmp}
-C {lab_pin.sym} 20 6830 0 1 {name=l312 lab=cmp_d1}
+C {lab_pin.sym} 20 6770 0 1 {name=l310 lab=ovpb}
+C {sky130_fd_pr/nfet_01v8.sym} 0 6860 0 0 {name=MN35 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 6860 0 1 {name=l311 lab=l_ovp}
+C {lab_pin.sym} 20 6830 0 1 {name=l312 lab=ovpb}
 C {lab_pin.sym} 20 6890 0 1 {name=l313 lab=vss}
 C {lab_pin.sym} 20 6860 0 1 {name=l314 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 6740 0 0 {name=MP36 W=0.84 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 6740 0 1 {name=l315 lab=cmp_d1}
+C {sky130_fd_pr/pfet_01v8.sym} 200 6740 0 0 {name=MP36 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 6740 0 1 {name=l315 lab=ovpb}
 C {lab_pin.sym} 220 6710 0 1 {name=l316 lab=vdd}
 C {lab_pin.sym} 220 6740 0 1 {name=l317 lab=vdd}
-C {lab_pin.sym} 220 6770 0 1 {name=l318 lab=cmp_d2}
-C {sky130_fd_pr/nfet_01v8.sym} 200 6860 0 0 {name=MN36 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 6860 0 1 {name=l319 lab=cmp_d1}
-C {lab_pin.sym} 220 6830 0 1 {name=l320 lab=cmp_d2}
+C {lab_pin.sym} 220 6770 0 1 {name=l318 lab=ovp}
+C {sky130_fd_pr/nfet_01v8.sym} 200 6860 0 0 {name=MN36 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 6860 0 1 {name=l319 lab=ovpb}
+C {lab_pin.sym} 220 6830 0 1 {name=l320 lab=ovp}
 C {lab_pin.sym} 220 6890 0 1 {name=l321 lab=vss}
 C {lab_pin.sym} 220 6860 0 1 {name=l322 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 6740 0 0 {name=MP37 W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 6740 0 1 {name=l323 lab=cmp_d2}
-C {lab_pin.sym} 420 6710 0 1 {name=l324 lab=vdd}
-C {lab_pin.sym} 420 6740 0 1 {name=l325 lab=vdd}
-C {lab_pin.sym} 420 6770 0 1 {name=l326 lab=cmp_d3}
-C {sky130_fd_pr/nfet_01v8.sym} 400 6860 0 0 {name=MN37 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 6860 0 1 {name=l327 lab=cmp_d2}
-C {lab_pin.sym} 420 6830 0 1 {name=l328 lab=cmp_d3}
-C {lab_pin.sym} 420 6890 0 1 {name=l329 lab=vss}
-C {lab_pin.sym} 420 6860 0 1 {name=l330 lab=vss}
-T {drives 14 comparators} 600 6650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 6740 0 0 {name=MP38 W=12.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 6740 0 1 {name=l331 lab=cmp_d3}
-C {lab_pin.sym} 620 6710 0 1 {name=l332 lab=vdd}
-C {lab_pin.sym} 620 6740 0 1 {name=l333 lab=vdd}
-C {lab_pin.sym} 620 6770 0 1 {name=l334 lab=cmpd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 6860 0 0 {name=MN38 W=6.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 6860 0 1 {name=l335 lab=cmp_d3}
-C {lab_pin.sym} 620 6830 0 1 {name=l336 lab=cmpd}
-C {lab_pin.sym} 620 6890 0 1 {name=l337 lab=vss}
-C {lab_pin.sym} 620 6860 0 1 {name=l338 lab=vss}
-C {capa.sym} 760 6800 0 0 {name=CWC m=1 value=30f}
-C {lab_pin.sym} 760 6770 0 1 {name=l339 lab=cmpd}
-C {lab_pin.sym} 760 6830 0 1 {name=l340 lab=vss}
-T {non-overlapping cmfb phases} 0 7050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 7140 0 0 {name=MP39 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 7140 0 1 {name=l341 lab=clk}
-C {lab_pin.sym} 20 7110 0 1 {name=l342 lab=vdd}
-C {lab_pin.sym} 20 7140 0 1 {name=l343 lab=vdd}
-C {lab_pin.sym} 20 7170 0 1 {name=l344 lab=clkb}
-C {sky130_fd_pr/nfet_01v8.sym} 0 7260 0 0 {name=MN39 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 7260 0 1 {name=l345 lab=clk}
-C {lab_pin.sym} 20 7230 0 1 {name=l346 lab=clkb}
-C {lab_pin.sym} 20 7290 0 1 {name=l347 lab=vss}
-C {lab_pin.sym} 20 7260 0 1 {name=l348 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 7140 0 0 {name=MPA40 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 7140 0 1 {name=l349 lab=clk}
-C {lab_pin.sym} 220 7110 0 1 {name=l350 lab=vdd}
-C {lab_pin.sym} 220 7140 0 1 {name=l351 lab=vdd}
-C {lab_pin.sym} 220 7170 0 1 {name=l352 lab=ck1n}
-C {sky130_fd_pr/pfet_01v8.sym} 300 7140 0 0 {name=MPB40 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 7140 0 1 {name=l353 lab=ck2d}
-C {lab_pin.sym} 320 7110 0 1 {name=l354 lab=vdd}
-C {lab_pin.sym} 320 7140 0 1 {name=l355 lab=vdd}
-C {lab_pin.sym} 320 7170 0 1 {name=l356 lab=ck1n}
-C {sky130_fd_pr/nfet_01v8.sym} 200 7260 0 0 {name=MNA40 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 7260 0 1 {name=l357 lab=clk}
-C {lab_pin.sym} 220 7230 0 1 {name=l358 lab=ck1n}
-C {lab_pin.sym} 220 7290 0 1 {name=l359 lab=nand40}
-C {lab_pin.sym} 220 7260 0 1 {name=l360 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 7360 0 0 {name=MNB40 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 7360 0 1 {name=l361 lab=ck2d}
-C {lab_pin.sym} 220 7330 0 1 {name=l362 lab=nand40}
-C {lab_pin.sym} 220 7390 0 1 {name=l363 lab=vss}
-C {lab_pin.sym} 220 7360 0 1 {name=l364 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 450 7140 0 0 {name=MP41 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 430 7140 0 1 {name=l365 lab=ck1n}
-C {lab_pin.sym} 470 7110 0 1 {name=l366 lab=vdd}
-C {lab_pin.sym} 470 7140 0 1 {name=l367 lab=vdd}
-C {lab_pin.sym} 470 7170 0 1 {name=l368 lab=ck1}
-C {sky130_fd_pr/nfet_01v8.sym} 450 7260 0 0 {name=MN41 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 430 7260 0 1 {name=l369 lab=ck1n}
-C {lab_pin.sym} 470 7230 0 1 {name=l370 lab=ck1}
-C {lab_pin.sym} 470 7290 0 1 {name=l371 lab=vss}
-C {lab_pin.sym} 470 7260 0 1 {name=l372 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 650 7140 0 0 {name=MP42 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 630 7140 0 1 {name=l373 lab=ck1}
-C {lab_pin.sym} 670 7110 0 1 {name=l374 lab=vdd}
-C {lab_pin.sym} 670 7140 0 1 {name=l375 lab=vdd}
-C {lab_pin.sym} 670 7170 0 1 {name=l376 lab=ck1b}
-C {sky130_fd_pr/nfet_01v8.sym} 650 7260 0 0 {name=MN42 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 630 7260 0 1 {name=l377 lab=ck1}
-C {lab_pin.sym} 670 7230 0 1 {name=l378 lab=ck1b}
-C {lab_pin.sym} 670 7290 0 1 {name=l379 lab=vss}
-C {lab_pin.sym} 670 7260 0 1 {name=l380 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 850 7140 0 0 {name=MP43 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 830 7140 0 1 {name=l381 lab=ck1}
-C {lab_pin.sym} 870 7110 0 1 {name=l382 lab=vdd}
-C {lab_pin.sym} 870 7140 0 1 {name=l383 lab=vdd}
-C {lab_pin.sym} 870 7170 0 1 {name=l384 lab=ck1d}
-C {sky130_fd_pr/nfet_01v8.sym} 850 7260 0 0 {name=MN43 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 830 7260 0 1 {name=l385 lab=ck1}
-C {lab_pin.sym} 870 7230 0 1 {name=l386 lab=ck1d}
-C {lab_pin.sym} 870 7290 0 1 {name=l387 lab=vss}
-C {lab_pin.sym} 870 7260 0 1 {name=l388 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 7140 0 0 {name=MPA44 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1030 7140 0 1 {name=l389 lab=clkb}
-C {lab_pin.sym} 1070 7110 0 1 {name=l390 lab=vdd}
-C {lab_pin.sym} 1070 7140 0 1 {name=l391 lab=vdd}
-C {lab_pin.sym} 1070 7170 0 1 {name=l392 lab=ck2n}
-C {sky130_fd_pr/pfet_01v8.sym} 1150 7140 0 0 {name=MPB44 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1130 7140 0 1 {name=l393 lab=ck1d}
-C {lab_pin.sym} 1170 7110 0 1 {name=l394 lab=vdd}
-C {lab_pin.sym} 1170 7140 0 1 {name=l395 lab=vdd}
-C {lab_pin.sym} 1170 7170 0 1 {name=l396 lab=ck2n}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 7260 0 0 {name=MNA44 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1030 7260 0 1 {name=l397 lab=clkb}
-C {lab_pin.sym} 1070 7230 0 1 {name=l398 lab=ck2n}
-C {lab_pin.sym} 1070 7290 0 1 {name=l399 lab=nand44}
-C {lab_pin.sym} 1070 7260 0 1 {name=l400 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 7360 0 0 {name=MNB44 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1030 7360 0 1 {name=l401 lab=ck1d}
-C {lab_pin.sym} 1070 7330 0 1 {name=l402 lab=nand44}
-C {lab_pin.sym} 1070 7390 0 1 {name=l403 lab=vss}
-C {lab_pin.sym} 1070 7360 0 1 {name=l404 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 7140 0 0 {name=MP45 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 7140 0 1 {name=l405 lab=ck2n}
-C {lab_pin.sym} 1320 7110 0 1 {name=l406 lab=vdd}
-C {lab_pin.sym} 1320 7140 0 1 {name=l407 lab=vdd}
-C {lab_pin.sym} 1320 7170 0 1 {name=l408 lab=ck2}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 7260 0 0 {name=MN45 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 7260 0 1 {name=l409 lab=ck2n}
-C {lab_pin.sym} 1320 7230 0 1 {name=l410 lab=ck2}
-C {lab_pin.sym} 1320 7290 0 1 {name=l411 lab=vss}
-C {lab_pin.sym} 1320 7260 0 1 {name=l412 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 7140 0 0 {name=MP46 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 7140 0 1 {name=l413 lab=ck2}
-C {lab_pin.sym} 1520 7110 0 1 {name=l414 lab=vdd}
-C {lab_pin.sym} 1520 7140 0 1 {name=l415 lab=vdd}
-C {lab_pin.sym} 1520 7170 0 1 {name=l416 lab=ck2b}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 7260 0 0 {name=MN46 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 7260 0 1 {name=l417 lab=ck2}
-C {lab_pin.sym} 1520 7230 0 1 {name=l418 lab=ck2b}
-C {lab_pin.sym} 1520 7290 0 1 {name=l419 lab=vss}
-C {lab_pin.sym} 1520 7260 0 1 {name=l420 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 7140 0 0 {name=MP47 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 7140 0 1 {name=l421 lab=ck2}
-C {lab_pin.sym} 1720 7110 0 1 {name=l422 lab=vdd}
-C {lab_pin.sym} 1720 7140 0 1 {name=l423 lab=vdd}
-C {lab_pin.sym} 1720 7170 0 1 {name=l424 lab=ck2d}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 7260 0 0 {name=MN47 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 7260 0 1 {name=l425 lab=ck2}
-C {lab_pin.sym} 1720 7230 0 1 {name=l426 lab=ck2d}
-C {lab_pin.sym} 1720 7290 0 1 {name=l427 lab=vss}
-C {lab_pin.sym} 1720 7260 0 1 {name=l428 lab=vss}
+C {capa.sym} 560 6800 0 0 {name=CW17 m=1 value=5f}
+C {lab_pin.sym} 560 6770 0 1 {name=l323 lab=ovp}
+C {lab_pin.sym} 560 6830 0 1 {name=l324 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 7140 0 0 {name=MP37 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 7140 0 1 {name=l325 lab=l_ovn}
+C {lab_pin.sym} 20 7110 0 1 {name=l326 lab=vdd}
+C {lab_pin.sym} 20 7140 0 1 {name=l327 lab=vdd}
+C {lab_pin.sym} 20 7170 0 1 {name=l328 lab=ovnb}
+C {sky130_fd_pr/nfet_01v8.sym} 0 7260 0 0 {name=MN37 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 7260 0 1 {name=l329 lab=l_ovn}
+C {lab_pin.sym} 20 7230 0 1 {name=l330 lab=ovnb}
+C {lab_pin.sym} 20 7290 0 1 {name=l331 lab=vss}
+C {lab_pin.sym} 20 7260 0 1 {name=l332 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 7140 0 0 {name=MP38 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 7140 0 1 {name=l333 lab=ovnb}
+C {lab_pin.sym} 220 7110 0 1 {name=l334 lab=vdd}
+C {lab_pin.sym} 220 7140 0 1 {name=l335 lab=vdd}
+C {lab_pin.sym} 220 7170 0 1 {name=l336 lab=ovn}
+C {sky130_fd_pr/nfet_01v8.sym} 200 7260 0 0 {name=MN38 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 7260 0 1 {name=l337 lab=ovnb}
+C {lab_pin.sym} 220 7230 0 1 {name=l338 lab=ovn}
+C {lab_pin.sym} 220 7290 0 1 {name=l339 lab=vss}
+C {lab_pin.sym} 220 7260 0 1 {name=l340 lab=vss}
+C {capa.sym} 560 7200 0 0 {name=CW18 m=1 value=5f}
+C {lab_pin.sym} 560 7170 0 1 {name=l341 lab=ovn}
+C {lab_pin.sym} 560 7230 0 1 {name=l342 lab=vss}
+T {about 0.4 ns behind the phases: long-channel stages} 0 7450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 7540 0 0 {name=MP39 W=0.84 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 7540 0 1 {name=l343 lab=l_cmp}
+C {lab_pin.sym} 20 7510 0 1 {name=l344 lab=vdd}
+C {lab_pin.sym} 20 7540 0 1 {name=l345 lab=vdd}
+C {lab_pin.sym} 20 7570 0 1 {name=l346 lab=cmp_d1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 7660 0 0 {name=MN39 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 7660 0 1 {name=l347 lab=l_cmp}
+C {lab_pin.sym} 20 7630 0 1 {name=l348 lab=cmp_d1}
+C {lab_pin.sym} 20 7690 0 1 {name=l349 lab=vss}
+C {lab_pin.sym} 20 7660 0 1 {name=l350 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 7540 0 0 {name=MP40 W=0.84 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 7540 0 1 {name=l351 lab=cmp_d1}
+C {lab_pin.sym} 220 7510 0 1 {name=l352 lab=vdd}
+C {lab_pin.sym} 220 7540 0 1 {name=l353 lab=vdd}
+C {lab_pin.sym} 220 7570 0 1 {name=l354 lab=cmp_d2}
+C {sky130_fd_pr/nfet_01v8.sym} 200 7660 0 0 {name=MN40 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 7660 0 1 {name=l355 lab=cmp_d1}
+C {lab_pin.sym} 220 7630 0 1 {name=l356 lab=cmp_d2}
+C {lab_pin.sym} 220 7690 0 1 {name=l357 lab=vss}
+C {lab_pin.sym} 220 7660 0 1 {name=l358 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 7540 0 0 {name=MP41 W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 7540 0 1 {name=l359 lab=cmp_d2}
+C {lab_pin.sym} 420 7510 0 1 {name=l360 lab=vdd}
+C {lab_pin.sym} 420 7540 0 1 {name=l361 lab=vdd}
+C {lab_pin.sym} 420 7570 0 1 {name=l362 lab=cmp_d3}
+C {sky130_fd_pr/nfet_01v8.sym} 400 7660 0 0 {name=MN41 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 7660 0 1 {name=l363 lab=cmp_d2}
+C {lab_pin.sym} 420 7630 0 1 {name=l364 lab=cmp_d3}
+C {lab_pin.sym} 420 7690 0 1 {name=l365 lab=vss}
+C {lab_pin.sym} 420 7660 0 1 {name=l366 lab=vss}
+T {drives 14 comparators} 600 7450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 7540 0 0 {name=MP42 W=12.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 7540 0 1 {name=l367 lab=cmp_d3}
+C {lab_pin.sym} 620 7510 0 1 {name=l368 lab=vdd}
+C {lab_pin.sym} 620 7540 0 1 {name=l369 lab=vdd}
+C {lab_pin.sym} 620 7570 0 1 {name=l370 lab=cmpd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 7660 0 0 {name=MN42 W=6.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 7660 0 1 {name=l371 lab=cmp_d3}
+C {lab_pin.sym} 620 7630 0 1 {name=l372 lab=cmpd}
+C {lab_pin.sym} 620 7690 0 1 {name=l373 lab=vss}
+C {lab_pin.sym} 620 7660 0 1 {name=l374 lab=vss}
+C {capa.sym} 760 7600 0 0 {name=CWC m=1 value=30f}
+C {lab_pin.sym} 760 7570 0 1 {name=l375 lab=cmpd}
+C {lab_pin.sym} 760 7630 0 1 {name=l376 lab=vss}
+T {track low while the comparators evaluate: 56 switch gates} 0 7850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 7940 0 0 {name=MP43 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 7940 0 1 {name=l377 lab=l_cmp}
+C {lab_pin.sym} 20 7910 0 1 {name=l378 lab=vdd}
+C {lab_pin.sym} 20 7940 0 1 {name=l379 lab=vdd}
+C {lab_pin.sym} 20 7970 0 1 {name=l380 lab=trk_d1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 8060 0 0 {name=MN43 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 8060 0 1 {name=l381 lab=l_cmp}
+C {lab_pin.sym} 20 8030 0 1 {name=l382 lab=trk_d1}
+C {lab_pin.sym} 20 8090 0 1 {name=l383 lab=vss}
+C {lab_pin.sym} 20 8060 0 1 {name=l384 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 7940 0 0 {name=MP44 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 7940 0 1 {name=l385 lab=trk_d1}
+C {lab_pin.sym} 220 7910 0 1 {name=l386 lab=vdd}
+C {lab_pin.sym} 220 7940 0 1 {name=l387 lab=vdd}
+C {lab_pin.sym} 220 7970 0 1 {name=l388 lab=trk_d2}
+C {sky130_fd_pr/nfet_01v8.sym} 200 8060 0 0 {name=MN44 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 8060 0 1 {name=l389 lab=trk_d1}
+C {lab_pin.sym} 220 8030 0 1 {name=l390 lab=trk_d2}
+C {lab_pin.sym} 220 8090 0 1 {name=l391 lab=vss}
+C {lab_pin.sym} 220 8060 0 1 {name=l392 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 7940 0 0 {name=MP45 W=12.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 7940 0 1 {name=l393 lab=trk_d2}
+C {lab_pin.sym} 420 7910 0 1 {name=l394 lab=vdd}
+C {lab_pin.sym} 420 7940 0 1 {name=l395 lab=vdd}
+C {lab_pin.sym} 420 7970 0 1 {name=l396 lab=trk}
+C {sky130_fd_pr/nfet_01v8.sym} 400 8060 0 0 {name=MN45 W=6.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 8060 0 1 {name=l397 lab=trk_d2}
+C {lab_pin.sym} 420 8030 0 1 {name=l398 lab=trk}
+C {lab_pin.sym} 420 8090 0 1 {name=l399 lab=vss}
+C {lab_pin.sym} 420 8060 0 1 {name=l400 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 7940 0 0 {name=MP46 W=12.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 7940 0 1 {name=l401 lab=trk_d1}
+C {lab_pin.sym} 620 7910 0 1 {name=l402 lab=vdd}
+C {lab_pin.sym} 620 7940 0 1 {name=l403 lab=vdd}
+C {lab_pin.sym} 620 7970 0 1 {name=l404 lab=trkb}
+C {sky130_fd_pr/nfet_01v8.sym} 600 8060 0 0 {name=MN46 W=6.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 8060 0 1 {name=l405 lab=trk_d1}
+C {lab_pin.sym} 620 8030 0 1 {name=l406 lab=trkb}
+C {lab_pin.sym} 620 8090 0 1 {name=l407 lab=vss}
+C {lab_pin.sym} 620 8060 0 1 {name=l408 lab=vss}
+C {capa.sym} 760 8000 0 0 {name=CWT m=1 value=30f}
+C {lab_pin.sym} 760 7970 0 1 {name=l409 lab=trk}
+C {lab_pin.sym} 760 8030 0 1 {name=l410 lab=vss}
+C {capa.sym} 860 8000 0 0 {name=CWTB m=1 value=30f}
+C {lab_pin.sym} 860 7970 0 1 {name=l411 lab=trkb}
+C {lab_pin.sym} 860 8030 0 1 {name=l412 lab=vss}
+T {non-overlapping cmfb phases} 0 8250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 8340 0 0 {name=MP47 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 8340 0 1 {name=l413 lab=clk}
+C {lab_pin.sym} 20 8310 0 1 {name=l414 lab=vdd}
+C {lab_pin.sym} 20 8340 0 1 {name=l415 lab=vdd}
+C {lab_pin.sym} 20 8370 0 1 {name=l416 lab=clkb}
+C {sky130_fd_pr/nfet_01v8.sym} 0 8460 0 0 {name=MN47 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 8460 0 1 {name=l417 lab=clk}
+C {lab_pin.sym} 20 8430 0 1 {name=l418 lab=clkb}
+C {lab_pin.sym} 20 8490 0 1 {name=l419 lab=vss}
+C {lab_pin.sym} 20 8460 0 1 {name=l420 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 8340 0 0 {name=MPA48 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 8340 0 1 {name=l421 lab=clk}
+C {lab_pin.sym} 220 8310 0 1 {name=l422 lab=vdd}
+C {lab_pin.sym} 220 8340 0 1 {name=l423 lab=vdd}
+C {lab_pin.sym} 220 8370 0 1 {name=l424 lab=ck1n}
+C {sky130_fd_pr/pfet_01v8.sym} 300 8340 0 0 {name=MPB48 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 8340 0 1 {name=l425 lab=ck2d}
+C {lab_pin.sym} 320 8310 0 1 {name=l426 lab=vdd}
+C {lab_pin.sym} 320 8340 0 1 {name=l427 lab=vdd}
+C {lab_pin.sym} 320 8370 0 1 {name=l428 lab=ck1n}
+C {sky130_fd_pr/nfet_01v8.sym} 200 8460 0 0 {name=MNA48 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 8460 0 1 {name=l429 lab=clk}
+C {lab_pin.sym} 220 8430 0 1 {name=l430 lab=ck1n}
+C {lab_pin.sym} 220 8490 0 1 {name=l431 lab=nand48}
+C {lab_pin.sym} 220 8460 0 1 {name=l432 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 8560 0 0 {name=MNB48 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 8560 0 1 {name=l433 lab=ck2d}
+C {lab_pin.sym} 220 8530 0 1 {name=l434 lab=nand48}
+C {lab_pin.sym} 220 8590 0 1 {name=l435 lab=vss}
+C {lab_pin.sym} 220 8560 0 1 {name=l436 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 450 8340 0 0 {name=MP49 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 430 8340 0 1 {name=l437 lab=ck1n}
+C {lab_pin.sym} 470 8310 0 1 {name=l438 lab=vdd}
+C {lab_pin.sym} 470 8340 0 1 {name=l439 lab=vdd}
+C {lab_pin.sym} 470 8370 0 1 {name=l440 lab=ck1}
+C {sky130_fd_pr/nfet_01v8.sym} 450 8460 0 0 {name=MN49 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 430 8460 0 1 {name=l441 lab=ck1n}
+C {lab_pin.sym} 470 8430 0 1 {name=l442 lab=ck1}
+C {lab_pin.sym} 470 8490 0 1 {name=l443 lab=vss}
+C {lab_pin.sym} 470 8460 0 1 {name=l444 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 650 8340 0 0 {name=MP50 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 630 8340 0 1 {name=l445 lab=ck1}
+C {lab_pin.sym} 670 8310 0 1 {name=l446 lab=vdd}
+C {lab_pin.sym} 670 8340 0 1 {name=l447 lab=vdd}
+C {lab_pin.sym} 670 8370 0 1 {name=l448 lab=ck1b}
+C {sky130_fd_pr/nfet_01v8.sym} 650 8460 0 0 {name=MN50 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 630 8460 0 1 {name=l449 lab=ck1}
+C {lab_pin.sym} 670 8430 0 1 {name=l450 lab=ck1b}
+C {lab_pin.sym} 670 8490 0 1 {name=l451 lab=vss}
+C {lab_pin.sym} 670 8460 0 1 {name=l452 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 850 8340 0 0 {name=MP51 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 830 8340 0 1 {name=l453 lab=ck1}
+C {lab_pin.sym} 870 8310 0 1 {name=l454 lab=vdd}
+C {lab_pin.sym} 870 8340 0 1 {name=l455 lab=vdd}
+C {lab_pin.sym} 870 8370 0 1 {name=l456 lab=ck1d}
+C {sky130_fd_pr/nfet_01v8.sym} 850 8460 0 0 {name=MN51 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 830 8460 0 1 {name=l457 lab=ck1}
+C {lab_pin.sym} 870 8430 0 1 {name=l458 lab=ck1d}
+C {lab_pin.sym} 870 8490 0 1 {name=l459 lab=vss}
+C {lab_pin.sym} 870 8460 0 1 {name=l460 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1050 8340 0 0 {name=MPA52 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1030 8340 0 1 {name=l461 lab=clkb}
+C {lab_pin.sym} 1070 8310 0 1 {name=l462 lab=vdd}
+C {lab_pin.sym} 1070 8340 0 1 {name=l463 lab=vdd}
+C {lab_pin.sym} 1070 8370 0 1 {name=l464 lab=ck2n}
+C {sky130_fd_pr/pfet_01v8.sym} 1150 8340 0 0 {name=MPB52 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1130 8340 0 1 {name=l465 lab=ck1d}
+C {lab_pin.sym} 1170 8310 0 1 {name=l466 lab=vdd}
+C {lab_pin.sym} 1170 8340 0 1 {name=l467 lab=vdd}
+C {lab_pin.sym} 1170 8370 0 1 {name=l468 lab=ck2n}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 8460 0 0 {name=MNA52 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1030 8460 0 1 {name=l469 lab=clkb}
+C {lab_pin.sym} 1070 8430 0 1 {name=l470 lab=ck2n}
+C {lab_pin.sym} 1070 8490 0 1 {name=l471 lab=nand52}
+C {lab_pin.sym} 1070 8460 0 1 {name=l472 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 8560 0 0 {name=MNB52 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1030 8560 0 1 {name=l473 lab=ck1d}
+C {lab_pin.sym} 1070 8530 0 1 {name=l474 lab=nand52}
+C {lab_pin.sym} 1070 8590 0 1 {name=l475 lab=vss}
+C {lab_pin.sym} 1070 8560 0 1 {name=l476 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 8340 0 0 {name=MP53 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 8340 0 1 {name=l477 lab=ck2n}
+C {lab_pin.sym} 1320 8310 0 1 {name=l478 lab=vdd}
+C {lab_pin.sym} 1320 8340 0 1 {name=l479 lab=vdd}
+C {lab_pin.sym} 1320 8370 0 1 {name=l480 lab=ck2}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 8460 0 0 {name=MN53 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 8460 0 1 {name=l481 lab=ck2n}
+C {lab_pin.sym} 1320 8430 0 1 {name=l482 lab=ck2}
+C {lab_pin.sym} 1320 8490 0 1 {name=l483 lab=vss}
+C {lab_pin.sym} 1320 8460 0 1 {name=l484 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 8340 0 0 {name=MP54 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 8340 0 1 {name=l485 lab=ck2}
+C {lab_pin.sym} 1520 8310 0 1 {name=l486 lab=vdd}
+C {lab_pin.sym} 1520 8340 0 1 {name=l487 lab=vdd}
+C {lab_pin.sym} 1520 8370 0 1 {name=l488 lab=ck2b}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 8460 0 0 {name=MN54 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 8460 0 1 {name=l489 lab=ck2}
+C {lab_pin.sym} 1520 8430 0 1 {name=l490 lab=ck2b}
+C {lab_pin.sym} 1520 8490 0 1 {name=l491 lab=vss}
+C {lab_pin.sym} 1520 8460 0 1 {name=l492 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 8340 0 0 {name=MP55 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 8340 0 1 {name=l493 lab=ck2}
+C {lab_pin.sym} 1720 8310 0 1 {name=l494 lab=vdd}
+C {lab_pin.sym} 1720 8340 0 1 {name=l495 lab=vdd}
+C {lab_pin.sym} 1720 8370 0 1 {name=l496 lab=ck2d}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 8460 0 0 {name=MN55 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 8460 0 1 {name=l497 lab=ck2}
+C {lab_pin.sym} 1720 8430 0 1 {name=l498 lab=ck2d}
+C {lab_pin.sym} 1720 8490 0 1 {name=l499 lab=vss}
+C {lab_pin.sym} 1720 8460 0 1 {name=l500 lab=vss}
