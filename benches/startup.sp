@@ -11,7 +11,11 @@ rclk clks clk 50
 vaz l_az 0 pwl(0 0 200n {vdd})
 vlow low 0 0
 
-xbias vdd 0 vrefp vrefn ib_ota ib_res ib_err vcmo bias
+xbias vdd 0 vrefp vrefn ib_ota_out ib_res_out ib_err_out vcmo bias
+* bias currents read at each block
+vmota ib_ota_out ib_ota 0
+vmres ib_res_out ib_res 0
+vmerr ib_err_out ib_err 0
 xdrv vdd 0 clk low low l_az low low low low low low low low low low low low low low low low
 + a_smp a_smpb sel selb a_top a_topb az azb a_hold a_holdb a_rst a_rstb b_smp b_smpb b_tie b_tieb b_hold b_holdb
 + b_rst b_rstb cs csb c1 c1b c2 c2b ev evb eaz eazb upd updb ovr ovrb ovp ovpb ovn ovnb cmpd trk trkb ck1 ck1b ck2 ck2b phase_drv
@@ -31,6 +35,6 @@ cein ein 0 0.4p
 set wr_singlescale
 set wr_vecnames
 tran 0.2n 2.4u
-wrdata startup.txt v(vdd) v(vcmo) v(vop) v(von) v(rop) v(ron) i(vsup)
+wrdata startup.txt v(vdd) v(vcmo) v(vop) v(von) v(rop) v(ron) i(vsup) i(vmota) i(vmres) i(vmerr)
 .endc
 .end
