@@ -75,6 +75,11 @@ OTA gain
    An L = 0.35 um lvt input pair gave 48 dB.
    L = 0.5 um, W = 96 um, and current sinks at L = 1 um.
 
+OTA tail in bank B's hold
+   Bank B's top plates are tied to vcm (0.9 V) while it samples, so in its hold the OTA's inputs sit near 0.85 V, 100 mV above bank A's hold.
+   At ss, 0 C and 1.71 V the tail's margin above saturation was -9 mV there (sha_stb), with the real bias cell, string and residue amplifier around the OTA.
+   The tail's mirror set (reference diode, tail, output sources) is twice as wide for a lower overdrive, and the input pair is 160 um wide for a smaller source-gate voltage; the least margin is now 73 mV at ss, 0 C.
+
 OTA open between the banks
    Both bank A switches open at F(15) and bank B connects at R(16); in between the OTA ran open loop, its inputs moved, and their charge was shared with bank B (about 27 mV in one frame).
    The logic closes the auto-zero switches from F(15) to R(16).

@@ -29,12 +29,12 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=vbp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 W=6 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3 W=12 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4 W=6 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4 W=12 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 30 0 0 {name=l13 lab=vbcn}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=vdd}
@@ -56,19 +56,19 @@ C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=vbcp}
 C {lab_pin.sym} 1820 -30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=vdd}
 T {weak diode sets source vsd} 1740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M8 W=186 L=0.5 nf=31 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M8 W=372 L=0.5 nf=62 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 0 {name=l29 lab=tail}
 C {lab_pin.sym} 2080 0 0 0 {name=l30 lab=vbp}
 C {lab_pin.sym} 2120 -30 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=vdd}
-T {560 ua tail} 2040 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M9 W=96 L=0.5 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {560 ua tail, 20 ua diode times 31: low vdsat for bank b hold at ss 0 c} 2040 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=M9 W=160 L=0.5 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l33 lab=foldp}
 C {lab_pin.sym} -20 300 0 0 {name=l34 lab=vip}
 C {lab_pin.sym} 20 270 0 0 {name=l35 lab=tail}
 C {lab_pin.sym} 20 300 0 0 {name=l36 lab=tail}
-T {lvt for input cm 0.75 v} -60 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=M10 W=96 L=0.5 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt, wide: small vsg keeps the tail saturated at input cm 0.85 v} -60 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=M10 W=160 L=0.5 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 330 0 0 {name=l37 lab=foldn}
 C {lab_pin.sym} 280 300 0 0 {name=l38 lab=vin}
 C {lab_pin.sym} 320 270 0 0 {name=l39 lab=tail}
@@ -105,13 +105,13 @@ C {lab_pin.sym} 2120 270 0 0 {name=l61 lab=von}
 C {lab_pin.sym} 2080 300 0 0 {name=l62 lab=vbcn}
 C {lab_pin.sym} 2120 330 0 0 {name=l63 lab=foldn}
 C {lab_pin.sym} 2120 300 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M17 W=60 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M17 W=120 L=0.5 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l65 lab=srcp}
 C {lab_pin.sym} -20 600 0 0 {name=l66 lab=vbp}
 C {lab_pin.sym} 20 570 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 20 600 0 0 {name=l68 lab=vdd}
 T {200 ua a side} -60 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=M18 W=60 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=M18 W=120 L=0.5 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 630 0 0 {name=l69 lab=srcn}
 C {lab_pin.sym} 280 600 0 0 {name=l70 lab=vbp}
 C {lab_pin.sym} 320 570 0 0 {name=l71 lab=vdd}
@@ -129,23 +129,23 @@ C {lab_pin.sym} 920 600 0 0 {name=l80 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=M21 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l81 lab=vop}
 C {lab_pin.sym} 1180 600 0 0 {name=l82 lab=az}
-C {lab_pin.sym} 1220 630 0 0 {name=l83 lab=vip}
+C {lab_pin.sym} 1220 630 0 0 {name=l83 lab=azp}
 C {lab_pin.sym} 1220 600 0 0 {name=l84 lab=vss}
 T {lvt, passes 0.8 v} 1140 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=M22 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 630 0 0 {name=l85 lab=vop}
 C {lab_pin.sym} 1480 600 0 0 {name=l86 lab=azb}
-C {lab_pin.sym} 1520 570 0 0 {name=l87 lab=vip}
+C {lab_pin.sym} 1520 570 0 0 {name=l87 lab=azp}
 C {lab_pin.sym} 1520 600 0 0 {name=l88 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 600 0 0 {name=M23 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 0 {name=l89 lab=von}
 C {lab_pin.sym} 1780 600 0 0 {name=l90 lab=az}
-C {lab_pin.sym} 1820 630 0 0 {name=l91 lab=vin}
+C {lab_pin.sym} 1820 630 0 0 {name=l91 lab=azn}
 C {lab_pin.sym} 1820 600 0 0 {name=l92 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 600 0 0 {name=M24 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 630 0 0 {name=l93 lab=von}
 C {lab_pin.sym} 2080 600 0 0 {name=l94 lab=azb}
-C {lab_pin.sym} 2120 570 0 0 {name=l95 lab=vin}
+C {lab_pin.sym} 2120 570 0 0 {name=l95 lab=azn}
 C {lab_pin.sym} 2120 600 0 0 {name=l96 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l97 lab=cmc}
@@ -205,6 +205,13 @@ C {vsource.sym} 1200 1200 0 0 {name=V1 value=0 savecurrent=false}
 C {lab_pin.sym} 1200 1170 0 0 {name=l137 lab=cmc}
 C {lab_pin.sym} 1200 1230 0 0 {name=l138 lab=cmg}
 T {cm loop break for sha_stb} 1140 1250 0 0 0.2 0.2 {}
+C {vsource.sym} 2100 1200 0 0 {name=V2 value=0 savecurrent=false}
+C {lab_pin.sym} 2100 1170 0 0 {name=l200 lab=azp}
+C {lab_pin.sym} 2100 1230 0 0 {name=l201 lab=vip}
+C {vsource.sym} 2400 1200 0 0 {name=V3 value=0 savecurrent=false}
+C {lab_pin.sym} 2400 1170 0 0 {name=l202 lab=azn}
+C {lab_pin.sym} 2400 1230 0 0 {name=l203 lab=vin}
+T {auto-zero loop break for sha_stb} 2040 1250 0 0 0.2 0.2 {}
 C {capa.sym} 1500 1200 0 0 {name=C5 m=1 value=5f}
 C {lab_pin.sym} 1500 1170 0 0 {name=l139 lab=vop}
 C {lab_pin.sym} 1500 1230 0 0 {name=l140 lab=vss}
