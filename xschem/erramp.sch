@@ -95,3 +95,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 240 0 0 {name=C3 model=cap_mim_m3_1 W=27.
 C {lab_pin.sym} 2240 210 0 0 {name=l56 lab=vctrl}
 C {lab_pin.sym} 2240 270 0 0 {name=l57 lab=vss}
 T {filter cap, sets the loop factor} 2280 290 0 0 0.2 0.2 {}
+C {capa.sym} 0 480 0 0 {name=CW1 m=1 value=5f}
+C {lab_pin.sym} 0 450 0 0 {name=l100 lab=out}
+C {lab_pin.sym} 0 510 0 0 {name=l101 lab=vss}
+C {capa.sym} 320 480 0 0 {name=CW2 m=1 value=3f}
+C {lab_pin.sym} 320 450 0 0 {name=l102 lab=gp}
+C {lab_pin.sym} 320 510 0 0 {name=l103 lab=vss}
+C {capa.sym} 640 480 0 0 {name=CW3 m=1 value=3f}
+C {lab_pin.sym} 640 450 0 0 {name=l104 lab=gn}
+C {lab_pin.sym} 640 510 0 0 {name=l105 lab=vss}
+C {capa.sym} 960 480 0 0 {name=CW4 m=1 value=10f}
+C {lab_pin.sym} 960 450 0 0 {name=l106 lab=vctrl}
+C {lab_pin.sym} 960 510 0 0 {name=l107 lab=vss}
+T {wire load estimate} -60 530 0 0 0.2 0.2 {}

@@ -135,7 +135,7 @@ C {lab_pin.sym} 1920 510 0 0 {name=l84 lab=von}
 C {lab_pin.sym} 1900 480 0 0 {name=l85 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 480 0 0 {name=M17 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2260 450 0 0 {name=l86 lab=vdd}
-C {lab_pin.sym} 2220 480 0 0 {name=l87 lab=ocm}
+C {lab_pin.sym} 2220 480 0 0 {name=l87 lab=cmg}
 C {lab_pin.sym} 2260 510 0 0 {name=l88 lab=cs}
 C {lab_pin.sym} 2260 480 0 0 {name=l89 lab=vss}
 T {cmfb pair} 2280 530 0 0 0.2 0.2 {}
@@ -154,3 +154,20 @@ C {lab_pin.sym} 660 690 0 0 {name=l98 lab=cs}
 C {lab_pin.sym} 620 720 0 0 {name=l99 lab=ib}
 C {lab_pin.sym} 660 750 0 0 {name=l100 lab=vss}
 C {lab_pin.sym} 660 720 0 0 {name=l101 lab=vss}
+C {vsource.sym} 960 720 0 0 {name=V1 value=0 savecurrent=false}
+C {lab_pin.sym} 960 690 0 0 {name=l200 lab=ocm}
+C {lab_pin.sym} 960 750 0 0 {name=l201 lab=cmg}
+T {cm loop break for resamp_ac} 900 770 0 0 0.2 0.2 {}
+C {capa.sym} 1280 720 0 0 {name=CW1 m=1 value=20f}
+C {lab_pin.sym} 1280 690 0 0 {name=l202 lab=vop}
+C {lab_pin.sym} 1280 750 0 0 {name=l203 lab=vss}
+C {capa.sym} 1600 720 0 0 {name=CW2 m=1 value=20f}
+C {lab_pin.sym} 1600 690 0 0 {name=l204 lab=von}
+C {lab_pin.sym} 1600 750 0 0 {name=l205 lab=vss}
+C {capa.sym} 1920 720 0 0 {name=CW3 m=1 value=5f}
+C {lab_pin.sym} 1920 690 0 0 {name=l206 lab=sp}
+C {lab_pin.sym} 1920 750 0 0 {name=l207 lab=vss}
+C {capa.sym} 2240 720 0 0 {name=CW4 m=1 value=5f}
+C {lab_pin.sym} 2240 690 0 0 {name=l208 lab=sn}
+C {lab_pin.sym} 2240 750 0 0 {name=l209 lab=vss}
+T {wire load estimate} 1220 770 0 0 0.2 0.2 {}
