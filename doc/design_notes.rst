@@ -118,6 +118,14 @@ Storage tops off vcm
    NMOS-only ties at 0.9 V left the storage tops 10 mV off vcm at R(15).
    Transmission gates equal to bank B's tie.
 
+Residue amplifier headroom
+   The split tails kept 10 to 24 mV above saturation at +-VR output, and the CMFB tail 8 mV (-11 mV at ff, 85 C), against the 100 mV that the plan asks (resamp_dc).
+   The tails and every mirror of the 20 uA diode are five times as wide for a lower overdrive, and the input pair is 400 um wide for a smaller gate-source voltage, which brings the tails to 86 mV at ss, 0 C and 117 mV at ff.
+   A CMFB pair three times as wide gave its tail 102 mV but left the common-mode loop 42 degrees of margin at ss, 0 C, because the loop's gain rises against the pole at the load mirror's gate; a capacitor across the sense resistors did not help (44 degrees).
+   The pair is twice as wide (84 mV, 49 degrees).
+   Neither margin reaches 100 mV at ss, 0 C, and the transfer still departs 1.04 to 1.53% of VR from its secant, so both stay open.
+   Moving degeneration from the triode device into the fixed res_high_po made the secant deviation worse at the same vctrl (1.49% against 1.41% at ff), because the gain rose, so it was not kept.
+
 Gain spread over process
    The L = 0.15 um input pair's output resistance was part of the gain, and the gain at fixed vctrl spread +-10.5% over the process corners.
    L = 0.25 um and a smaller load resistor, +-4.7%.

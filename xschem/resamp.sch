@@ -17,29 +17,29 @@ C {ipin.sym} -400 360 0 0 {name=p10 lab=trim1}
 C {ipin.sym} -400 400 0 0 {name=p11 lab=trim0}
 C {ipin.sym} -400 440 0 0 {name=p12 lab=ib}
 C {ipin.sym} -400 480 0 0 {name=p13 lab=vcm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=200 L=0.25 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=400 L=0.25 nf=80 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=von}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vip}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=sp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=sp}
-T {l=0.25: ro off the gain, less process} 40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 0 0 0 {name=M2 W=200 L=0.25 nf=40 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {l=0.25: ro off the gain, less process; w=400 for a small vgs over the tails} 40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 0 0 0 {name=M2 W=400 L=0.25 nf=80 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=vop}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=vin}
 C {lab_pin.sym} 340 30 0 0 {name=l7 lab=sn}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=sn}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M3 W=200 L=0.5 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M3 W=1000 L=0.5 nf=100 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=sp}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 660 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
-T {split tail, vdsat under 0.15 V} 680 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M4 W=200 L=0.5 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+T {split tail, 45 times the 20 ua diode, wide for a low vdsat} 680 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M4 W=1000 L=0.5 nf=100 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=sn}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=ib}
 C {lab_pin.sym} 980 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=M5 W=4.44 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=M5 W=22.2 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l17 lab=ib}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=ib}
 C {lab_pin.sym} 1300 30 0 0 {name=l19 lab=vss}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 980 510 0 0 {name=l72 lab=pf}
 C {lab_pin.sym} 940 480 0 0 {name=l73 lab=pf}
 C {lab_pin.sym} 980 450 0 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 980 480 0 0 {name=l75 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 480 0 0 {name=M16 W=11.1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 480 0 0 {name=M16 W=55.5 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 450 0 0 {name=l76 lab=pf}
 C {lab_pin.sym} 1260 480 0 0 {name=l77 lab=ib}
 C {lab_pin.sym} 1300 510 0 0 {name=l78 lab=vss}
@@ -133,13 +133,13 @@ C {sky130_fd_pr/res_high_po.sym} 1920 480 0 0 {name=R7 W=2.85 L=15.1 model=res_h
 C {lab_pin.sym} 1920 450 0 0 {name=l83 lab=ocm}
 C {lab_pin.sym} 1920 510 0 0 {name=l84 lab=von}
 C {lab_pin.sym} 1900 480 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 480 0 0 {name=M17 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 480 0 0 {name=M17 W=20 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2260 450 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 2220 480 0 0 {name=l87 lab=cmg}
 C {lab_pin.sym} 2260 510 0 0 {name=l88 lab=cs}
 C {lab_pin.sym} 2260 480 0 0 {name=l89 lab=vss}
-T {cmfb pair} 2280 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=M18 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cmfb pair, twice as wide: lower vgs over its tail, wider cuts the cm margin} 2280 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=M18 W=20 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 690 0 0 {name=l90 lab=pb}
 C {lab_pin.sym} -20 720 0 0 {name=l91 lab=vcm}
 C {lab_pin.sym} 20 750 0 0 {name=l92 lab=cs}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 340 750 0 0 {name=l94 lab=pb}
 C {lab_pin.sym} 300 720 0 0 {name=l95 lab=pb}
 C {lab_pin.sym} 340 690 0 0 {name=l96 lab=vdd}
 C {lab_pin.sym} 340 720 0 0 {name=l97 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 640 720 0 0 {name=M20 W=22.2 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 720 0 0 {name=M20 W=111 L=0.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 690 0 0 {name=l98 lab=cs}
 C {lab_pin.sym} 620 720 0 0 {name=l99 lab=ib}
 C {lab_pin.sym} 660 750 0 0 {name=l100 lab=vss}
