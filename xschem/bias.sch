@@ -21,7 +21,7 @@ T {lvt: tracks the resamp pair} 40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 0 0 0 {name=M2 W=24 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=nmid}
 C {lab_pin.sym} 340 30 0 0 {name=l6 lab=nr}
-C {lab_pin.sym} 300 0 0 0 {name=l7 lab=ng}
+C {lab_pin.sym} 300 0 0 0 {name=l7 lab=ngate}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
 T {four times M1} 360 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 0 0 0 {name=M3 W=12 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -160,3 +160,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1200 0 0 {name=C1 model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 960 1170 0 0 {name=l102 lab=vcmo}
 C {lab_pin.sym} 960 1230 0 0 {name=l103 lab=vss}
 T {holds vcmo against cmfb kicks} 1000 1250 0 0 0.2 0.2 {}
+C {vsource.sym} 1920 1200 0 0 {name=V1 value=0 savecurrent=false}
+C {lab_pin.sym} 1920 1170 0 0 {name=l200 lab=ng}
+C {lab_pin.sym} 1920 1230 0 0 {name=l201 lab=ngate}
+T {loop break for loops_ac} 1860 1250 0 0 0.2 0.2 {}

@@ -54,13 +54,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 0 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=
 C {lab_pin.sym} 2240 -30 0 0 {name=l27 lab=ein}
 C {lab_pin.sym} 2240 30 0 0 {name=l28 lab=gn}
 C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=M7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 210 0 0 {name=l29 lab=gn}
+C {lab_pin.sym} 20 210 0 0 {name=l29 lab=gz}
 C {lab_pin.sym} -20 240 0 0 {name=l30 lab=eaz}
 C {lab_pin.sym} 20 270 0 0 {name=l31 lab=out}
 C {lab_pin.sym} 20 240 0 0 {name=l32 lab=vss}
 T {small: its charge lands on out} 40 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 240 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 270 0 0 {name=l33 lab=gn}
+C {lab_pin.sym} 340 270 0 0 {name=l33 lab=gz}
 C {lab_pin.sym} 300 240 0 0 {name=l34 lab=eazb}
 C {lab_pin.sym} 340 210 0 0 {name=l35 lab=out}
 C {lab_pin.sym} 340 240 0 0 {name=l36 lab=vdd}
@@ -108,3 +108,7 @@ C {capa.sym} 960 480 0 0 {name=CW4 m=1 value=10f}
 C {lab_pin.sym} 960 450 0 0 {name=l106 lab=vctrl}
 C {lab_pin.sym} 960 510 0 0 {name=l107 lab=vss}
 T {wire load estimate} -60 530 0 0 0.2 0.2 {}
+C {vsource.sym} 1280 480 0 0 {name=V1 value=0 savecurrent=false}
+C {lab_pin.sym} 1280 450 0 0 {name=l108 lab=gz}
+C {lab_pin.sym} 1280 510 0 0 {name=l109 lab=gn}
+T {auto-zero loop break for loops_ac} 1220 530 0 0 0.2 0.2 {}
