@@ -3,6 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, each looking for one class of fault: ordinary operation (O), limits, errors and mode changes (L), and budgets (B).
 A second reading of the plan and the specification added the cases C1 to C5.
+The first transistor cut was then read netlist by netlist and run, which gave the findings R1 to R12, and a reading of the revised plan added V1 to V4.
 Each row gives the failing case, its severity, the fix and the test or run that covers it.
 A row whose test needs a part that is not built yet is listed in ``signoff/pending``.
 
@@ -118,3 +119,83 @@ Severity: *blocks* means the converter or a row fails outright; *margin* means a
      - margin
      - A project row limits cal.loop_factor to 0.1.
      - loop_factor_noise
+   * - R1
+     - tt, +0.70 V: after 37.5 ns of reset the comparators' tails float up and draw about 15 fC/V each from the shared nodes behind sub_mux; comparator 14 sees -101 mV for +52 mV, so D1 = 5 for 7 and the codes clip at 129 and 895.
+     - blocks
+     - A track-and-hold (cmp_th) on each comparator's four inputs, opened by phase_drv's trk before the delayed comparator edge, and an lvt sub_mux.
+     - subadc_tran at the converter's cadence through the real input path (14 threshold errors, aperture), conv_dc, conv_sine
+   * - R2
+     - ss, 0 C, 1.71 V: the comparators' SR latch reaches 0.77 of the supply 3 ns after the edge and falls back at reset; the bubbled code joins two taps in sha_dac and loads the string.
+     - blocks
+     - An output latch that completes within 1.5 ns at ss, and a tap tree that selects one tap a side for any thermometer code.
+     - subadc_tran (decision time), dac_tran (taps connected for bubbled codes), conv_dc at ss
+   * - R3
+     - ss, 0 C: the calibration override's own NMOS switches pass tap18 through 10.3 kohm, the sampled step is 8% short, and calibration does not see conversion's DAC path.
+     - blocks
+     - The override forces the thermometer code of +1, 0 and -1 onto the conversion's tap tree.
+     - dac_tran (forced levels against the taps), cal (sampled step against the taps)
+   * - R4
+     - The hold was read at F(0) of the first converting frame, where the degeneration MOS's gate-channel coupling steps vctrl by about 5 mV; read so, vctrl fell 156 to 209 uV a frame.
+     - blocks
+     - vctrl's change a converting frame is fitted over converting frames at one tick away from edges, with its standard error, against the stopped-clock droop.
+     - cal (converting_uv_per_frame), gain_after_hold
+   * - R5
+     - The secant search took 4 to 9 sequential runs a point and cal was stopped by a time limit in CI; at default tolerances two pairs at one vctrl read 0.19% apart, so a single-difference acceptance of 0.05% passed by chance.
+     - blocks
+     - Two closed-loop side runs a point, a line fitted to every update, acceptance from the standard error of the settling point, defined starts for the servo's floating nodes, tolerances from a convergence study, CPU time from the operating system.
+     - the fitting code's tests, doc/convergence.rst, CI's printed CPU minutes
+   * - R6
+     - The error amplifier's gates auto-zero to vctrl, so its input common mode follows vctrl and its gain falls from 34.6 dB at 1.2 V to 3 dB at 1.4 V (ss, 0 C); A times alpha of 45 dB held nowhere.
+     - margin
+     - An input stage whose gain holds over the range, and the range's top where A times alpha falls below 45 dB.
+     - Open: the error amplifier is not redesigned yet (signoff/pending, erramp_gain).
+   * - R7
+     - The residue amplifier's split tails kept 7 to 32 mV above saturation at +-VR output, its CMFB tail was in triode at ff, 85 C, and its transfer departed 1.07 to 1.5% of VR from the +-VR secant.
+     - margin
+     - Wider tails, mirrors, input pair and CMFB pair; rows of the project's own for the margins and the secant deviation.
+     - resamp_dc (resamp_headroom, resamp_cmfb_headroom and resamp_linearity, all three still open)
+   * - R8
+     - sha_stb ran on an ideal bias, an ideal string, forced CMFB and an 80 fF stand-in for the residue amplifier, never in bank B's hold or in auto-zero; the OTA's tail was in triode at ss, 0 C in bank B's hold.
+     - margin
+     - sha_stb on the bias cell, ref_string, the residue amplifier and the sub-ADC, in both hold states and in auto-zero, with the loop gain and the OTA's headroom printed; a wider tail mirror and input pair.
+     - sha_stb (sha_phase_margin, sha_cm_stability, sha_az_stability, sha_headroom)
+   * - R9
+     - startup only checked that waveforms stopped moving, so a bias left at zero current passed; no run showed the bias loop's or the error amplifier's auto-zero loop's stability.
+     - rule
+     - startup checks the final bias currents and common modes against bands; loops_ac breaks both loops at a gate.
+     - startup_levels and the planted fault bias_no_startup, loops_ac (bias_loop, erramp_az_stability)
+   * - R10
+     - The logic drove sha_dac's override gates directly; resamp, erramp and sub_mux had no wire loads; resamp_ac inferred its CMFB margin from a closed-loop transfer, used vctrl points above the range and an ideal 1.2 pF load.
+     - rule
+     - ovp and ovn through phase_drv; wire loads; resamp_ac into bank B, the calibration switches and the tracking sub-ADC, with the common-mode loop broken at the CMFB gate.
+     - resamp_ac; its vctrl points are still fixed (0.98, 1.10 and 1.22 V), not each corner's own range and trim (signoff/pending, resamp_range)
+   * - R11
+     - The pending list, design notes, datasheet and power figure did not say what the runs showed.
+     - rule
+     - The record follows the runs, and each figure names its run.
+     - this review at each landing
+   * - R12
+     - Every leaf schematic is a grid of labelled devices with no wires.
+     - style
+     - Devices placed by function and wired, labels only at ports and long nets.
+     - reading the cells
+   * - V1
+     - Each side of the residue amplifier drives 14 hold capacitors of 32 fF through sub_mux, about 0.47 pF more, which takes ss, 85 C to about 50 MHz.
+     - blocks
+     - Hold capacitors sized against the bandwidth; resamp_ac loads the amplifier with the sub-ADC as it tracks.
+     - resamp_ac
+   * - V2
+     - ss, 0 C: the logic copied D1 at R(9) and D2 at R(16), while a late decision may still resolve and move the DAC, so residue and code could be one step apart.
+     - margin
+     - D1 captured at R(15), D2 at R(0) and D3 at R(1).
+     - conv_dc; the logic testbench's check of the capture ticks is pending.
+   * - V3
+     - The override registered at R(0) moved bank B's Cd while it still held the last residue for D3.
+     - margin
+     - ovr, ovp and ovn registered on F(0), after bank B lets go.
+     - The logic testbench's check is pending.
+   * - V4
+     - The time estimate used default tolerances that the convergence study as first written would reject.
+     - blocks
+     - The study bounds the mean gain's bias only and measures CPU time at the chosen setting.
+     - doc/convergence.rst, CI's printed CPU minutes
