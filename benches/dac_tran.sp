@@ -3,13 +3,13 @@ vdd vdd 0 {vdd}
 
 * reference and common-mode pins, decoupled as in the macro
 vvrefp vrefp_s 0 1.3
-rvrefp vrefp_s vrefp 50
+rvrefp vrefp_s vrefp 5
 xdvrefp vrefp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=11 m=11
 vvrefn vrefn_s 0 0.5
-rvrefn vrefn_s vrefn 50
+rvrefn vrefn_s vrefn 5
 xdvrefn vrefn 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=11 m=11
 vvcm vcm_s 0 0.9
-rvcm vcm_s vcm 50
+rvcm vcm_s vcm 5
 xdvcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=11 m=11
 xstring vrefp vrefn 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 ref_string
 

@@ -265,7 +265,7 @@ def draw():
     sheet.text(3200, -500, "dacn: tap 16 - 2d")
     sheet.text(2600, -460, "16 um nfet and 48 um pfet, nf 2 with the drain on the bus: its junction is")
     sheet.text(2600, -430, "half the load that the off switches put on the bus, and on-resistance")
-    sheet.text(2600, -400, "about 150 ohm at ss 0 c, against about 500 ohm of string behind each tap")
+    sheet.text(2600, -400, "100 to 280 ohm at ss 0 c, against up to 500 ohm of string behind a tap")
     for side, x in (("p", 2600), ("n", 3200)):
         bus = x + 300
         joints = []
