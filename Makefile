@@ -1,4 +1,4 @@
-CELLS := bias bootstrap_sw sha_ota sha_bank sha_dac ref_string comparator sub_mux \
+CELLS := bias bootstrap_sw sha_ota sha_bank sha_dac ref_string comparator cmp_th sub_mux \
          resamp cal_sw erramp phase_drv
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3

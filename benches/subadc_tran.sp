@@ -1,188 +1,227 @@
-sub-adc thresholds, decision time and input capacitance
+sub-adc thresholds at the converter's cadence, through bank A and the phase driver
 .include ../spice/sub_adc.spice
-.param selected={vdd} swing={vdd} overdrive=0 centre=0 hold=1
+.param off1=0 off2=0 off3=0 off4=0 off5=0 off6=0 off7=0 off8=0 off9=0 off10=0 off11=0 off12=0 off13=0 off14=0 off15=0 off16=0 off17=0 off18=0 off19=0 off20=0
 
-vdd vdd_source 0 {vdd}
-rvdd vdd_source vdd 1
+* supplies and references from pins, 20 pF of mim each at the macro
+vsup vdds 0 {vdd}
+rsup vdds vdd 0.2
 vss vss 0 0
+vrp vrps 0 1.3
+rrp vrps vrefp 5
+xdcp vrefp vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=11 m=11
+vrn vrns 0 0.5
+rrn vrns vrefn 5
+xdcn vrefn vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=11 m=11
+vcms vcms 0 0.9
+rcm vcms vcm 5
+xdcm vcm vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=11 m=11
 
-* references from pins, 20 pF of mim at the macro
-vrefp vrefp_source 0 1.3
-rrefp vrefp_source vrefp 10
-xcrefp vrefp vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
-vrefn vrefn_source 0 0.5
-rrefn vrefn_source vrefn 10
-xcrefn vrefn vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
+* input: one level a frame, changed at R(17) as the converter's benches do; the last six
+* frames ramp through the sampling instant at the slope of a full-scale 4.9 MHz sine
+vlevel level 0 pwl(0 0 112.50n 0 112.70n {-0.650000+off1} 212.50n {-0.650000+off1} 212.70n {-0.550000+off2} 
++ 312.50n {-0.550000+off2} 312.70n {-0.450000+off3} 412.50n {-0.450000+off3} 412.70n {-0.350000+off4} 
++ 512.50n {-0.350000+off4} 512.70n {-0.250000+off5} 612.50n {-0.250000+off5} 612.70n {-0.150000+off6} 
++ 712.50n {-0.150000+off6} 712.70n {-0.050000+off7} 812.50n {-0.050000+off7} 812.70n {0.050000+off8} 
++ 912.50n {0.050000+off8} 912.70n {0.150000+off9} 1012.50n {0.150000+off9} 1012.70n {0.250000+off10} 
++ 1112.50n {0.250000+off10} 1112.70n {0.350000+off11} 1212.50n {0.350000+off11} 1212.70n {0.450000+off12} 
++ 1312.50n {0.450000+off12} 1312.70n {0.550000+off13} 1412.50n {0.550000+off13} 1412.70n {0.650000+off14} 
++ 1512.50n {0.650000+off14} 1512.70n {-0.650000+off15-(0.098520)} 1563.85n {-0.650000+off15-(0.098520)} 
++ 1571.85n {-0.650000+off15+(0.098520)} 1612.50n {-0.650000+off15+(0.098520)} 
++ 1612.70n {-0.650000+off16-(-0.098520)} 1663.85n {-0.650000+off16-(-0.098520)} 
++ 1671.85n {-0.650000+off16+(-0.098520)} 1712.50n {-0.650000+off16+(-0.098520)} 
++ 1712.70n {0.050000+off17-(0.098520)} 1763.85n {0.050000+off17-(0.098520)} 
++ 1771.85n {0.050000+off17+(0.098520)} 1812.50n {0.050000+off17+(0.098520)} 
++ 1812.70n {0.050000+off18-(-0.098520)} 1863.85n {0.050000+off18-(-0.098520)} 
++ 1871.85n {0.050000+off18+(-0.098520)} 1912.50n {0.050000+off18+(-0.098520)} 
++ 1912.70n {0.650000+off19-(0.098520)} 1963.85n {0.650000+off19-(0.098520)} 
++ 1971.85n {0.650000+off19+(0.098520)} 2012.50n {0.650000+off19+(0.098520)} 
++ 2012.70n {0.650000+off20-(-0.098520)} 2063.85n {0.650000+off20-(-0.098520)} 
++ 2071.85n {0.650000+off20+(-0.098520)})
+einp inps 0 vol='0.9 + v(level) / 2'
+rinp inps vinp 25
+einn inns 0 vol='0.9 - v(level) / 2'
+rinn inns vinn 25
 
-* differential input: 1 mV steps across thresholds 1, 7, 8 and 14, one step a clock
-vsteps steps 0 pwl(
-+ 0n -0.6579 9n -0.6579 9.1n -0.6569 14n -0.6569 14.1n -0.6559 19n -0.6559 19.1n -0.6549
-+ 24n -0.6549 24.1n -0.6539 29n -0.6539 29.1n -0.6529 34n -0.6529 34.1n -0.6519 39n -0.6519
-+ 39.1n -0.6509 44n -0.6509 44.1n -0.6499 49n -0.6499 49.1n -0.6489 54n -0.6489 54.1n -0.6479
-+ 59n -0.6479 59.1n -0.6469 64n -0.6469 64.1n -0.6459 69n -0.6459 69.1n -0.6449 74n -0.6449
-+ 74.1n -0.6439 79n -0.6439 79.1n -0.6429 84n -0.6429 84.1n -0.6419 89n -0.6419 89.1n -0.6409
-+ 94n -0.6409 94.1n -0.6399 99n -0.6399 99.1n -0.6389 104n -0.6389 104.1n -0.6379 109n -0.6379
-+ 109.1n -0.6369 114n -0.6369 114.1n -0.6359 119n -0.6359 119.1n -0.6349 124n -0.6349
-+ 124.1n -0.6339 129n -0.6339 129.1n -0.0617 134n -0.0617 134.1n -0.0607 139n -0.0607
-+ 139.1n -0.0597 144n -0.0597 144.1n -0.0587 149n -0.0587 149.1n -0.0577 154n -0.0577
-+ 154.1n -0.0567 159n -0.0567 159.1n -0.0557 164n -0.0557 164.1n -0.0547 169n -0.0547
-+ 169.1n -0.0537 174n -0.0537 174.1n -0.0527 179n -0.0527 179.1n -0.0517 184n -0.0517
-+ 184.1n -0.0507 189n -0.0507 189.1n -0.0497 194n -0.0497 194.1n -0.0487 199n -0.0487
-+ 199.1n -0.0477 204n -0.0477 204.1n -0.0467 209n -0.0467 209.1n -0.0457 214n -0.0457
-+ 214.1n -0.0447 219n -0.0447 219.1n -0.0437 224n -0.0437 224.1n -0.0427 229n -0.0427
-+ 229.1n -0.0417 234n -0.0417 234.1n -0.0407 239n -0.0407 239.1n -0.0397 244n -0.0397
-+ 244.1n -0.0387 249n -0.0387 249.1n -0.0377 254n -0.0377 254.1n 0.0377 259n 0.0377
-+ 259.1n 0.0387 264n 0.0387 264.1n 0.0397 269n 0.0397 269.1n 0.0407 274n 0.0407 274.1n 0.0417
-+ 279n 0.0417 279.1n 0.0427 284n 0.0427 284.1n 0.0437 289n 0.0437 289.1n 0.0447 294n 0.0447
-+ 294.1n 0.0457 299n 0.0457 299.1n 0.0467 304n 0.0467 304.1n 0.0477 309n 0.0477 309.1n 0.0487
-+ 314n 0.0487 314.1n 0.0497 319n 0.0497 319.1n 0.0507 324n 0.0507 324.1n 0.0517 329n 0.0517
-+ 329.1n 0.0527 334n 0.0527 334.1n 0.0537 339n 0.0537 339.1n 0.0547 344n 0.0547 344.1n 0.0557
-+ 349n 0.0557 349.1n 0.0567 354n 0.0567 354.1n 0.0577 359n 0.0577 359.1n 0.0587 364n 0.0587
-+ 364.1n 0.0597 369n 0.0597 369.1n 0.0607 374n 0.0607 374.1n 0.0617 379n 0.0617 379.1n 0.6339
-+ 384n 0.6339 384.1n 0.6349 389n 0.6349 389.1n 0.6359 394n 0.6359 394.1n 0.6369 399n 0.6369
-+ 399.1n 0.6379 404n 0.6379 404.1n 0.6389 409n 0.6389 409.1n 0.6399 414n 0.6399 414.1n 0.6409
-+ 419n 0.6409 419.1n 0.6419 424n 0.6419 424.1n 0.6429 429n 0.6429 429.1n 0.6439 434n 0.6439
-+ 434.1n 0.6449 439n 0.6449 439.1n 0.6459 444n 0.6459 444.1n 0.6469 449n 0.6469 449.1n 0.6479
-+ 454n 0.6479 454.1n 0.6489 459n 0.6489 459.1n 0.6499 464n 0.6499 464.1n 0.6509 469n 0.6509
-+ 469.1n 0.6519 474n 0.6519 474.1n 0.6529 479n 0.6529 479.1n 0.6539 484n 0.6539 484.1n 0.6549
-+ 489n 0.6549 489.1n 0.6559 494n 0.6559 494.1n 0.6569 499n 0.6569 499.1n 0.6579 )
-valternate alternate 0 pulse({-overdrive} {overdrive} 4n 100p 100p 4.9n 10n)
-ep drive_p 0 vol='0.9 + hold*v(steps)/2 + (centre + v(alternate))/2'
-en drive_n 0 vol='0.9 - hold*v(steps)/2 - (centre + v(alternate))/2'
-rsp drive_p sp 100
-rsn drive_n sn 100
-vrp drive_p residue_p dc 0 ac 1
-rrp residue_p rp 100
-rrn drive_n rn 100
+* the logic's phases with 50 ps edges 0.2 ns after the clock edges that they name, repeated every
+* frame from R(15) of frame -1; clk only clocks the OTA's CMFB, which is not here, so it is held low
+* because each of its edges costs about 25 time points
+vclk clks 0 0
+rclk clks clk 50
+vl_cmp l_cmps 0 pwl(0 0 0.20n 0 0.25n {vdd} 2.70n {vdd} 2.75n 0 25.20n 0 25.25n {vdd} 27.70n {vdd} 27.75n 0 65.20n 0 65.25n {vdd} 67.70n {vdd} 67.75n 0 100n 0) r=0 td=2.5n
+rl_cmp l_cmps l_cmp 50
+vl_a_smp l_a_smps 0 pwl(0 0 27.70n 0 27.75n {vdd} 67.70n {vdd} 67.75n 0 100n 0) r=0 td=2.5n
+rl_a_smp l_a_smps l_a_smp 50
+vl_a_rst l_a_rsts 0 pwl(0 0 5.20n 0 5.25n {vdd} 25.20n {vdd} 25.25n 0 100n 0) r=0 td=2.5n
+rl_a_rst l_a_rsts l_a_rst 50
+* no OTA here: the top plates open at R(8), where the OTA's auto-zero opens in the converter
+vl_a_top l_a_tops 0 pwl(0 0 27.70n 0 27.75n {vdd} 65.20n {vdd} 65.25n 0 100n 0) r=0 td=2.5n
+rl_a_top l_a_tops l_a_top 50
 
-* controls through a driver impedance
-vclk clk_source 0 pulse(0 {swing} 1n 100p 100p 2.4n 5n)
-rclk clk_source clk 100
-vsel sel_source 0 {selected}
-rsel sel_source sel 100
-vselb selb_source 0 {vdd-selected}
-rselb selb_source selb 100
+xdrv vdd vss clk l_a_smp l_a_top vss vss l_a_rst vss vss vss vss vss vss vss vss vss vss vss vss vss l_cmp
++ a_smp a_smpb sel selb a_top a_topb az azb a_hold a_holdb a_rst a_rstb b_smp b_smpb b_tie b_tieb b_hold b_holdb
++ b_rst b_rstb cs csb c1 c1b c2 c2b ev evb eaz eazb upd updb ovr ovrb ovp ovpb ovn ovnb cmpd trk trkb ck1 ck1b ck2 ck2b
++ phase_drv
 
-xdut vdd vss vrefp vrefn sp sn rp rn sel selb vdd vss clk
+* bank A samples vin through the bootstrapped switches; its top plates sit on vcm in place of the
+* OTA's auto-zeroed inputs, and the residue side of the sub-ADC shows a zero residue
+xswp vdd vss a_smp vinp sap bootstrap_sw
+xswn vdd vss a_smp vinn san bootstrap_sw
+xbanka vdd vss vcm vcm sap san vcm vcm vcm vcm vcm vcm vcm vss vdd a_top a_topb a_rst a_rstb a_hold a_holdb
++ a_rst a_rstb sha_bank
+
+xdut vdd vss vrefp vrefn sap san vcm vcm sel selb trk trkb cmpd
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + t1b t2b t3b t4b t5b t6b t7b t8b t9b t10b t11b t12b t13b t14b
 + tap2 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30 sub_adc
 
-* sha_dac gate load estimate
-cload1 t1 vss 5f
-cloadb1 t1b vss 5f
-cload2 t2 vss 5f
-cloadb2 t2b vss 5f
-cload3 t3 vss 5f
-cloadb3 t3b vss 5f
-cload4 t4 vss 5f
-cloadb4 t4b vss 5f
-cload5 t5 vss 5f
-cloadb5 t5b vss 5f
-cload6 t6 vss 5f
-cloadb6 t6b vss 5f
-cload7 t7 vss 5f
-cloadb7 t7b vss 5f
-cload8 t8 vss 5f
-cloadb8 t8b vss 5f
-cload9 t9 vss 5f
-cloadb9 t9b vss 5f
-cload10 t10 vss 5f
-cloadb10 t10b vss 5f
-cload11 t11 vss 5f
-cloadb11 t11b vss 5f
-cload12 t12 vss 5f
-cloadb12 t12b vss 5f
-cload13 t13 vss 5f
-cloadb13 t13b vss 5f
-cload14 t14 vss 5f
-cloadb14 t14b vss 5f
+* sha_dac's tap tree gates
+cgate1 t1 vss 5f
+cgateb1 t1b vss 5f
+cgate2 t2 vss 5f
+cgateb2 t2b vss 5f
+cgate3 t3 vss 5f
+cgateb3 t3b vss 5f
+cgate4 t4 vss 5f
+cgateb4 t4b vss 5f
+cgate5 t5 vss 5f
+cgateb5 t5b vss 5f
+cgate6 t6 vss 5f
+cgateb6 t6b vss 5f
+cgate7 t7 vss 5f
+cgateb7 t7b vss 5f
+cgate8 t8 vss 5f
+cgateb8 t8b vss 5f
+cgate9 t9 vss 5f
+cgateb9 t9b vss 5f
+cgate10 t10 vss 5f
+cgateb10 t10b vss 5f
+cgate11 t11 vss 5f
+cgateb11 t11b vss 5f
+cgate12 t12 vss 5f
+cgateb12 t12b vss 5f
+cgate13 t13 vss 5f
+cgateb13 t13b vss 5f
+cgate14 t14 vss 5f
+cgateb14 t14b vss 5f
 
-* the converter benches integrate with gear at a 0.1 ns step
-.options method=gear
+.options method=gear klu
 
 .control
-save v(sp) v(sn) v(t1) v(t7) v(t8) v(t14) v(vrefp) v(vrefn) i(vrefp) i(vdd) v(clk)
+set num_threads=1
+save v(vdd) v(vrefp) v(vrefn) v(sap) v(san) v(a_top) v(cmpd) v(t1) v(t1b) v(t2) v(t2b) v(t3) v(t3b) v(t4) v(t4b) v(t5) v(t5b) v(t6) v(t6b) v(t7) v(t7b) v(t8) v(t8b) v(t9) v(t9b) v(t10) v(t10b) v(t11) v(t11b) v(t12) v(t12b) v(t13) v(t13b) v(t14) v(t14b)
++ v(xdut.heldp1) v(xdut.heldn1) v(xdut.heldrefp1) v(xdut.heldrefn1) v(xdut.heldp2) v(xdut.heldn2) v(xdut.heldrefp2) v(xdut.heldrefn2) v(xdut.heldp3) v(xdut.heldn3) v(xdut.heldrefp3) v(xdut.heldrefn3) v(xdut.heldp4) v(xdut.heldn4) v(xdut.heldrefp4) v(xdut.heldrefn4) v(xdut.heldp5) v(xdut.heldn5) v(xdut.heldrefp5) v(xdut.heldrefn5) v(xdut.heldp6) v(xdut.heldn6) v(xdut.heldrefp6) v(xdut.heldrefn6) v(xdut.heldp7) v(xdut.heldn7) v(xdut.heldrefp7) v(xdut.heldrefn7) v(xdut.heldp8) v(xdut.heldn8) v(xdut.heldrefp8) v(xdut.heldrefn8) v(xdut.heldp9) v(xdut.heldn9) v(xdut.heldrefp9) v(xdut.heldrefn9) v(xdut.heldp10) v(xdut.heldn10) v(xdut.heldrefp10) v(xdut.heldrefn10) v(xdut.heldp11) v(xdut.heldn11) v(xdut.heldrefp11) v(xdut.heldrefn11) v(xdut.heldp12) v(xdut.heldn12) v(xdut.heldrefp12) v(xdut.heldrefn12) v(xdut.heldp13) v(xdut.heldn13) v(xdut.heldrefp13) v(xdut.heldrefn13) v(xdut.heldp14) v(xdut.heldn14) v(xdut.heldrefp14) v(xdut.heldrefn14)
 
-* thresholds: midway between the last step decided low and the next
-tran 0.1n 515n 0 0.1n
-linearize v(sp) v(sn) v(t1) v(t7) v(t8) v(t14) v(vrefp) v(vrefn) i(vrefp) i(vdd)
-let input = v(sp) - v(sn)
-let range = mean(v(vrefp)) - mean(v(vrefn))
-let string_ua = -1e6 * mean(i(vrefp))
-let supply_ua = -1e6 * mean(i(vdd))
-let levels = vector(4)
-let targets = vector(4)
-let window = 0
-foreach k 1 7 8 14
-  if $k = 1
-    let decided = v(t1)
-  end
-  if $k = 7
-    let decided = v(t7)
-  end
-  if $k = 8
-    let decided = v(t8)
-  end
-  if $k = 14
-    let decided = v(t14)
-  end
-  let j = window * 25
-  while j < (window + 1) * 25
-    let sample = 10 * (5 * j + 9.5)
-    if decided[sample] < 0.9
-      let edge = 10 * (5 * j + 11)
-      let previous = edge - 50
-      let levels[window] = 500 * (input[edge] + input[previous])
-    end
-    let j = j + 1
-  end
-  let targets[window] = 1000 * (2 * $k - 15) * range / 16
-  let window = window + 1
+* results kept across runs
+setplot const
+let comparator = vector(21)
+let error = vector(21)
+let tally = 0 * vector(2)
+let comparator[1] = 1
+let comparator[2] = 2
+let comparator[3] = 3
+let comparator[4] = 4
+let comparator[5] = 5
+let comparator[6] = 6
+let comparator[7] = 7
+let comparator[8] = 8
+let comparator[9] = 9
+let comparator[10] = 10
+let comparator[11] = 11
+let comparator[12] = 12
+let comparator[13] = 13
+let comparator[14] = 14
+let comparator[15] = 1
+let comparator[16] = 1
+let comparator[17] = 8
+let comparator[18] = 8
+let comparator[19] = 14
+let comparator[20] = 14
+
+* at the ideal thresholds, each error is bank A's sampled input less the threshold and less
+* what the comparator's four held inputs show as its tails start to conduct
+tran 0.1n 2070.5n 0 1n
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
+let start = supply / 5
+foreach f 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let k = comparator[$f]
+  let opened = 67.5e-9 + 100e-9 * $f
+  meas tran instant when v(a_top)=$&half fall=1 from=$&opened
+  meas tran sampled_p find v(sap) at=$&instant
+  meas tran sampled_n find v(san) at=$&instant
+  meas tran top find v(vrefp) at=$&instant
+  meas tran bottom find v(vrefn) at=$&instant
+  meas tran edge when v(cmpd)=$&start rise=1 from=$&opened
+  meas tran inp find v(xdut.heldp$&k) at=$&edge
+  meas tran inn find v(xdut.heldn$&k) at=$&edge
+  meas tran refp find v(xdut.heldrefp$&k) at=$&edge
+  meas tran refn find v(xdut.heldrefn$&k) at=$&edge
+  let threshold = (2 * k - 15) * (top - bottom) / 16
+  let error[$f] = sampled_p - sampled_n - threshold - (inp - inn - refp + refn)
 end
-let th1_mv = levels[0]
-let th7_mv = levels[1]
-let th8_mv = levels[2]
-let th14_mv = levels[3]
-let th_err_max_mv = vecmax(abs(levels - targets))
-echo "th1_mv = $&th1_mv"
-echo "th7_mv = $&th7_mv"
-echo "th8_mv = $&th8_mv"
-echo "th14_mv = $&th14_mv"
-echo "th_err_max_mv = $&th_err_max_mv"
-echo "string_ua = $&string_ua"
-echo "supply_ua = $&supply_ua"
-let shift8 = th8_mv / 1000
+foreach f 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let value = 1000 * error[$f]
+  echo "th_err{$f}_mv = $&value"
+end
+let th_err_worst_mv = 1000 * vecmax(abs(error[1,14]))
+echo "th_err_worst_mv = $&th_err_worst_mv"
 
-* decision time at 1 mV either side of threshold 8
-alterparam hold=0
-alterparam overdrive=1m
-alterparam centre=$&shift8
+* aperture: a ramp's threshold against the same comparator's static one
+let aperture = vector(6)
+let aperture[0] = error[15] - error[1]
+let aperture[1] = error[16] - error[1]
+let aperture[2] = error[17] - error[8]
+let aperture[3] = error[18] - error[8]
+let aperture[4] = error[19] - error[14]
+let aperture[5] = error[20] - error[14]
+let value = 1000 * aperture[0]
+echo "aperture1_rise_mv = $&value"
+let value = 1000 * aperture[1]
+echo "aperture1_fall_mv = $&value"
+let value = 1000 * aperture[2]
+echo "aperture8_rise_mv = $&value"
+let value = 1000 * aperture[3]
+echo "aperture8_fall_mv = $&value"
+let value = 1000 * aperture[4]
+echo "aperture14_rise_mv = $&value"
+let value = 1000 * aperture[5]
+echo "aperture14_fall_mv = $&value"
+let aperture_mv = 1000 * vecmax(abs(aperture))
+echo "aperture_mv = $&aperture_mv"
+
+* decisions 1 mV past each threshold found above, on the side that flips the output: the residue
+* side showed zero at tick 0, so comparators 1 to 7 must fall and 8 to 14 must rise
+foreach f 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let level = error[$f] + 0.001 * (2 * (comparator[$f] gt 7) - 1)
+  alterparam off$f = $&level
+end
 reset
-tran 0.01n 40n 0 0.1n
-linearize v(t8) v(clk)
-* from the clk edge at 26 ns, half swing 50 ps later
-let after = 2601
-let tdec_ns = 99
-while after < 3500
-  let before = after - 1
-  if tdec_ns = 99
-    if v(t8)[after] > 0.9
-      if v(t8)[before] < 0.9
-        let tdec_ns = (after - 2605 - (v(t8)[after] - 0.9) / (v(t8)[after] - v(t8)[before])) / 100
-      end
+tran 0.1n 1470.5n 0 1n
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
+let near = 0.9 * supply
+let far = 0.1 * supply
+foreach f 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let opened = 67.5e-9 + 100e-9 * $f
+  let read = 70e-9 + 100e-9 * $f
+  meas tran decided find v(t$f) at=$&read
+  if (decided gt half) ne ($f gt 7)
+    let tally[0] = tally[0] + 1
+  else
+    meas tran edge when v(cmpd)=$&half rise=1 from=$&opened
+    if $f gt 7
+      meas tran settled when v(t$f)=$&near rise=1 from=$&edge
+      meas tran other when v(t{$f}b)=$&far fall=1 from=$&edge
+    else
+      meas tran settled when v(t$f)=$&far fall=1 from=$&edge
+      meas tran other when v(t{$f}b)=$&near rise=1 from=$&edge
     end
+    let tally[1] = max(tally[1], 1e9 * (max(settled, other) - edge))
   end
-  let after = after + 1
 end
+let decision_misses = tally[0]
+let tdec_ns = tally[1]
+echo "decision_misses = $&decision_misses"
 echo "tdec_ns = $&tdec_ns"
-
-* input capacitance at rp in reset, through the mux
-alterparam selected=0
-alterparam swing=0
-reset
-ac lin 1 1meg 1meg
-let cin_ff = 1e15 * abs(imag(i(vrp))) / (2 * pi * 1e6)
-echo "cin_ff = $&cin_ff"
 .endc
 .end
