@@ -4,77 +4,77 @@ K {}
 V {}
 S {}
 E {}
-N 20 -150 20 -240 {lab=vdd}
-N 420 -160 420 -240 {lab=vdd}
-N 20 150 20 320 {lab=vss}
-N 180 150 180 320 {lab=vss}
-N 420 160 420 320 {lab=vss}
-N -300 0 -60 0 {lab=on}
-N -20 -120 -60 -120 {lab=on}
-N -60 120 -20 120 {lab=on}
-N 20 60 100 60 {lab=offb}
-N 100 60 100 120 {lab=offb}
-N 100 120 140 120 {lab=offb}
-N 100 60 340 60 {lab=offb}
-N 340 60 340 130 {lab=offb}
-N 340 130 380 130 {lab=offb}
-N 180 30 180 90 {lab=mid}
-N 580 -40 580 -70 {lab=top}
-N 740 -40 740 -70 {lab=top}
-N 580 50 660 50 {lab=pull}
-N 660 50 660 -10 {lab=pull}
-N 660 -10 700 -10 {lab=pull}
-N 580 140 580 170 {lab=bot}
-N 580 170 620 170 {lab=bot}
-N 580 170 480 170 {lab=bot}
-N 480 170 480 70 {lab=bot}
-N 480 70 420 70 {lab=bot}
-N 180 -30 180 -200 {lab=gate}
-N 800 200 660 200 {lab=gate}
-N 380 -130 340 -130 {lab=gate}
-N 340 -130 340 -200 {lab=gate}
-N 540 -10 520 -10 {lab=gate}
-N 520 -10 520 -200 {lab=gate}
-N 740 20 740 40 {lab=gate}
-N 740 40 800 40 {lab=gate}
-N 880 110 880 60 {lab=gate}
-N 1020 270 1020 90 {lab=in}
-N 620 230 620 270 {lab=in}
-N 1020 30 1020 0 {lab=out}
-N 1020 0 1200 0 {lab=out}
-N -300 -240 20 -240 {lab=vdd}
-N 20 -240 420 -240 {lab=vdd}
-N -300 320 20 320 {lab=vss}
-N -60 -120 -60 0 {lab=on}
-N -60 0 -60 120 {lab=on}
-N 20 -90 20 60 {lab=offb}
-N 20 60 20 90 {lab=offb}
-N 420 -100 420 -70 {lab=top}
-N 420 -70 420 -30 {lab=top}
 N 420 30 420 70 {lab=bot}
 N 420 70 420 100 {lab=bot}
-N 420 -70 580 -70 {lab=top}
-N 580 20 580 50 {lab=pull}
-N 580 50 580 80 {lab=pull}
+N 420 70 480 70 {lab=bot}
+N 480 70 480 170 {lab=bot}
+N 480 170 580 170 {lab=bot}
+N 580 140 580 170 {lab=bot}
+N 580 170 620 170 {lab=bot}
+N 180 -200 180 -30 {lab=gate}
 N 180 -200 340 -200 {lab=gate}
-N 800 -200 800 40 {lab=gate}
-N 800 60 880 60 {lab=gate}
-N 880 60 980 60 {lab=gate}
-N -300 270 620 270 {lab=in}
-N 620 270 1020 270 {lab=in}
-N 20 320 180 320 {lab=vss}
-N 180 320 420 320 {lab=vss}
-N 580 -70 740 -70 {lab=top}
-N 740 -70 960 -70 {lab=top}
+N 340 -200 340 -130 {lab=gate}
 N 340 -200 520 -200 {lab=gate}
+N 340 -130 380 -130 {lab=gate}
+N 520 -200 520 -10 {lab=gate}
 N 520 -200 800 -200 {lab=gate}
+N 520 -10 540 -10 {lab=gate}
+N 660 200 800 200 {lab=gate}
+N 740 20 740 40 {lab=gate}
+N 740 40 800 40 {lab=gate}
+N 800 -200 800 40 {lab=gate}
 N 800 40 800 60 {lab=gate}
 N 800 60 800 200 {lab=gate}
+N 800 60 880 60 {lab=gate}
+N 880 60 880 110 {lab=gate}
+N 880 60 980 60 {lab=gate}
+N -300 270 620 270 {lab=in}
+N 620 230 620 270 {lab=in}
+N 620 270 1020 270 {lab=in}
+N 1020 90 1020 270 {lab=in}
+N 180 30 180 90 {lab=mid}
+N 20 -90 20 60 {lab=offb}
+N 20 60 20 90 {lab=offb}
+N 20 60 100 60 {lab=offb}
+N 100 60 100 120 {lab=offb}
+N 100 60 340 60 {lab=offb}
+N 100 120 140 120 {lab=offb}
+N 340 60 340 130 {lab=offb}
+N 340 130 380 130 {lab=offb}
+N -300 0 -60 0 {lab=on}
+N -60 -120 -60 0 {lab=on}
+N -60 -120 -20 -120 {lab=on}
+N -60 0 -60 120 {lab=on}
+N -60 120 -20 120 {lab=on}
+N 1020 0 1020 30 {lab=out}
+N 1020 0 1200 0 {lab=out}
+N 580 20 580 50 {lab=pull}
+N 580 50 580 80 {lab=pull}
+N 580 50 660 50 {lab=pull}
+N 660 -10 660 50 {lab=pull}
+N 660 -10 700 -10 {lab=pull}
+N 420 -100 420 -70 {lab=top}
+N 420 -70 420 -30 {lab=top}
+N 420 -70 580 -70 {lab=top}
+N 580 -70 580 -40 {lab=top}
+N 580 -70 740 -70 {lab=top}
+N 740 -70 740 -40 {lab=top}
+N 740 -70 960 -70 {lab=top}
+N -300 -240 20 -240 {lab=vdd}
+N 20 -240 20 -150 {lab=vdd}
+N 20 -240 420 -240 {lab=vdd}
+N 420 -240 420 -160 {lab=vdd}
+N -300 320 20 320 {lab=vss}
+N 20 150 20 320 {lab=vss}
+N 20 320 180 320 {lab=vss}
+N 180 150 180 320 {lab=vss}
+N 180 320 420 320 {lab=vss}
+N 420 160 420 320 {lab=vss}
 C {iopin.sym} -300 -240 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 320 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 0 0 0 {name=p16 lab=on}
-C {ipin.sym} -300 270 0 0 {name=p20 lab=in}
-C {opin.sym} 1200 0 0 1 {name=p21 lab=out}
+C {ipin.sym} -300 0 0 0 {name=p3 lab=on}
+C {ipin.sym} -300 270 0 0 {name=p4 lab=in}
+C {opin.sym} 1200 0 0 1 {name=p5 lab=out}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=M11 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=M10 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 160 0 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -4,97 +4,97 @@ K {}
 V {}
 S {}
 E {}
-N 420 -170 420 -240 {lab=vdd}
-N 560 -170 560 -240 {lab=vdd}
-N 320 160 320 400 {lab=vss}
-N 490 160 490 400 {lab=vss}
-N 680 350 680 400 {lab=vss}
-N 1240 200 1240 400 {lab=vss}
-N 1340 200 1340 400 {lab=vss}
+N 420 -110 420 -90 {lab=dio}
+N 420 -90 420 -30 {lab=dio}
+N 420 -90 490 -90 {lab=dio}
+N 460 -140 490 -140 {lab=dio}
+N 490 -140 490 -90 {lab=dio}
+N 490 -140 520 -140 {lab=dio}
+N -100 200 560 200 {lab=ein}
+N 560 200 560 230 {lab=ein}
+N -100 -60 60 -60 {lab=eip}
+N 920 10 920 40 {lab=fm}
+N 920 40 1020 40 {lab=fm}
+N 1020 10 1020 40 {lab=fm}
+N 1020 40 1140 40 {lab=fm}
+N 1140 40 1140 50 {lab=fm}
+N 560 290 620 290 {lab=gn}
+N 600 0 620 0 {lab=gn}
+N 620 0 620 290 {lab=gn}
+N 620 290 680 290 {lab=gn}
+N 680 290 770 290 {lab=gn}
+N 770 270 770 290 {lab=gn}
+N 60 0 210 0 {lab=gp}
+N 160 -70 160 -40 {lab=gp}
+N 160 -40 210 -40 {lab=gp}
+N 210 -40 210 0 {lab=gp}
+N 210 -40 260 -40 {lab=gp}
+N 210 0 360 0 {lab=gp}
+N 260 -70 260 -40 {lab=gp}
+N 360 0 380 0 {lab=gp}
+N 720 150 720 180 {lab=gz}
+N 720 180 770 180 {lab=gz}
+N 770 180 770 210 {lab=gz}
+N 770 180 820 180 {lab=gz}
+N 820 150 820 180 {lab=gz}
+N -100 80 260 80 {lab=ib}
 N 260 80 260 130 {lab=ib}
+N 260 80 320 80 {lab=ib}
 N 260 130 280 130 {lab=ib}
-N 320 100 320 80 {lab=ib}
+N 320 80 320 100 {lab=ib}
 N 320 80 430 80 {lab=ib}
 N 430 80 430 130 {lab=ib}
 N 430 130 450 130 {lab=ib}
-N 420 30 420 60 {lab=tail}
-N 560 60 560 30 {lab=tail}
-N 490 100 490 60 {lab=tail}
-N -100 -60 60 -60 {lab=eip}
-N 490 -140 490 -90 {lab=dio}
-N 490 -90 420 -90 {lab=dio}
-N 920 -70 920 -50 {lab=out}
-N 160 -130 160 -160 {lab=vctrl}
-N 260 -160 260 -130 {lab=vctrl}
-N 210 -160 210 -190 {lab=vctrl}
-N 160 -70 160 -40 {lab=gp}
-N 260 -40 260 -70 {lab=gp}
-N 210 -40 210 0 {lab=gp}
-N 720 90 720 70 {lab=out}
-N 720 70 820 70 {lab=out}
-N 820 70 820 90 {lab=out}
-N 720 150 720 180 {lab=gz}
-N 820 180 820 150 {lab=gz}
-N 770 210 770 180 {lab=gz}
-N 770 270 770 290 {lab=gn}
-N 620 290 620 0 {lab=gn}
-N 620 0 600 0 {lab=gn}
-N 560 290 620 290 {lab=gn}
-N -100 200 560 200 {lab=ein}
-N 560 200 560 230 {lab=ein}
-N 920 -70 1020 -70 {lab=out}
-N 1020 -70 1020 -50 {lab=out}
-N 920 10 920 40 {lab=fm}
-N 920 40 1020 40 {lab=fm}
-N 1020 40 1020 10 {lab=fm}
-N 1020 40 1140 40 {lab=fm}
-N 1140 40 1140 50 {lab=fm}
-N 1140 110 1140 140 {lab=vctrl}
-N -100 -240 420 -240 {lab=vdd}
-N 420 -240 560 -240 {lab=vdd}
-N -100 400 320 400 {lab=vss}
-N -100 80 260 80 {lab=ib}
-N 260 80 320 80 {lab=ib}
-N 420 60 490 60 {lab=tail}
-N 490 60 560 60 {lab=tail}
-N 360 0 380 0 {lab=gp}
-N 420 -110 420 -90 {lab=dio}
-N 420 -90 420 -30 {lab=dio}
-N 460 -140 490 -140 {lab=dio}
-N 490 -140 520 -140 {lab=dio}
 N 560 -110 560 -70 {lab=out}
 N 560 -70 560 -30 {lab=out}
-N 760 -70 920 -70 {lab=out}
-N 160 -160 210 -160 {lab=vctrl}
-N 210 -160 260 -160 {lab=vctrl}
-N 160 -40 210 -40 {lab=gp}
-N 210 -40 260 -40 {lab=gp}
-N 720 -70 720 70 {lab=out}
-N 720 180 770 180 {lab=gz}
-N 770 180 820 180 {lab=gz}
-N 770 290 680 290 {lab=gn}
-N 680 290 620 290 {lab=gn}
-N 1140 140 1240 140 {lab=vctrl}
-N 320 400 490 400 {lab=vss}
-N 60 0 210 0 {lab=gp}
-N 210 0 360 0 {lab=gp}
 N 560 -70 720 -70 {lab=out}
+N 720 -70 720 70 {lab=out}
 N 720 -70 760 -70 {lab=out}
+N 720 70 720 90 {lab=out}
+N 720 70 820 70 {lab=out}
+N 760 -70 920 -70 {lab=out}
+N 820 70 820 90 {lab=out}
+N 920 -70 920 -50 {lab=out}
+N 920 -70 1020 -70 {lab=out}
+N 1020 -70 1020 -50 {lab=out}
+N 420 30 420 60 {lab=tail}
+N 420 60 490 60 {lab=tail}
+N 490 60 490 100 {lab=tail}
+N 490 60 560 60 {lab=tail}
+N 560 30 560 60 {lab=tail}
+N 160 -160 160 -130 {lab=vctrl}
+N 160 -160 210 -160 {lab=vctrl}
+N 210 -190 210 -160 {lab=vctrl}
+N 210 -160 260 -160 {lab=vctrl}
+N 260 -160 260 -130 {lab=vctrl}
+N 1140 110 1140 140 {lab=vctrl}
+N 1140 140 1240 140 {lab=vctrl}
 N 1240 140 1340 140 {lab=vctrl}
 N 1340 140 1440 140 {lab=vctrl}
+N -100 -240 420 -240 {lab=vdd}
+N 420 -240 420 -170 {lab=vdd}
+N 420 -240 560 -240 {lab=vdd}
+N 560 -240 560 -170 {lab=vdd}
+N -100 400 320 400 {lab=vss}
+N 320 160 320 400 {lab=vss}
+N 320 400 490 400 {lab=vss}
+N 490 160 490 400 {lab=vss}
 N 490 400 680 400 {lab=vss}
+N 680 350 680 400 {lab=vss}
 N 680 400 1240 400 {lab=vss}
+N 1240 200 1240 400 {lab=vss}
 N 1240 400 1340 400 {lab=vss}
+N 1340 200 1340 400 {lab=vss}
 C {iopin.sym} -100 -240 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -100 400 0 0 {name=p2 lab=vss}
-C {ipin.sym} -100 -60 0 0 {name=p19 lab=eip}
-C {ipin.sym} -100 200 0 0 {name=p25 lab=ein}
-C {opin.sym} 1440 140 0 1 {name=p28 lab=vctrl}
-C {ipin.sym} -100 80 0 0 {name=p18 lab=ib}
-C {ipin.sym} -100 480 0 0 {name=p29 lab=eaz}
-C {ipin.sym} -100 520 0 0 {name=p30 lab=eazb}
-C {ipin.sym} -100 560 0 0 {name=p31 lab=upd}
-C {ipin.sym} -100 600 0 0 {name=p32 lab=updb}
+C {ipin.sym} -100 -60 0 0 {name=p3 lab=eip}
+C {ipin.sym} -100 200 0 0 {name=p4 lab=ein}
+C {opin.sym} 1440 140 0 1 {name=p5 lab=vctrl}
+C {ipin.sym} -100 80 0 0 {name=p6 lab=ib}
+C {ipin.sym} -100 480 0 0 {name=p7 lab=eaz}
+C {ipin.sym} -100 520 0 0 {name=p8 lab=eazb}
+C {ipin.sym} -100 560 0 0 {name=p9 lab=upd}
+C {ipin.sym} -100 600 0 0 {name=p10 lab=updb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -30 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {capa.sym} 360 30 0 0 {name=CW2 m=1 value=3f}
 C {sky130_fd_pr/nfet_01v8.sym} 140 -100 2 1 {name=M9 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
