@@ -194,6 +194,7 @@ T {10 ua per core branch} 370 295 0 0 0.2 0.2 {}
 T {lvt: tracks the resamp pair} 30 195 0 0 0.2 0.2 {}
 T {loop break for loops_ac} 60 95 0 0 0.2 0.2 {}
 T {wire load estimate} 1340 -190 0 0 0.2 0.2 {}
+T {wire load estimate} 1345 -355 0 0 0.2 0.2 {}
 T {vcmo divider, 5 of 8} -80 700 0 0 0.2 0.2 {}
 T {3 of 8} -80 1020 0 0 0.2 0.2 {}
 T {holds vcmo against cmfb kicks} 30 970 0 0 0.2 0.2 {}

@@ -138,7 +138,7 @@ C {lab_pin.sym} 680 120 0 0 {name=l23 lab=eaz}
 C {lab_pin.sym} 860 120 0 1 {name=l24 lab=eazb}
 C {lab_pin.sym} 880 -20 0 0 {name=l26 lab=upd}
 C {lab_pin.sym} 1060 -20 0 1 {name=l27 lab=updb}
-T {lvt: tail headroom at low vctrl} 180 40 0 0 0.2 0.2 {}
+T {lvt: tail headroom at low vctrl} 180 15 0 0 0.2 0.2 {}
 T {long channel for gain} 430 -220 0 0 0.2 0.2 {}
 T {input cap, holds the offset} 20 20 0 0 0.2 0.2 {}
 T {small: its charge lands on out} 870 200 0 0 0.2 0.2 {}
@@ -147,4 +147,7 @@ T {update switch} 900 -120 0 0 0.2 0.2 {}
 T {low: the pair charges the cap} 1160 100 0 0 0.2 0.2 {}
 T {filter cap, sets the loop factor} 1260 200 0 0 0.2 0.2 {}
 T {wire load estimate} 1290 250 0 0 0.2 0.2 {}
+T {wire load estimate} 770 10 0 0 0.2 0.2 {}
+T {wire load estimate} 230 45 0 0 0.2 0.2 {}
+T {wire load estimate} 700 360 0 0 0.2 0.2 {}
 T {auto-zero loop break for loops_ac} 800 260 0 0 0.2 0.2 {}
