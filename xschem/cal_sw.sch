@@ -540,8 +540,8 @@ C {lab_pin.sym} 2160 2960 0 1 {name=l176 lab=r1b}
 T {lvt: dac levels are mid rail} 540 20 0 0 0.2 0.2 {}
 T {lvt: same as bank b input switch} 40 125 0 0 0.2 0.2 {}
 T {tops onto the summing nodes} 880 125 0 0 0.2 0.2 {}
-T {equal to cs} 540 250 0 0 0.2 0.2 {}
-T {second frame, crossed} 520 790 0 0 0.2 0.2 {}
+T {equal to cs} 620 260 0 0 0.2 0.2 {}
+T {second frame, crossed} 620 800 0 0 0.2 0.2 {}
 T {refs replace the samples} 200 690 0 0 0.2 0.2 {}
 T {first pair reset after ev} 380 715 0 0 0.2 0.2 {}
 T {same as bank b tie switch} 740 690 0 0 0.2 0.2 {}
