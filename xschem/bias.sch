@@ -198,3 +198,22 @@ T {wire load estimate} 1345 -355 0 0 0.2 0.2 {}
 T {vcmo divider, 5 of 8} -80 700 0 0 0.2 0.2 {}
 T {3 of 8} -80 1020 0 0 0.2 0.2 {}
 T {holds vcmo against cmfb kicks} 30 970 0 0 0.2 0.2 {}
+C {lab_wire.sym} -200 800 1 0 {name=lw1 lab=d1}
+C {lab_wire.sym} -200 720 1 0 {name=lw2 lab=d2}
+C {lab_wire.sym} -200 640 1 0 {name=lw3 lab=d3}
+C {lab_wire.sym} -200 560 1 0 {name=lw4 lab=d4}
+C {lab_wire.sym} -200 1040 1 0 {name=lw5 lab=e1}
+C {lab_wire.sym} -200 960 1 0 {name=lw6 lab=e2}
+C {lab_wire.sym} 220 30 0 0 {name=lw7 lab=ncas}
+C {lab_wire.sym} -170 80 0 0 {name=lw8 lab=ng}
+C {lab_wire.sym} 270 150 0 0 {name=lw9 lab=ngate}
+C {lab_wire.sym} 360 90 1 0 {name=lw10 lab=nmid}
+C {lab_wire.sym} 360 200 1 0 {name=lw11 lab=nr}
+C {lab_wire.sym} 130 -270 0 0 {name=lw12 lab=pcas}
+C {lab_wire.sym} 130 -440 0 0 {name=lw13 lab=pg}
+C {lab_wire.sym} 20 -260 1 0 {name=lw14 lab=src1}
+C {lab_wire.sym} 360 -260 1 0 {name=lw15 lab=src2}
+C {lab_wire.sym} 1260 -260 1 0 {name=lw16 lab=src_err}
+C {lab_wire.sym} 660 -260 1 0 {name=lw17 lab=src_ota}
+C {lab_wire.sym} 960 -260 1 0 {name=lw18 lab=src_res}
+C {lab_wire.sym} -380 10 1 0 {name=lw19 lab=st}

@@ -112,3 +112,8 @@ T {weak against m6} 590 -62 0 0 0.2 0.2 {}
 T {cascode keeps m9 below vdd} 30 -50 0 0 0.2 0.2 {}
 T {well and wire load estimate} 870 -120 0 0 0.2 0.2 {}
 T {wire load estimate} 895 200 0 0 0.2 0.2 {}
+C {lab_wire.sym} 480 120 1 0 {name=lw1 lab=bot}
+C {lab_wire.sym} 660 -200 0 0 {name=lw2 lab=gate}
+C {lab_wire.sym} 180 70 1 0 {name=lw3 lab=mid}
+C {lab_wire.sym} 220 60 0 0 {name=lw4 lab=offb}
+C {lab_wire.sym} 620 50 0 0 {name=lw5 lab=pull}

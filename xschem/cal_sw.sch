@@ -555,3 +555,16 @@ T {wire load estimate} 1880 430 0 0 0.2 0.2 {}
 T {wire load estimate} 1880 2040 0 0 0.2 0.2 {}
 T {tie gated by the frame} 0 3280 0 0 0.2 0.2 {}
 T {reset latch} 1060 3280 0 0 0.2 0.2 {}
+C {lab_wire.sym} 230 1980 1 0 {name=lw1 lab=a1n}
+C {lab_wire.sym} 310 300 0 0 {name=lw2 lab=a1p}
+C {lab_wire.sym} 230 1440 1 0 {name=lw3 lab=a2n}
+C {lab_wire.sym} 310 840 0 0 {name=lw4 lab=a2p}
+C {lab_wire.sym} 750 1980 1 0 {name=lw5 lab=t1n}
+C {lab_wire.sym} 830 300 0 0 {name=lw6 lab=t1p}
+C {lab_wire.sym} 830 840 0 0 {name=lw7 lab=t2n}
+C {lab_wire.sym} 750 1440 1 0 {name=lw8 lab=t2p}
+C {lab_wire.sym} 1100 2870 1 0 {name=lw9 lab=x29}
+C {lab_wire.sym} 1440 2870 1 0 {name=lw10 lab=x33}
+C {lab_wire.sym} 1820 2870 1 0 {name=lw11 lab=x37}
+C {lab_wire.sym} 20 3050 1 0 {name=lw12 lab=y1}
+C {lab_wire.sym} 540 3050 1 0 {name=lw13 lab=y2}

@@ -151,3 +151,10 @@ T {wire load estimate} 770 10 0 0 0.2 0.2 {}
 T {wire load estimate} 230 45 0 0 0.2 0.2 {}
 T {wire load estimate} 700 360 0 0 0.2 0.2 {}
 T {auto-zero loop break for loops_ac} 800 260 0 0 0.2 0.2 {}
+C {lab_wire.sym} 450 -90 0 0 {name=lw1 lab=dio}
+C {lab_wire.sym} 1080 40 0 0 {name=lw2 lab=fm}
+C {lab_wire.sym} 620 140 1 0 {name=lw3 lab=gn}
+C {lab_wire.sym} 130 0 0 0 {name=lw4 lab=gp}
+C {lab_wire.sym} 740 180 0 0 {name=lw5 lab=gz}
+C {lab_wire.sym} 640 -70 0 0 {name=lw6 lab=out}
+C {lab_wire.sym} 450 60 0 0 {name=lw7 lab=tail}
