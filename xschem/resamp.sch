@@ -7,7 +7,8 @@ E {}
 N 1380 330 1380 400 {lab=cs}
 N 1380 400 1440 400 {lab=cs}
 N 1440 400 1440 530 {lab=cs}
-N 1440 400 1580 400 {lab=cs}
+N 1440 400 1480 400 {lab=cs}
+N 1480 400 1580 400 {lab=cs}
 N 1580 330 1580 400 {lab=cs}
 N -200 920 120 920 {lab=ib}
 N 80 970 80 1000 {lab=ib}
@@ -17,7 +18,8 @@ N 120 920 440 920 {lab=ib}
 N 440 920 440 1000 {lab=ib}
 N 440 1000 460 1000 {lab=ib}
 N 620 -120 660 -120 {lab=ocm}
-N 660 -120 700 -120 {lab=ocm}
+N 660 -120 680 -120 {lab=ocm}
+N 680 -120 700 -120 {lab=ocm}
 N 1340 -80 1340 -50 {lab=pb}
 N 1340 -50 1380 -50 {lab=pb}
 N 1380 -50 1380 120 {lab=pb}
@@ -40,7 +42,8 @@ N 820 100 820 240 {lab=sn}
 N 820 240 820 310 {lab=sn}
 N 820 310 820 380 {lab=sn}
 N 820 310 900 310 {lab=sn}
-N 820 380 820 540 {lab=sn}
+N 820 380 820 500 {lab=sn}
+N 820 500 820 540 {lab=sn}
 N 820 540 820 700 {lab=sn}
 N 820 700 820 860 {lab=sn}
 N 820 860 820 970 {lab=sn}
@@ -52,18 +55,23 @@ N 500 100 630 100 {lab=sp}
 N 500 240 500 310 {lab=sp}
 N 500 240 630 240 {lab=sp}
 N 500 310 500 380 {lab=sp}
-N 500 380 500 540 {lab=sp}
+N 500 380 500 500 {lab=sp}
 N 500 380 550 380 {lab=sp}
+N 500 500 500 540 {lab=sp}
 N 500 540 500 700 {lab=sp}
 N 500 540 550 540 {lab=sp}
 N 500 700 500 860 {lab=sp}
 N 500 700 550 700 {lab=sp}
 N 500 860 500 970 {lab=sp}
 N 500 860 550 860 {lab=sp}
-N 610 860 710 860 {lab=t0}
-N 610 700 710 700 {lab=t1}
-N 610 540 710 540 {lab=t2}
-N 610 380 710 380 {lab=t3}
+N 610 860 660 860 {lab=t0}
+N 660 860 710 860 {lab=t0}
+N 610 700 660 700 {lab=t1}
+N 660 700 710 700 {lab=t1}
+N 610 540 660 540 {lab=t2}
+N 660 540 710 540 {lab=t2}
+N 610 380 660 380 {lab=t3}
+N 660 380 710 380 {lab=t3}
 N -200 -400 320 -400 {lab=vdd}
 N 320 -400 320 -280 {lab=vdd}
 N 320 -400 500 -400 {lab=vdd}
@@ -208,3 +216,11 @@ T {wire load estimate} 930 380 0 0 0.2 0.2 {}
 T {wire load estimate} 280 380 0 0 0.2 0.2 {}
 T {wire load estimate} 250 -80 0 0 0.2 0.2 {}
 T {wire load estimate} 1040 -60 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1480 400 0 0 {name=l49 lab=cs}
+C {lab_wire.sym} 680 -120 0 0 {name=l50 lab=ocm}
+C {lab_wire.sym} 820 500 1 0 {name=l51 lab=sn}
+C {lab_wire.sym} 500 500 1 0 {name=l52 lab=sp}
+C {lab_wire.sym} 660 860 0 0 {name=l53 lab=t0}
+C {lab_wire.sym} 660 700 0 0 {name=l54 lab=t1}
+C {lab_wire.sym} 660 540 0 0 {name=l55 lab=t2}
+C {lab_wire.sym} 660 380 0 0 {name=l56 lab=t3}

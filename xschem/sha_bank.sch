@@ -38,14 +38,16 @@ N 270 -220 270 -160 {lab=dacp}
 N 270 -160 270 -100 {lab=dacp}
 N 330 100 330 160 {lab=dbotn}
 N 330 160 330 220 {lab=dbotn}
-N 330 160 520 160 {lab=dbotn}
+N 330 160 420 160 {lab=dbotn}
+N 420 160 520 160 {lab=dbotn}
 N 520 160 520 240 {lab=dbotn}
 N 520 160 650 160 {lab=dbotn}
 N 650 100 650 160 {lab=dbotn}
 N 650 160 650 220 {lab=dbotn}
 N 330 -220 330 -160 {lab=dbotp}
 N 330 -160 330 -100 {lab=dbotp}
-N 330 -160 520 -160 {lab=dbotp}
+N 330 -160 420 -160 {lab=dbotp}
+N 420 -160 520 -160 {lab=dbotp}
 N 520 -240 520 -160 {lab=dbotp}
 N 520 -160 650 -160 {lab=dbotp}
 N 650 -220 650 -160 {lab=dbotp}
@@ -59,8 +61,9 @@ N 70 -300 70 -240 {lab=sigp}
 N 450 300 520 300 {lab=topn}
 N 520 300 610 300 {lab=topn}
 N 610 300 610 420 {lab=topn}
-N 610 300 740 300 {lab=topn}
+N 610 300 660 300 {lab=topn}
 N 610 420 610 540 {lab=topn}
+N 660 300 740 300 {lab=topn}
 N 740 300 870 300 {lab=topn}
 N 870 240 870 300 {lab=topn}
 N 870 300 870 360 {lab=topn}
@@ -68,7 +71,8 @@ N 450 -300 520 -300 {lab=topp}
 N 520 -300 610 -300 {lab=topp}
 N 610 -540 610 -420 {lab=topp}
 N 610 -420 610 -300 {lab=topp}
-N 610 -300 740 -300 {lab=topp}
+N 610 -300 660 -300 {lab=topp}
+N 660 -300 740 -300 {lab=topp}
 N 740 -300 870 -300 {lab=topp}
 N 870 -360 870 -300 {lab=topp}
 N 870 -300 870 -240 {lab=topp}
@@ -226,3 +230,7 @@ T {lvt, in the loop} 950 -750 0 0 0.2 0.2 {}
 T {lvt, dac levels 0.55 to 1.25 v} 120 -60 0 0 0.2 0.2 {}
 T {wire load estimate} 760 -345 0 0 0.2 0.2 {}
 T {wire load estimate} 760 335 0 0 0.2 0.2 {}
+C {lab_wire.sym} 420 160 0 0 {name=l88 lab=dbotn}
+C {lab_wire.sym} 420 -160 0 0 {name=l89 lab=dbotp}
+C {lab_wire.sym} 660 300 0 0 {name=l90 lab=topn}
+C {lab_wire.sym} 660 -300 0 0 {name=l91 lab=topp}

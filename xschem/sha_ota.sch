@@ -5,26 +5,31 @@ V {}
 S {}
 E {}
 N 2180 380 2180 440 {lab=azn}
-N 2180 440 2180 500 {lab=azn}
+N 2180 440 2180 460 {lab=azn}
 N 2180 440 2230 440 {lab=azn}
+N 2180 460 2180 500 {lab=azn}
 N 2180 -500 2180 -440 {lab=azp}
-N 2180 -440 2180 -380 {lab=azp}
+N 2180 -440 2180 -420 {lab=azp}
 N 2180 -440 2230 -440 {lab=azp}
+N 2180 -420 2180 -380 {lab=azp}
 N 1680 -140 1680 0 {lab=cmc}
 N 1680 0 1680 140 {lab=cmc}
-N 1680 0 1900 0 {lab=cmc}
+N 1680 0 1880 0 {lab=cmc}
+N 1880 0 1900 0 {lab=cmc}
 N 1900 -40 1900 0 {lab=cmc}
 N 1900 0 1900 40 {lab=cmc}
 N 1900 0 2100 0 {lab=cmc}
 N 1120 30 1120 190 {lab=foldn}
 N 1120 190 1220 190 {lab=foldn}
 N 1220 190 1220 220 {lab=foldn}
-N 1220 190 1380 190 {lab=foldn}
+N 1220 190 1300 190 {lab=foldn}
+N 1300 190 1380 190 {lab=foldn}
 N 1380 130 1380 190 {lab=foldn}
 N 1380 190 1380 220 {lab=foldn}
 N 620 130 620 190 {lab=foldp}
 N 620 190 620 220 {lab=foldp}
-N 620 190 780 190 {lab=foldp}
+N 620 190 700 190 {lab=foldp}
+N 700 190 780 190 {lab=foldp}
 N 780 190 780 220 {lab=foldp}
 N 780 190 880 190 {lab=foldp}
 N 880 30 880 190 {lab=foldp}
@@ -40,21 +45,28 @@ N 420 190 560 190 {lab=ib}
 N 560 190 560 250 {lab=ib}
 N 560 250 580 250 {lab=ib}
 N 1900 200 1900 240 {lab=rbn}
-N 1900 240 2060 240 {lab=rbn}
+N 1900 240 1980 240 {lab=rbn}
+N 1980 240 2060 240 {lab=rbn}
 N 1900 -240 1900 -200 {lab=rbp}
-N 1900 -240 2060 -240 {lab=rbp}
+N 1900 -240 1980 -240 {lab=rbp}
+N 1980 -240 2060 -240 {lab=rbp}
 N 1900 100 1900 120 {lab=rtn}
 N 1900 120 1900 140 {lab=rtn}
-N 1900 120 2060 120 {lab=rtn}
+N 1900 120 1980 120 {lab=rtn}
+N 1980 120 2060 120 {lab=rtn}
 N 1900 -140 1900 -120 {lab=rtp}
 N 1900 -120 1900 -100 {lab=rtp}
-N 1900 -120 2060 -120 {lab=rtp}
-N 1380 -220 1380 -190 {lab=srcn}
-N 620 -220 620 -190 {lab=srcp}
+N 1900 -120 1980 -120 {lab=rtp}
+N 1980 -120 2060 -120 {lab=rtp}
+N 1380 -220 1380 -210 {lab=srcn}
+N 1380 -210 1380 -190 {lab=srcn}
+N 620 -220 620 -210 {lab=srcp}
+N 620 -210 620 -190 {lab=srcp}
 N 880 -60 880 -30 {lab=tail}
 N 880 -60 1000 -60 {lab=tail}
 N 880 -30 880 0 {lab=tail}
-N 1000 -60 1120 -60 {lab=tail}
+N 1000 -60 1020 -60 {lab=tail}
+N 1020 -60 1120 -60 {lab=tail}
 N 1120 -60 1120 -30 {lab=tail}
 N 1120 -30 1120 0 {lab=tail}
 N 300 220 300 250 {lab=vbcn}
@@ -266,3 +278,15 @@ T {cm loop break for sha_stb} 2100 30 0 0 0.2 0.2 {}
 T {auto-zero loop break for sha_stb} 2220 470 0 0 0.2 0.2 {}
 T {wire load estimate} 2450 -250 0 0 0.2 0.2 {}
 T {wire load estimate} 2450 390 0 0 0.2 0.2 {}
+C {lab_wire.sym} 2180 460 1 0 {name=l66 lab=azn}
+C {lab_wire.sym} 2180 -420 1 0 {name=l67 lab=azp}
+C {lab_wire.sym} 1880 0 0 0 {name=l68 lab=cmc}
+C {lab_wire.sym} 1300 190 0 0 {name=l69 lab=foldn}
+C {lab_wire.sym} 700 190 0 0 {name=l70 lab=foldp}
+C {lab_wire.sym} 1980 240 0 0 {name=l71 lab=rbn}
+C {lab_wire.sym} 1980 -240 0 0 {name=l72 lab=rbp}
+C {lab_wire.sym} 1980 120 0 0 {name=l73 lab=rtn}
+C {lab_wire.sym} 1980 -120 0 0 {name=l74 lab=rtp}
+C {lab_wire.sym} 1380 -210 1 0 {name=l75 lab=srcn}
+C {lab_wire.sym} 620 -210 1 0 {name=l76 lab=srcp}
+C {lab_wire.sym} 1020 -60 0 0 {name=l77 lab=tail}
