@@ -266,7 +266,7 @@ C {lab_pin.sym} 2420 -260 0 1 {name=l56 lab=vss}
 T {20 ua reference diode} -60 300 0 0 0.2 0.2 {}
 T {weak diode sets sink vds} 240 300 0 0 0.2 0.2 {}
 T {weak diode sets source vsd} 380 -320 0 0 0.2 0.2 {}
-T {560 ua tail, 20 ua diode times 31: low vdsat for bank b hold at ss 0 c} 1010 -330 0 0 0.2 0.2 {}
+T {620 ua tail, 20 ua diode times 31: low vdsat for bank b hold at ss 0 c} 1010 -330 0 0 0.2 0.2 {}
 T {lvt, wide: small vsg keeps the tail saturated at input cm 0.85 v} 900 90 0 0 0.2 0.2 {}
 T {fixed half of the sink} 540 320 0 0 0.2 0.2 {}
 T {cmfb half of the sink} 800 290 0 0 0.2 0.2 {}
