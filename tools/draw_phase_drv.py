@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes xschem/phase_drv.sch: one buffer group a phase, placed on a grid.
+"""Writes xschem/phase_drv.sch: one buffer chain a row, inputs on the left and outputs on the right.
 
 The cell is regular, so it is drawn by this script rather than by hand;
 edit the tables here and run it again (make phase_drv_sch).
@@ -19,125 +19,253 @@ SOURCE = {"sel": "a_smp"}
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 NFET = "C {{sky130_fd_pr/nfet_01v8.sym}} {x} {y} 0 0 {{name={name} W={w} L={l} nf=1 mult=1 model=nfet_01v8 spiceprefix=X}}"
 PFET = "C {{sky130_fd_pr/pfet_01v8.sym}} {x} {y} 0 0 {{name={name} W={w} L={l} nf=1 mult=1 model=pfet_01v8 spiceprefix=X}}"
-LABEL = "C {{lab_pin.sym}} {x} {y} 0 1 {{name=l{n} lab={net}}}"
+CAP = "C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}"
+LABEL = "C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{n} lab={net}}}"
+NAME = "C {{lab_wire.sym}} {x} {y} {rot} 0 {{name=l{n} lab={net}}}"
 PIN = "C {{{kind}.sym}} {x} {y} 0 0 {{name=p{n} lab={net}}}"
+WIRE = "N {x1} {y1} {x2} {y2} {{}}"
 TEXT = "T {{{text}}} {x} {y} 0 0 0.2 0.2 {{}}"
+
+# columns: input pins, input fan-out, output pins
+LEFT = -300
+FANOUT = -160
+RIGHT = 1200
+ROW = 300
+
+
+class Rail:
+    """a supply line across one row, tapped by each device; its left end carries a label or a port"""
+
+    def __init__(self, net, y, left, port=False):
+        self.net, self.y, self.taps, self.port = net, y, {left}, port
+        self.left = left
+
+    def tap(self, *xs):
+        self.taps.update(xs)
 
 
 class Sheet:
     def __init__(self):
-        self.lines, self.labels, self.pins, self.devices = [], 0, 0, 0
+        self.lines, self.wires, self.points, self.rails = [], [], [], []
+        self.pins, self.labels, self.devices = {}, 0, 0
 
-    def label(self, x, y, net):
+    def wire(self, *points):
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            assert x1 == x2 or y1 == y2
+            self.wires.append((x1, y1, x2, y2))
+            self.points += [(x1, y1), (x2, y2)]
+
+    def label(self, x, y, net, flip=0):
         self.labels += 1
-        self.lines.append(LABEL.format(x=x, y=y, n=self.labels, net=net))
+        self.lines.append(LABEL.format(x=x, y=y, flip=flip, n=self.labels, net=net))
+        self.points.append((x, y))
+
+    def name(self, x, y, net, rot=0):
+        self.labels += 1
+        self.lines.append(NAME.format(x=x, y=y, rot=rot, n=self.labels, net=net))
+        self.points.append((x, y))
 
     def pin(self, kind, x, y, net):
-        self.pins += 1
-        self.lines.append(PIN.format(kind=kind, x=x, y=y, n=self.pins, net=net))
+        self.pins[net] = (kind, x, y)
+        self.points.append((x, y))
 
-    def inverter(self, x, y, a, z, wn, wp, l=0.15):
-        """pfet above nfet, gates at (x-20, y -/+ 60)"""
+    def text(self, x, y, text):
+        self.lines.append(TEXT.format(text=text, x=x, y=y))
+
+    def supply(self, y, low=90, left=None, port=None):
+        top = Rail("vdd", y - 90, LEFT if port == "vdd" else left, port == "vdd")
+        bottom = Rail("vss", y + low, LEFT if port == "vss" else left, port == "vss")
+        self.rails += [top, bottom]
+        return top, bottom
+
+    def fet(self, template, x, y, name, w, l):
+        self.lines.append(template.format(x=x, y=y, name=name, w=w, l=l))
+        self.points += [(x + 20, y - 30), (x - 20, y), (x + 20, y + 30), (x + 20, y)]
+
+    def inverter(self, rails, x, y, wn, wp, l=0.15):
+        """gate line at x - 20 and drain line at x + 20, both crossing y"""
+        top, bottom = rails
         self.devices += 1
         k = self.devices
-        self.lines.append(PFET.format(x=x, y=y - 60, name=f"MP{k}", w=wp, l=l))
-        self.label(x - 20, y - 60, a)
-        self.label(x + 20, y - 90, "vdd")
-        self.label(x + 20, y - 60, "vdd")
-        self.label(x + 20, y - 30, z)
-        self.lines.append(NFET.format(x=x, y=y + 60, name=f"MN{k}", w=wn, l=l))
-        self.label(x - 20, y + 60, a)
-        self.label(x + 20, y + 30, z)
-        self.label(x + 20, y + 90, "vss")
-        self.label(x + 20, y + 60, "vss")
+        self.fet(PFET, x, y - 60, f"MP{k}", wp, l)
+        self.fet(NFET, x, y + 60, f"MN{k}", wn, l)
+        self.wire((x - 20, y - 60), (x - 20, y), (x - 20, y + 60))
+        self.wire((x + 20, y - 30), (x + 20, y), (x + 20, y + 30))
+        self.wire((x + 20, y - 60), (x + 50, y - 60), (x + 50, top.y))
+        self.wire((x + 20, y + 60), (x + 50, y + 60), (x + 50, bottom.y))
+        if bottom.y > y + 90:
+            self.wire((x + 20, y + 90), (x + 20, bottom.y))
+        top.tap(x + 20, x + 50)
+        bottom.tap(x + 20, x + 50)
+        return (x - 20, y), (x + 20, y)
 
-    def nand(self, x, y, a, b, z, wn, wp):
-        """two pfets in parallel, two nfets in series"""
+    def nand(self, rails, x, y, other):
+        """pfets side by side, nfets stacked; the second input reaches its gates by label"""
+        top, bottom = rails
         self.devices += 1
         k = self.devices
-        self.lines.append(PFET.format(x=x, y=y - 60, name=f"MPA{k}", w=wp, l=0.15))
-        self.label(x - 20, y - 60, a)
-        self.label(x + 20, y - 90, "vdd")
-        self.label(x + 20, y - 60, "vdd")
-        self.label(x + 20, y - 30, z)
-        self.lines.append(PFET.format(x=x + 100, y=y - 60, name=f"MPB{k}", w=wp, l=0.15))
-        self.label(x + 80, y - 60, b)
-        self.label(x + 120, y - 90, "vdd")
-        self.label(x + 120, y - 60, "vdd")
-        self.label(x + 120, y - 30, z)
-        self.lines.append(NFET.format(x=x, y=y + 60, name=f"MNA{k}", w=wn, l=0.15))
-        self.label(x - 20, y + 60, a)
-        self.label(x + 20, y + 30, z)
-        self.label(x + 20, y + 90, f"nand{k}")
-        self.label(x + 20, y + 60, "vss")
-        self.lines.append(NFET.format(x=x, y=y + 160, name=f"MNB{k}", w=wn, l=0.15))
-        self.label(x - 20, y + 160, b)
-        self.label(x + 20, y + 130, f"nand{k}")
-        self.label(x + 20, y + 190, "vss")
-        self.label(x + 20, y + 160, "vss")
+        self.fet(PFET, x, y - 60, f"MPA{k}", 1.0, 0.15)
+        self.fet(PFET, x + 180, y - 60, f"MPB{k}", 1.0, 0.15)
+        self.fet(NFET, x, y + 60, f"MNA{k}", 1.0, 0.15)
+        self.fet(NFET, x, y + 160, f"MNB{k}", 1.0, 0.15)
+        self.wire((x - 20, y - 60), (x - 20, y), (x - 20, y + 60))
+        self.wire((x + 20, y - 30), (x + 20, y), (x + 20, y + 30))
+        self.wire((x + 200, y - 30), (x + 200, y))
+        self.wire((x + 20, y), (x + 200, y))
+        self.wire((x + 20, y + 90), (x + 20, y + 110), (x + 20, y + 130))
+        self.name(x + 20, y + 110, f"nand{k}")
+        self.label(x + 160, y - 60, other)
+        self.label(x - 20, y + 160, other)
+        self.wire((x + 20, y - 60), (x + 50, y - 60), (x + 50, top.y))
+        self.wire((x + 200, y - 60), (x + 230, y - 60), (x + 230, top.y))
+        self.wire((x + 20, y + 60), (x + 50, y + 60), (x + 50, y + 160), (x + 50, bottom.y))
+        self.wire((x + 20, y + 160), (x + 50, y + 160))
+        top.tap(x + 20, x + 50, x + 200, x + 230)
+        bottom.tap(x + 20, x + 50)
+        return (x - 20, y), (x + 200, y)
+
+    def load(self, bottom, x, y, name, value):
+        """wire-load capacitor hung from the line at y onto the vss rail"""
+        self.lines.append(CAP.format(x=x, y=bottom.y - 30, name=name, value=value))
+        self.points += [(x, bottom.y - 60), (x, bottom.y)]
+        self.wire((x, y), (x, bottom.y - 60))
+        bottom.tap(x)
+
+    def finish(self, order):
+        for rail in self.rails:
+            xs = sorted(rail.taps)
+            self.wire(*[(x, rail.y) for x in xs])
+            if rail.port:
+                self.pin("iopin", rail.left, rail.y, rail.net)
+            else:
+                self.label(rail.left, rail.y, rail.net)
+
+        # xschem joins wires only at their ends, so no point may sit inside a wire
+        ends = set(self.points)
+        for x1, y1, x2, y2 in self.wires:
+            for x, y in ends:
+                inside_x = x1 == x2 == x and min(y1, y2) < y < max(y1, y2)
+                inside_y = y1 == y2 == y and min(x1, x2) < x < max(x1, x2)
+                assert not (inside_x or inside_y), f"({x}, {y}) inside wire {x1} {y1} {x2} {y2}"
+
+        pins = [PIN.format(kind=self.pins[net][0], x=self.pins[net][1], y=self.pins[net][2], n=i + 1, net=net)
+                for i, net in enumerate(order)]
+        assert len(pins) == len(self.pins)
+        wires = [WIRE.format(x1=x1, y1=y1, x2=x2, y2=y2) for x1, y1, x2, y2 in self.wires]
+        return HEADER + "\n".join(pins + wires + self.lines) + "\n"
 
 
 def draw():
     sheet = Sheet()
     inputs = ["clk"] + [f"l_{name}" for name, _ in PHASES if name not in SOURCE] + ["l_cmp"]
     outputs = [net for name, _ in PHASES for net in (name, name + "b")] + ["cmpd", "trk", "trkb", "ck1", "ck1b", "ck2", "ck2b"]
-    for net in ("vdd", "vss"):
-        sheet.pin("iopin", -400, -200 + 40 * sheet.pins, net)
-    for net in inputs:
-        sheet.pin("ipin", -400, -200 + 40 * sheet.pins, net)
-    for net in outputs:
-        sheet.pin("opin", -400, -200 + 40 * sheet.pins, net)
+    fanout = {}
+
+    def feed(net, point):
+        """bring an input from its pin, or from the row that took it first, to a gate line"""
+        x, y = point
+        if net in fanout:
+            sheet.wire(fanout[net], (FANOUT, y), point)
+        else:
+            sheet.pin("ipin", LEFT, y, net)
+            sheet.wire((LEFT, y), (FANOUT, y), point)
+        fanout[net] = (FANOUT, y)
+
+    def output(net, *points):
+        end = (RIGHT, points[-1][1])
+        sheet.wire(*points, end)
+        sheet.pin("opin", *end, net)
 
     # phase buffers
-    sheet.lines.append(TEXT.format(text="complement drives the true stage", x=0, y=-320))
+    sheet.text(0, -170, "complement drives the true stage")
     for row, (name, drive) in enumerate(PHASES):
-        x, y = 0, 400 * row
-        source = "l_" + SOURCE.get(name, name)
-        sheet.inverter(x, y, source, name + "b", 1.0 * drive, 2.0 * drive)
-        sheet.inverter(x + 200, y, name + "b", name, 1.0 * drive, 2.0 * drive)
-        sheet.lines.append(f"C {{capa.sym}} {x + 560} {y} 0 0 {{name=CW{row} m=1 value=5f}}")
-        sheet.label(x + 560, y - 30, name)
-        sheet.label(x + 560, y + 30, "vss")
+        y = ROW * row
+        rails = sheet.supply(y, left=-100, port="vdd" if row == 0 else None)
+        first, middle = sheet.inverter(rails, 0, y, 1.0 * drive, 2.0 * drive)
+        gate, out = sheet.inverter(rails, 200, y, 1.0 * drive, 2.0 * drive)
+        feed("l_" + SOURCE.get(name, name), first)
+        sheet.wire(middle, (100, y), gate)
+        output(name + "b", (100, y), (100, y + 130))
+        output(name, out, (360, y))
+        sheet.load(rails[1], 360, y, f"CW{row}", "5f")
 
     # comparator edge
-    y = 400 * len(PHASES)
-    sheet.lines.append(TEXT.format(text="about 0.4 ns behind the phases: long-channel stages", x=0, y=y - 150))
-    sheet.inverter(0, y, "l_cmp", "cmp_d1", 0.42, 0.84, l=0.6)
-    sheet.inverter(200, y, "cmp_d1", "cmp_d2", 0.42, 0.84, l=0.6)
-    sheet.inverter(400, y, "cmp_d2", "cmp_d3", 1.5, 3.0)
-    sheet.lines.append(TEXT.format(text="drives 14 comparators", x=600, y=y - 150))
-    sheet.inverter(600, y, "cmp_d3", "cmpd", 6.0, 12.0)
-    sheet.lines.append(f"C {{capa.sym}} 760 {y} 0 0 {{name=CWC m=1 value=30f}}")
-    sheet.label(760, y - 30, "cmpd")
-    sheet.label(760, y + 30, "vss")
+    y = ROW * len(PHASES) + 50
+    sheet.text(0, y - 170, "about 0.4 ns behind the phases: long-channel stages")
+    sheet.text(600, y - 140, "drives 14 comparators")
+    rails = sheet.supply(y, left=-100)
+    stages = [sheet.inverter(rails, 0, y, 0.42, 0.84, l=0.6), sheet.inverter(rails, 200, y, 0.42, 0.84, l=0.6),
+              sheet.inverter(rails, 400, y, 1.5, 3.0), sheet.inverter(rails, 600, y, 6.0, 12.0)]
+    feed("l_cmp", stages[0][0])
+    for k, ((_, out), (gate, _)) in enumerate(zip(stages, stages[1:])):
+        sheet.wire(out, (out[0] + 80, y), gate)
+        sheet.name(out[0] + 80, y, f"cmp_d{k + 1}")
+    output("cmpd", stages[-1][1], (760, y))
+    sheet.load(rails[1], 760, y, "CWC", "30f")
 
     # comparators' track-and-hold, opened on the undelayed edge ahead of cmpd
-    y += 400
-    sheet.lines.append(TEXT.format(text="track low while the comparators evaluate: 56 switch gates", x=0, y=y - 150))
-    sheet.inverter(0, y, "l_cmp", "trk_d1", 1.0, 2.0)
-    sheet.inverter(200, y, "trk_d1", "trk_d2", 2.0, 4.0)
-    sheet.inverter(400, y, "trk_d2", "trk", 6.0, 12.0)
-    sheet.inverter(600, y, "trk_d1", "trkb", 6.0, 12.0)
-    sheet.lines.append(f"C {{capa.sym}} 760 {y} 0 0 {{name=CWT m=1 value=30f}}")
-    sheet.label(760, y - 30, "trk")
-    sheet.label(760, y + 30, "vss")
-    sheet.lines.append(f"C {{capa.sym}} 860 {y} 0 0 {{name=CWTB m=1 value=30f}}")
-    sheet.label(860, y - 30, "trkb")
-    sheet.label(860, y + 30, "vss")
+    y += ROW
+    sheet.text(0, y - 170, "track low while the comparators evaluate: 56 switch gates")
+    rails = sheet.supply(y, left=-100)
+    stages = [sheet.inverter(rails, 0, y, 1.0, 2.0), sheet.inverter(rails, 200, y, 2.0, 4.0),
+              sheet.inverter(rails, 400, y, 6.0, 12.0)]
+    feed("l_cmp", stages[0][0])
+    sheet.wire(stages[0][1], (60, y), (100, y), stages[1][0])
+    sheet.name(60, y, "trk_d1")
+    sheet.wire(stages[1][1], (300, y), stages[2][0])
+    sheet.name(300, y, "trk_d2")
+    output("trk", stages[2][1], (560, y))
+    sheet.load(rails[1], 560, y, "CWT", "30f")
+    y += 250
+    rails = sheet.supply(y, left=300)
+    gate, out = sheet.inverter(rails, 400, y, 6.0, 12.0)
+    sheet.wire((100, y - 250), (100, y), gate)
+    output("trkb", out, (560, y))
+    sheet.load(rails[1], 560, y, "CWTB", "30f")
 
-    # cmfb clocks
-    y += 400
-    sheet.lines.append(TEXT.format(text="non-overlapping cmfb phases", x=0, y=y - 150))
-    sheet.inverter(0, y, "clk", "clkb", 0.5, 1.0)
-    sheet.nand(200, y, "clk", "ck2d", "ck1n", 1.0, 1.0)
-    sheet.inverter(450, y, "ck1n", "ck1", 1.0, 2.0)
-    sheet.inverter(650, y, "ck1", "ck1b", 1.0, 2.0)
-    sheet.inverter(850, y, "ck1", "ck1d", 0.42, 0.84, l=0.3)
-    sheet.nand(1050, y, "clkb", "ck1d", "ck2n", 1.0, 1.0)
-    sheet.inverter(1300, y, "ck2n", "ck2", 1.0, 2.0)
-    sheet.inverter(1500, y, "ck2", "ck2b", 1.0, 2.0)
-    sheet.inverter(1700, y, "ck2", "ck2d", 0.42, 0.84, l=0.3)
-    return HEADER + "\n".join(sheet.lines) + "\n"
+    # cmfb clocks: ck1 in the upper rows, ck2 in the lower ones, each nand gated by the other's delayed copy
+    top = y + 350
+    upper = sheet.supply(top, low=190, left=100)
+    bottom = top + 700
+    lower = sheet.supply(bottom, low=190, left=-100, port="vss")
+    sheet.text(0, top - 170, "non-overlapping cmfb phases")
+
+    gate, clock_bar = sheet.inverter(lower, 0, bottom, 0.5, 1.0)
+    feed("clk", gate)
+
+    gate, out = sheet.nand(upper, 200, top, "ck2d")
+    feed("clk", gate)
+    gate, clock = sheet.inverter(upper, 600, top, 1.0, 2.0)
+    sheet.wire(out, (500, top), gate)
+    sheet.name(500, top, "ck1n")
+    gate, out = sheet.inverter(upper, 800, top, 1.0, 2.0)
+    sheet.wire(clock, (700, top), gate)
+    output("ck1b", out)
+    output("ck1", (700, top), (700, top + 240))
+    delay = sheet.supply(top + 400, left=900)
+    gate, out = sheet.inverter(delay, 1000, top + 400, 0.42, 0.84, l=0.3)
+    sheet.wire((700, top + 240), (700, top + 400), gate)
+    sheet.wire(out, (1080, top + 400))
+    sheet.label(1080, top + 400, "ck1d", flip=1)
+    sheet.text(960, top + 520, "0.3 um channel: non-overlap time")
+
+    gate, out = sheet.nand(lower, 200, bottom, "ck1d")
+    sheet.wire(clock_bar, (100, bottom), gate)
+    sheet.name(100, bottom, "clkb")
+    gate, clock = sheet.inverter(lower, 600, bottom, 1.0, 2.0)
+    sheet.wire(out, (500, bottom), gate)
+    sheet.name(500, bottom, "ck2n")
+    gate, out = sheet.inverter(lower, 800, bottom, 1.0, 2.0)
+    sheet.wire(clock, (700, bottom), gate)
+    output("ck2b", out)
+    output("ck2", (700, bottom), (700, bottom + 240))
+    delay = sheet.supply(bottom + 400, left=900)
+    gate, out = sheet.inverter(delay, 1000, bottom + 400, 0.42, 0.84, l=0.3)
+    sheet.wire((700, bottom + 240), (700, bottom + 400), gate)
+    sheet.wire(out, (1080, bottom + 400))
+    sheet.label(1080, bottom + 400, "ck2d", flip=1)
+
+    return sheet.finish(["vdd", "vss"] + inputs + outputs)
 
 
 if __name__ == "__main__":
