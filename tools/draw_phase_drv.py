@@ -21,7 +21,7 @@ NFET = "C {{sky130_fd_pr/nfet_01v8.sym}} {x} {y} 0 0 {{name={name} W={w} L={l} n
 PFET = "C {{sky130_fd_pr/pfet_01v8.sym}} {x} {y} 0 0 {{name={name} W={w} L={l} nf=1 mult=1 model=pfet_01v8 spiceprefix=X}}"
 CAP = "C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}"
 LABEL = "C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{n} lab={net}}}"
-NAME = "C {{lab_wire.sym}} {x} {y} {rot} 0 {{name=l{n} lab={net}}}"
+NAME = "C {{lab_wire.sym}} {x} {y} 0 0 {{name=l{n} lab={net}}}"
 PIN = "C {{{kind}.sym}} {x} {y} 0 0 {{name=p{n} lab={net}}}"
 WIRE = "N {x1} {y1} {x2} {y2} {{}}"
 TEXT = "T {{{text}}} {x} {y} 0 0 0.2 0.2 {{}}"
@@ -60,9 +60,9 @@ class Sheet:
         self.lines.append(LABEL.format(x=x, y=y, flip=flip, n=self.labels, net=net))
         self.points.append((x, y))
 
-    def name(self, x, y, net, rot=0):
+    def name(self, x, y, net):
         self.labels += 1
-        self.lines.append(NAME.format(x=x, y=y, rot=rot, n=self.labels, net=net))
+        self.lines.append(NAME.format(x=x, y=y, n=self.labels, net=net))
         self.points.append((x, y))
 
     def pin(self, kind, x, y, net):
@@ -163,7 +163,7 @@ def draw():
 
     def feed(net, point):
         """bring an input from its pin, or from the row that took it first, to a gate line"""
-        x, y = point
+        y = point[1]
         if net in fanout:
             sheet.wire(fanout[net], (FANOUT, y), point)
         else:
