@@ -2,10 +2,8 @@ CELLS := bias bootstrap_sw sha_ota sha_bank sha_dac ref_string comparator sub_mu
          resamp cal_sw erramp phase_drv
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-# Every bench run is one single-threaded ngspice job. The sign-off tool starts
-# them in the order of the rows, the long calibration runs first; with more
-# slots than cores, the conversions start within minutes instead of after them.
-SIGNOFF_JOBS ?= 16
+# one bench run a core
+SIGNOFF_JOBS ?= $(shell nproc)
 
 .PHONY: all netlists rtl test trim sine phase_drv_sch clean
 

@@ -1,172 +1,275 @@
-"""The gain servo on the transistor converter: warm-up, trim, settling point,
-final closed-loop run and hold, as the command benches run them."""
+"""The gain servo on the transistor converter: warm-up, trim, settling point
+from two side runs, and the hold, as the command benches run them."""
 
 import dataclasses
 import math
+import resource
 
 import numpy as np
 
 from . import MeasurementError, ngspice, servo
 from .wave import Waves
-from .converter import (CAL_VECTORS, FRAME, VR, Stimulus, common_mode_drift, cpu_seconds, frame_start,
-                        input_dc, residue_gains, simulate, update_windows)
+from .converter import (CAL_VECTORS, FRAME, MODES, SOURCE_MODE, VCM, VR, Numerics, Stimulus, finish, frame_means,
+                        frame_readings, input_dc, residue_gains, servo_start, start, update_windows)
+
+# the comparators in the servo's runs: "load" (their measured capacitance) or "transistors"
+COMPARATORS = "load"
+
+# tolerances of every converter transient, from the convergence study
+NUMERICS = Numerics(reltol=1e-3, chgtol=1e-14)
 
 TARGET = 8.0
-WARMUP = 7            # frames with cal low before the first pair, from the operating point
-SHORT_WARMUP = 3      # the same from a saved state of an earlier run at the same conditions
-MORE_WARMUP = 4       # frames added, once, to a run whose common modes still move
-# The plan asks the common modes to move less than 0.1 mV a frame before the
-# first pair. The OTA's output common mode keeps a slow drift of 0.1 to 0.4 mV
-# a frame for tens of frames, so the benches accept 0.5 mV a frame (about 0.05%
-# of gain over a pair's measurement) and print the drift they saw.
-DRIFT_LIMIT = 5e-4
-TRIM_CODES = (4, 12)
 ROOM = {"temp": 27.0, "vdd": 1.8}
+TRIM_CODES = (4, 12)
+
+WARMUP = 10             # frames with cal low from the operating point
+EXTENSION = 7           # frames added from the saved state while the common modes still move
+EXTENSIONS = 2
+DRIFT_FRAMES = 6        # frames fitted for the drift, at the end of each warm-up
+DRIFT_LIMIT = 1e-4
+SHORT_WARMUP = 2        # frames with cal low ahead of the pairs, from a warm-up state
+
+SIDE_OFFSET = 0.030
+SIDE_PAIRS = 4
+CONVERTING = 7          # converting frames after the upper run's last pair, for the hold fit
+TRIM_PAIRS = 1
+ACCEPT_PCT = 0.05
+HOLD_CONVERSIONS = 1000
+HOLD_SECONDS = 100e-6
+# vctrl and the source common mode are read at tick 4, 1.25 ns after its rising
+# edge, where no phase changes: the gate coupling steps vctrl by millivolts at the edges
+READ_TICK = 4.25
 
 
 @dataclasses.dataclass
 class Ledger:
-    """CPU time and frames of every transient, for the time per frame."""
+    """CPU time of every ngspice run and the frames of the converter transients."""
 
     seconds: float = 0.0
+    transient_seconds: float = 0.0
     frames: int = 0
 
-    def add(self, log, frames):
-        self.seconds += cpu_seconds(log)
-        self.frames += frames
+    def add(self, job, frames=0):
+        self.seconds += job.cpu_seconds
+        if frames:
+            self.transient_seconds += job.cpu_seconds
+            self.frames += frames
 
     @property
     def per_frame(self):
-        return self.seconds / self.frames if self.frames else math.nan
+        return self.transient_seconds / self.frames if self.frames else math.nan
+
+
+def cpu_minutes():
+    """CPU time of this process and every child it waited for, from the kernel."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
+
+
+@dataclasses.dataclass
+class Warmup:
+    state: object
+    frames: int
+    drift: servo.Rate
+
+    @property
+    def met(self):
+        return abs(self.drift.per_frame) < DRIFT_LIMIT
 
 
 class Servo:
     """One corner and sample of the converter, with the runs the servo needs."""
 
-    def __init__(self, conditions, root):
+    def __init__(self, conditions, root, numerics=NUMERICS, comparators=COMPARATORS):
         self.conditions, self.root = conditions, root
+        self.numerics, self.comparators = numerics, comparators
         self.ledger = Ledger()
         self.runs = 0
-        self.drifts = []
-        self.states = {}
-        self.load = None
-        self.warmups = []
+        self.warmups = {}
+        self._load = None
 
     def label(self, name):
         """The next run's folder name, numbered in the order of the runs."""
         self.runs += 1
         return f"{self.runs:02d}_{name}"
 
-    def transient(self, stimulus, name):
-        label = self.label(name)
-        waves, log = simulate(self.conditions, self.root, stimulus, label)
-        self.ledger.add(log, stimulus.frames)
-        self.last_folder = self.conditions.folder / label
-        return waves
+    @property
+    def load(self):
+        if self.comparators == "transistors":
+            return None
+        if self.comparators != "load":
+            raise MeasurementError(f"the servo's comparators are 'load' or 'transistors', not {self.comparators!r}")
+        if self._load is None:
+            self._load = comparator_load(self)
+        return self._load
 
-    def warm(self, room):
-        """Warm-up frames and the state to start from at these conditions."""
-        state = self.states.get(room)
-        return (SHORT_WARMUP if state else WARMUP), state
+    def together(self, runs):
+        """Run up to two transients at once; return their waveforms in order."""
+        jobs = [(start(self.conditions, self.root, stimulus, self.label(name)), stimulus) for stimulus, name in runs]
+        found = []
+        for job, stimulus in jobs:
+            found.append(finish(job))
+            self.ledger.add(job, stimulus.frames)
+        self.last = [job.folder for job, _ in jobs]
+        self.last_jobs = [job for job, _ in jobs]
+        return found
 
-    def warmed(self, make, room, name):
-        """Run make(first) with longer warm-ups until the common modes move less than
-        DRIFT_LIMIT a frame at its end; keep the run's final state for the next run."""
-        first, state = self.warm(room)
-        for attempt in range(2):
-            stimulus = make(first, state)
-            waves = self.transient(stimulus, name)
-            drift = common_mode_drift(waves, range(max(1, first - 4), first))
-            if drift <= DRIFT_LIMIT:
+    def stimulus(self, frames, trim, vctrl, room=False, **settings):
+        extra = dict(ROOM) if room else {}
+        return Stimulus(frames=frames, trim=trim, vctrl=vctrl, input_lines=input_dc(0.0), load=self.load,
+                        numerics=self.numerics, **extra, **settings)
+
+    def warm(self, trim, vctrl, room=False):
+        """The warm-up state at these conditions: cal low from the operating point until the
+        common modes' frame means drift less than DRIFT_LIMIT a frame, or the bound is reached."""
+        key = "room" if room and not self.at_room else "here"
+        if key in self.warmups:
+            return self.warmups[key]
+        state, total = None, 0
+        for _ in range(EXTENSIONS + 1):
+            frames = WARMUP if state is None else EXTENSION
+            stimulus = self.stimulus(frames, trim, vctrl, room, state=state, save_state=True,
+                                     save=tuple(name for mode in MODES for name in mode))
+            waves = self.together([(stimulus, f"warmup_{key}")])[0]
+            total += frames
+            fitted = range(frames - DRIFT_FRAMES, frames)
+            drift = servo.worst_drift(list(fitted), [frame_means(waves, *mode, fitted) for mode in MODES])
+            state = self.last[0] / "state.ic"
+            if abs(drift.per_frame) < DRIFT_LIMIT:
                 break
-            first += MORE_WARMUP
-        else:
-            raise MeasurementError(f"the common modes still move {drift * 1e3:.3f} mV a frame after "
-                                   f"{first - MORE_WARMUP} warm-up frames")
-        self.drifts.append(drift)
-        self.warmups.append(first)
-        self.warmup = first
-        self.states[room] = self.last_folder / "state.ic"
-        return waves, first
+        self.warmups[key] = Warmup(state, total, drift)
+        return self.warmups[key]
 
-    def pairs(self, trim, vctrl, count, after=0, name="pairs", room=False, save=()):
-        """Warm-up, then count calibration pairs, then after conversion frames, from one start of vctrl.
+    @property
+    def at_room(self):
+        return (abs(self.conditions.temp - ROOM["temp"]) < 0.01 and abs(self.conditions.vdd - ROOM["vdd"]) < 1e-3)
 
-        The servo's runs see the comparators as their measured load; the
-        conversions themselves run on the whole converter.
+    def closed(self, trim, vctrl, pairs, converting=0, room=False, state=None):
+        """A closed-loop run from a warm-up state: short warm-up, pairs, converting frames."""
+        return self.stimulus(SHORT_WARMUP + 2 * pairs + converting, trim, vctrl, room,
+                             cal=list(range(SHORT_WARMUP, SHORT_WARMUP + 2 * pairs)), state=state,
+                             save=CAL_VECTORS)
+
+    def trim(self, middle, sweeps):
+        """Trim code at 27 C and 1.8 V: the settling point predicted for two codes from
+        one run each, interpolated to the middle of the range.
+
+        Each pair predicts the point as its vctrl plus its gain error over dG/dvctrl
+        from the DC sweep at that code.
         """
-        if self.load is None:
-            self.load = comparator_load(self)
-
-        def make(first, state):
-            shifted = trim if isinstance(trim, int) else [(0.0, trim[0][1])] + [
-                (when + frame_start(first) - frame_start(0), code) for when, code in trim[1:]]
-            return Stimulus(frames=first + 2 * count + after, cal=list(range(first, first + 2 * count)),
-                            trim=shifted, vctrl=vctrl, input_lines=input_dc(0.0), save=CAL_VECTORS + tuple(save),
-                            load=self.load, state=state, save_state=True, **(ROOM if room else {}))
-
-        return self.warmed(make, room, name)[0]
-
-    def trim(self, sweep):
-        """Trim code at 27 C and 1.8 V, from one run of two pairs at two codes.
-
-        Each pair's gain is moved to the middle of the range with the DC
-        slope, since the first pair's update shifts vctrl a little.
-        """
+        warm = self.warm(TRIM_CODES[0], middle, room=True)
+        runs = [(self.closed(code, middle, TRIM_PAIRS, room=True, state=warm.state), f"trim{code}")
+                for code in TRIM_CODES]
+        predicted = {}
+        for code, waves in zip(TRIM_CODES, self.together(runs)):
+            pairs = residue_gains(waves)
+            levels = held_levels(middle, update_windows(waves), pairs)
+            predicted[code] = float(np.mean([level + (TARGET - pair.gain) / sweeps[code].slope(level)
+                                             for level, pair in zip(levels, pairs)]))
         low, high = TRIM_CODES
-        # the code changes after the first pair's update, timed from frame 0 and moved with the warm-up
-        change = frame_start(2) - 2e-9
-        waves = self.pairs([(0.0, low), (change, high)], sweep.middle, 2, name="trim", room=True)
-        found = residue_gains(waves)
-        if len(found) != 2:
-            raise MeasurementError(f"the trim run gave {len(found)} pairs, not 2")
-        gains = {code: pair.gain + sweep.slope(pair.vctrl) * (sweep.middle - pair.vctrl)
-                 for code, pair in zip(TRIM_CODES, found)}
-        slope = (gains[high] - gains[low]) / (high - low)
-        if slope == 0:
-            raise MeasurementError("the trim code does not move the gain")
-        code = int(min(15, max(0, round(low + (TARGET - gains[low]) / slope))))
-        return code, gains
+        if predicted[high] == predicted[low]:
+            raise MeasurementError("the trim code does not move the settling point")
+        per_code = (predicted[high] - predicted[low]) / (high - low)
+        code = int(min(15, max(0, round(low + (middle - predicted[low]) / per_code))))
+        return code, predicted
 
-    def check(self, code, sweep):
-        """Gain at the chosen code, one pair at 27 C and 1.8 V, moved to the middle of the range,
-        and how far vctrl moved from its start before the pair."""
-        pair = residue_gains(self.pairs(code, sweep.middle, 1, name="trim_check", room=True))[0]
-        return pair.gain + sweep.slope(pair.vctrl) * (sweep.middle - pair.vctrl), pair.vctrl - sweep.middle
+    def sides(self, trim, predicted, pairs=SIDE_PAIRS, converting=CONVERTING):
+        """Two closed-loop runs side by side, started SIDE_OFFSET either side of the predicted
+        point; the upper one goes on converting for the hold fit."""
+        warm = self.warm(trim, predicted)
+        starts = (predicted - SIDE_OFFSET, predicted + SIDE_OFFSET)
+        runs = [(self.closed(trim, value, pairs, after, state=warm.state), f"side_{value:.4f}")
+                for value, after in zip(starts, (0, converting))]
+        found = []
+        for value, waves in zip(starts, self.together(runs)):
+            gains = residue_gains(waves)
+            windows = list(update_windows(waves))
+            levels = held_levels(value, windows, gains)
+            # the first pair, at the start, makes no update that the fit reads
+            side = servo.Side(value, windows, [(level, pair.gain) for level, pair in zip(levels[1:], gains[1:])])
+            found.append((side, gains, waves))
+        return found
 
-    def step(self, trim, start):
-        """The servo step near a start of vctrl, from two pairs; also the first pair's gain."""
-        waves = self.pairs(trim, start, 2, name=f"step_{start:.4f}")
-        windows = update_windows(waves)
-        found = residue_gains(waves)
-        step = servo.step_from_windows(start, windows[-2:])
-        step.pair = found[0]
-        return step
+    def droop(self, trim, vctrl):
+        """vctrl's change over a 100 us stopped clock, on the gain core and bias alone,
+        every switch open."""
+        conditions = self.conditions
+        trims = "\n".join(f"vtrim{bit} trim{bit} 0 {conditions.vdd if trim >> bit & 1 else 0}" for bit in range(4))
+        starts = "\n".join(line.replace("xadc.xcore.", "xcore.").replace("xadc.vctrl", "vctrl")
+                           for line in servo_start(vctrl))
+        text = DROOP_DECK.format(header=conditions.header, netlist=conditions.netlist, root=self.root,
+                                 vdd=conditions.vdd, trims=trims, starts=starts, vcm=VCM, stop=HOLD_SECONDS + 1e-6)
+        folder = conditions.folder / self.label("droop")
+        job = ngspice.run(text, folder, "droop")
+        self.ledger.add(job)
+        waves = Waves(folder / "droop.txt")
+        return float(np.diff(waves.at("v(vctrl)", [1e-6, HOLD_SECONDS + 1e-6]))[0])
 
-    def settle(self, trim, estimate, spread=0.05):
-        return servo.find(lambda start: self.step(trim, start), estimate - spread, estimate + spread)
 
-    def final(self, trim, vctrl, converting=4):
-        """Closed loop from the settling point: the gain of the second pair, the remaining
-        change per update, and vctrl's change a frame over the converting frames after it."""
-        waves = self.pairs(trim, vctrl, 2, after=converting, name="final")
-        found = residue_gains(waves)
-        windows = update_windows(waves)
-        start = frame_start(self.warmup + 4) + 2.5e-9
-        times = np.array([start, start + (converting - 1) * FRAME])
-        per_frame = float(np.diff(waves.at("v(xadc.vctrl)", times))[0]) / (converting - 1)
-        return {"gain": found[-1].gain, "pair": found[-1], "windows": windows,
-                "remaining": windows[-1] - windows[-2], "per_frame": per_frame}
+def held_levels(start, windows, pairs):
+    """vctrl held through each pair: the start, then each update window's value.
 
-    def hold(self, trim, vctrl, seconds=100e-6):
-        """vctrl's change over a hold with the clock stopped and the logic in reset,
-        so that every switch, the filter switch with them, is open."""
-        stimulus = Stimulus(frames=0, trim=trim, vctrl=vctrl, input_lines=input_dc(0.0), save=("v(xadc.vctrl)",),
-                            stop_clock=2.5e-9, hold=seconds, tstep=seconds / 200, reset=True, load=self.load)
-        waves = self.transient(stimulus, "hold")
-        values = waves["v(xadc.vctrl)"]
-        start = waves.at("v(xadc.vctrl)", [waves.time[-1] / 100])[0]
-        return float(values[-1] - start)
+    Read between update windows, not at the pairs' sampling edges, where the
+    degeneration MOS's gate coupling steps vctrl by millivolts.
+    """
+    if len(windows) != len(pairs):
+        raise MeasurementError(f"the run gave {len(pairs)} pairs but {len(windows)} update windows")
+    return [start] + [float(value) for value in windows[:-1]]
+
+
+def hold_fit(waves, pairs=SIDE_PAIRS, converting=CONVERTING):
+    """vctrl's change a converting frame over the frames after the last pair, leaving out the first."""
+    first = SHORT_WARMUP + 2 * pairs + 1
+    frames = list(range(first, SHORT_WARMUP + 2 * pairs + converting))
+    vctrl = frame_readings(waves, "v(xadc.vctrl)", frames, READ_TICK)
+    mode = (frame_readings(waves, SOURCE_MODE[0], frames, READ_TICK)
+            + frame_readings(waves, SOURCE_MODE[1], frames, READ_TICK)) / 2
+    return servo.hold_rate(frames, vctrl, mode)
+
+
+DROOP_DECK = """* vctrl held with the clock stopped: gain core and bias, every switch open
+.include {header}
+.param vdd={vdd}
+.include {netlist}
+.include {root}/spice/gain_core.spice
+vsup vdds 0 {vdd}
+rsup vdds vdd 0.2
+vrp vrefp 0 1.3
+vrn vrefn 0 0.5
+vcms vcmss 0 {vcm}
+rcm vcmss vcm 5
+xbias vdd 0 vrefp vrefn ib_ota ib_res ib_err vcmo bias
+* the OTA's mirror input
+xota ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+* the OTA's output common mode at the amplifier's input, bank A's and the DAC's nodes at vcm
+vvip vips 0 0.8
+rvip vips vip 100
+vvin vins 0 0.8
+rvin vins vin 100
+vdac dacs 0 {vcm}
+rdacp dacs dacp 1k
+rdacn dacs dacn 1k
+rsap dacs sap 1k
+rsan dacs san 1k
+{trims}
+vlow low 0 0
+vhigh high 0 {vdd}
+xcore vdd 0 vip vin rop ron vctrl trim3 trim2 trim1 trim0 ib_res ib_err vcm vrefp vrefn
++ dacp dacn sap san low high low high low high low high low high low high low high gain_core
+{starts}
+.option klu method=gear
+.save v(vctrl)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n {stop:.4e} 0 50n
+wrdata droop.txt v(vctrl)
+.endc
+.end
+"""
 
 
 def vctrl_position(point, low, high):
@@ -287,7 +390,9 @@ vrn2 rn 0 0.9
 vclk clk 0 dc 0 ac 1
 vsel sel 0 0
 vselb selb 0 {vdd}
-xsub vdd 0 vrefp vrefn sp sn rp rn sel selb clk {ports} sub_adc
+vtrk trk 0 {vdd}
+vtrkb trkb 0 0
+xsub vdd 0 vrefp vrefn sp sn rp rn sel selb trk trkb clk {ports} sub_adc
 vmux mp 0 dc 0.9 ac 1
 vmux2 mn 0 0.9
 xmux vdd 0 sp sn mp mn 0 {vdd} mop mon sub_mux
@@ -311,7 +416,9 @@ def comparator_load(bench):
     taps += " " + " ".join(f"tap{k}" for k in range(2, 31, 2))
     text = LOAD_DECK.format(header=conditions.header, netlist=conditions.netlist, root=bench.root,
                             vdd=conditions.vdd, ports=taps)
-    log = ngspice.run(text, conditions.folder / bench.label("load"), "load")
+    job = ngspice.run(text, conditions.folder / bench.label("load"), "load")
+    bench.ledger.add(job)
+    log = job.log
     found = ngspice.values(log)
     missing = {"load_whole_ff", "load_switch_ff", "load_clock_ff"} - set(found)
     if missing:
@@ -322,14 +429,25 @@ def comparator_load(bench):
     return inputs, found["load_clock_ff"]
 
 
-def trimmed(bench):
-    """The room trim and its check, then the settling point at the bench's own corner."""
-    room = servo_range(bench, room=True)
-    code, gains = bench.trim(room)
-    gains["check"], drift = bench.check(code, room)
+@dataclasses.dataclass
+class Prediction:
+    code: int
+    room_points: dict
+    here: Range
+    vctrl: float
+
+
+def predict(bench):
+    """Trim code at 27 C and 1.8 V, and the settling point predicted at the bench's own
+    corner: its DC estimate moved by the room runs' offset from theirs."""
+    middle = servo_range(bench, room=True).middle
+    sweeps = {code: servo_range(bench, trim=code, room=True) for code in TRIM_CODES}
+    code, points = bench.trim(middle, sweeps)
+    low, high = TRIM_CODES
+    offsets = [points[tried] - sweeps[tried].estimate for tried in TRIM_CODES]
+    offset = offsets[0] + (offsets[1] - offsets[0]) * (code - low) / (high - low)
     here = servo_range(bench, trim=code)
-    point = bench.settle(code, here.estimate - drift)
-    return code, gains, here, point
+    return Prediction(code, points, here, here.estimate + offset)
 
 
 def sweep_gain(waves):
@@ -340,13 +458,15 @@ def sweep_gain(waves):
 def servo_range(bench, trim=8, room=False):
     """Gain against vctrl (DC, both DAC steps) and the error amplifier's upper output limit, in one run."""
     conditions = bench.conditions
+    if not 0 <= trim <= 15:
+        raise MeasurementError(f"trim code {trim} is outside 0 to 15")
     vdd = ROOM["vdd"] if room else conditions.vdd
     extra = f".temp {ROOM['temp']}\n.param vdd={vdd}" if room else f".param vdd={vdd}"
     step = VR / 8 / 2
     text = RANGE_DECK.format(header=conditions.header, netlist=conditions.netlist, conditions=extra, vdd=vdd,
                              above=0.8 + step, below=0.8 - step,
                              trim="\n".join(f"vtrim{bit} trim{bit} 0 {vdd if trim >> bit & 1 else 0}" for bit in range(4)))
-    folder = conditions.folder / bench.label("range_room" if room else "range")
-    ngspice.run(text, folder, "range")
+    folder = conditions.folder / bench.label(f"range{trim}_room" if room else f"range{trim}")
+    bench.ledger.add(ngspice.run(text, folder, "range"))
     vctrl, gain = sweep_gain(Waves(folder / "gain.txt"))
     return Range(vctrl, gain, turn_on(vctrl, gain), _top(Waves(folder / "top.txt")))

@@ -27,7 +27,24 @@ CODE = " ".join(f"code{bit}" for bit in range(9, -1, -1))
 # The error amplifier's gate behind its input capacitor is auto-zeroed onto vctrl
 # and shares about 40% of its charge with the filter; started elsewhere it moves
 # vctrl by tens of mV in the first pair. Its other inner nodes follow vctrl too.
-ERRAMP_NODES = ("gp", "gn", "out", "fm")
+ERRAMP_NODES = ("xadc.xcore.xerr.gp", "xadc.xcore.xerr.gn", "xadc.xcore.xerr.out", "xadc.xcore.xerr.fm")
+
+# Summing nodes and both plates of the storage capacitors start at vcm in every
+# run. Carried from a run that ended inside a calibration frame they hold the
+# last error signal, which moved the first update window by millivolts.
+CAL_NODES = ("xadc.xcore.eip", "xadc.xcore.ein") + tuple(
+    f"xadc.xcore.xcal.{plate}{index}{side}" for plate in "ta" for index in "12" for side in "pn")
+
+
+def servo_start(vctrl):
+    """.ic lines that put every floating node of the servo at a defined level."""
+    nodes = [(node, vctrl) for node in ("xadc.vctrl",) + ERRAMP_NODES] + [(node, VCM) for node in CAL_NODES]
+    return [f".ic v({node})={level:.6f}" for node, level in nodes]
+
+
+def servo_node(line):
+    """Whether an .ic line of a saved state sets one of the servo's floating nodes."""
+    return any(f"v({node})" in line.lower() for node in ("xadc.vctrl",) + ERRAMP_NODES + CAL_NODES)
 
 
 def frame_start(frame):
@@ -56,6 +73,20 @@ class Conditions:
 
 
 @dataclasses.dataclass
+class Numerics:
+    """Integration settings of the converter transients."""
+
+    reltol: float = 1e-3
+    chgtol: float = 1e-14
+    tstep: float = 0.1e-9
+    tmax: float = 1e-9
+
+    @property
+    def options(self):
+        return f"reltol={self.reltol:g} chgtol={self.chgtol:g}"
+
+
+@dataclasses.dataclass
 class Stimulus:
     """One transient of the converter."""
 
@@ -67,13 +98,10 @@ class Stimulus:
     vdd: float = None
     temp: float = None
     save: tuple = ()
-    stop_clock: float = None                                  # clock held low from this time on
-    hold: float = 0.0                                         # extra time after the clock stops
-    reset: bool = False                                       # logic held in reset throughout
     load: tuple = None                                        # comparators' input and clock farads, in place of them
     state: Path = None                                        # node voltages to start from (wrnodev)
     save_state: bool = False
-    tstep: float = 0.1e-9
+    numerics: Numerics = dataclasses.field(default_factory=Numerics)
 
 
 def input_dc(differential):
@@ -131,7 +159,7 @@ def trim_source(trim, bit, vdd):
 
 
 def deck(conditions, root, stimulus, folder):
-    """The text of one transient deck, and the name of its waveform file."""
+    """The text of one transient deck."""
     vdd = stimulus.vdd if stimulus.vdd is not None else conditions.vdd
     stop = frame_start(stimulus.frames) - 0.1e-9
     vvp = Path(root, "build/rtl/adc_cosim.vvp")
@@ -144,11 +172,7 @@ def deck(conditions, root, stimulus, folder):
     Path(folder, "adc_logic.spice").write_text(logic)
 
     clock = f"pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n)"
-    if stimulus.stop_clock is not None:
-        edges = int((stimulus.stop_clock - 2.5e-9) // TICK)
-        clock = f"pulse(0 {vdd} 2.5n 50p 50p 2.45n 5n 0 {edges})" if edges > 0 else "0"
-        stop = stimulus.stop_clock + stimulus.hold
-    reset = "0" if stimulus.reset else f"pwl(0 0 5n 0 5.1n {vdd})"
+    reset = f"pwl(0 0 5n 0 5.1n {vdd})"
     trim = "\n".join(f"vtrim{bit} trims{bit} 0 {trim_source(stimulus.trim, bit, vdd)}\nrtrim{bit} trims{bit} trim{bit} 1k"
                       for bit in range(4))
     lines = [
@@ -183,47 +207,47 @@ def deck(conditions, root, stimulus, folder):
         f"xadc vdd 0 vinp vinn vrefp vrefn vcm clk trim3 trim2 trim1 trim0 {PHASES} {THERMOMETER} cyclic_adc",
         f"xlogic clk rst_n cal {THERMOMETER} {PHASES} {CODE} valid adc_logic_cosim",
     ]
-    # vctrl and the error amplifier's nodes that share charge with it start together
-    started = ["xadc.vctrl"] + [f"xadc.xcore.xerr.{node}" for node in ERRAMP_NODES]
     if stimulus.state is not None:
         lines += [line for line in Path(stimulus.state).read_text().splitlines()
-                  if line.startswith(".ic ") and "xadc." in line
-                  and not (stimulus.vctrl is not None and ("v(xadc.vctrl)" in line or "v(xadc.xcore.xerr." in line))]
+                  if line.startswith(".ic ") and "xadc." in line and not servo_node(line)]
     else:
         # the OTA's CMFB node floats at the operating point
         lines.append(".ic v(xadc.xsha.xota.cmc)=0.83")
-    if stimulus.vctrl is not None:
-        lines += [f".ic v({node})={stimulus.vctrl:.6f}" for node in started]
-    vectors = ["v(valid)"] + [f"v(code{bit})" for bit in range(10)] + list(stimulus.save)
-    tmax = f" 0 {stimulus.tstep:.3e}" if stimulus.reset else ""
+    if stimulus.vctrl is None:
+        raise MeasurementError("every converter run starts vctrl at a defined level")
+    lines += servo_start(stimulus.vctrl)
+    numerics = stimulus.numerics
     lines += [
-        ".option acct klu method=gear xtrtol=7",
+        f".option acct klu method=gear xtrtol=7 {numerics.options}",
+        f".save {' '.join(stimulus.save)}",
         ".control",
         "set wr_singlescale", "set wr_vecnames",
-        f"tran {stimulus.tstep:.3e} {stop:.6e}{tmax}",
-        f"wrdata waves.txt {' '.join(vectors)}",
+        f"tran {numerics.tstep:.3e} {stop:.6e} 0 {numerics.tmax:.3e}",
+        f"wrdata waves.txt {' '.join(stimulus.save)}",
         *(["wrnodev state.ic"] if stimulus.save_state else []),
-        "rusage all",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def simulate(conditions, root, stimulus, name):
-    """Run one transient; return its waveforms and the ngspice log."""
+def start(conditions, root, stimulus, name):
+    """Start one transient; simulate() and finish() wait for it."""
     folder = Path(conditions.folder, name)
     folder.mkdir(parents=True, exist_ok=True)
-    log = ngspice.run(deck(conditions, root, stimulus, folder), folder, name)
-    return Waves(folder / "waves.txt"), log
+    return ngspice.start(deck(conditions, root, stimulus, folder), folder, name)
 
 
-def cpu_seconds(log):
-    """ngspice's own analysis time, for the CPU time per frame."""
-    for line in log.splitlines():
-        if line.strip().startswith("Total analysis time"):
-            return float(line.split("=")[1])
-    raise MeasurementError("the log holds no analysis time")
+def finish(job):
+    """Wait for a transient; return its waveforms."""
+    job.log = job.finish()
+    return Waves(job.folder / "waves.txt")
+
+
+def simulate(conditions, root, stimulus, name):
+    """Run one transient; return its waveforms and the finished job."""
+    job = start(conditions, root, stimulus, name)
+    return finish(job), job
 
 
 @dataclasses.dataclass
@@ -232,6 +256,7 @@ class Pair:
     residues: tuple
     steps: tuple
     vctrl: float
+    taps: tuple = None
 
 
 def residue_gains(waves):
@@ -240,7 +265,8 @@ def residue_gains(waves):
     The DAC levels are read where bank A samples them (az opening in S) and
     the residues where the storage capacitors are sampled, at the summing
     nodes' opening (bank B's b_tie falling at R(15)) in the frames whose
-    c1 or c2 is high.
+    c1 or c2 is high. Where the run saved tap18 and tap14, their difference
+    is read at the same sampling instants.
     """
     high = np.max(waves["v(xadc.c1)"])
     firsts = waves.crossings("v(xadc.c1)", high / 2, rising=False)
@@ -259,15 +285,31 @@ def residue_gains(waves):
         step = tuple(float(waves.at("v(xadc.dacp)", when)[0] - waves.at("v(xadc.dacn)", when)[0]) for when in samples)
         if step[0] - step[1] <= 0:
             raise MeasurementError(f"the DAC steps of a pair are not +1 then -1 ({step[0]:.4f} V, {step[1]:.4f} V)")
+        taps = None
+        if "v(xadc.tap18)" in waves.names:
+            taps = tuple(float(waves.at("v(xadc.tap18)", when)[0] - waves.at("v(xadc.tap14)", when)[0]) for when in samples)
         pairs.append(Pair((residue[0] - residue[1]) / (step[0] - step[1]), residue, step,
-                          float(waves.at("v(xadc.vctrl)", instants[1])[0])))
+                          float(waves.at("v(xadc.vctrl)", instants[1])[0]), taps))
     if not pairs:
         raise MeasurementError("the run holds no whole calibration pair")
     return pairs
 
 
+def step_error_pct(pairs):
+    """Mean error of bank A's sampled +1 to -1 step against twice the taps' difference (tap18 - tap14)."""
+    errors = []
+    for pair in pairs:
+        if pair.taps is None or min(pair.taps) <= 0:
+            raise MeasurementError("the run read no tap18 - tap14 at the sampling instants")
+        errors.append(((pair.steps[0] - pair.steps[1]) / (pair.taps[0] + pair.taps[1]) - 1) * 100)
+    return float(np.mean(errors))
+
+
+SOURCE_MODE = ("v(xadc.xcore.xresamp.sp)", "v(xadc.xcore.xresamp.sn)")
+MODES = (("v(xadc.vop)", "v(xadc.von)"), ("v(xadc.rop)", "v(xadc.ron)"))
 CAL_VECTORS = ("v(xadc.c1)", "v(xadc.c2)", "v(xadc.b_tie)", "v(xadc.az)", "v(xadc.upd)", "v(xadc.rop)", "v(xadc.ron)",
-               "v(xadc.dacp)", "v(xadc.dacn)", "v(xadc.vctrl)", "v(xadc.vop)", "v(xadc.von)")
+               "v(xadc.dacp)", "v(xadc.dacn)", "v(xadc.vctrl)", "v(xadc.vop)", "v(xadc.von)", "v(xadc.tap18)",
+               "v(xadc.tap14)") + SOURCE_MODE
 
 
 def update_windows(waves):
@@ -278,16 +320,22 @@ def update_windows(waves):
     return waves.at("v(xadc.vctrl)", ends)
 
 
-def common_mode_drift(waves, frames):
-    """Drift a frame of the OTA's and the amplifier's output common modes, read at tick
-    14 of each of the listed frames: the slope of a straight line through them, so that
-    the integration's scatter of a few hundred microvolts from frame to frame averages out."""
-    frames = np.asarray(list(frames), dtype=float)
-    if frames.size < 2:
-        raise MeasurementError("the drift needs at least two frames")
-    times = np.array([frame_start(frame) + 14.5 * TICK for frame in frames])
-    drift = 0.0
-    for positive, negative in (("v(xadc.vop)", "v(xadc.von)"), ("v(xadc.rop)", "v(xadc.ron)")):
-        mode = (waves.at(positive, times) + waves.at(negative, times)) / 2
-        drift = max(drift, abs(float(np.polyfit(frames, mode, 1)[0])))
-    return drift
+def frame_means(waves, positive, negative, frames):
+    """Mean over each listed frame of the common mode of two vectors."""
+    mode = (waves[positive] + waves[negative]) / 2
+    means = []
+    for frame in frames:
+        start, end = frame_start(frame), frame_start(frame + 1)
+        if start < waves.time[0] or end > waves.time[-1] + 0.2e-9:
+            raise MeasurementError(f"frame {frame} lies outside the run")
+        end = min(end, waves.time[-1])
+        inside = (waves.time > start) & (waves.time < end)
+        times = np.concatenate(([start], waves.time[inside], [end]))
+        levels = np.concatenate(([np.interp(start, waves.time, mode)], mode[inside], [np.interp(end, waves.time, mode)]))
+        means.append(np.trapezoid(levels, times) / (end - start))
+    return np.array(means)
+
+
+def frame_readings(waves, name, frames, tick):
+    """A vector read at the same tick of each listed frame."""
+    return waves.at(name, [frame_start(frame) + tick * TICK for frame in frames])

@@ -1,5 +1,6 @@
 """Batch ngspice runs of the command benches."""
 
+import dataclasses
 import os
 import re
 import subprocess
@@ -18,24 +19,44 @@ def errors(log):
     return [line.strip() for line in log.splitlines() if FATAL.search(line)]
 
 
-def run(deck, folder, name, minutes=60):
-    """Write the deck into folder/name.sp, run it and return the log; any error raises."""
+@dataclasses.dataclass
+class Job:
+    """One ngspice process, started and not yet waited for."""
+
+    process: subprocess.Popen
+    folder: Path
+    name: str
+    cpu_seconds: float = 0.0
+
+    def finish(self):
+        """Wait for the run; return its log. The CPU time is the child's own, from the kernel."""
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_seconds = usage.ru_utime + usage.ru_stime
+        log = (self.folder / f"{self.name}.log").read_text(errors="replace")
+        found = errors(log)
+        if found or self.process.returncode != 0:
+            reason = found[0] if found else f"exit code {self.process.returncode}"
+            raise MeasurementError(f"ngspice failed on {self.folder / self.name}.sp: {reason}")
+        return log
+
+
+def start(deck, folder, name):
+    """Write the deck into folder/name.sp and start ngspice on it, one thread."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60, env=os.environ | {"OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise MeasurementError(f"ngspice ran past {minutes} minutes on {path}") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    found = errors(log)
-    if found or done.returncode != 0:
-        reason = found[0] if found else f"exit code {done.returncode}"
-        raise MeasurementError(f"ngspice failed on {path}: {reason}")
-    return log
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    return Job(process, folder, name)
+
+
+def run(deck, folder, name):
+    """Run one deck to its end and return the job, with its log in job.log."""
+    job = start(deck, folder, name)
+    job.log = job.finish()
+    return job
 
 
 def values(log):

@@ -1,9 +1,9 @@
-"""Settling point of the gain servo, found as the fixed point of the real loop.
+"""Settling point of the gain servo from short closed-loop runs, by a line fit.
 
-A run started with the filter capacitor at v0 gives vctrl at successive
-update windows; the change between two windows, measured at the first of
-them, is the servo's step g(v). The settling point is g(v) = 0, and the loop
-factor is -dg/dv, the share of the error that one update removes.
+Each update (the change of vctrl between consecutive update windows) is a
+point (v, dv). Near the settling point dv = -k (v - v*), where k is the loop
+factor, so a straight line through every update of two runs started on
+either side gives k, v* and their standard errors.
 """
 
 import dataclasses
@@ -15,93 +15,159 @@ from . import MeasurementError
 
 
 @dataclasses.dataclass
-class Step:
-    start: float
-    at: float
-    change: float
+class Line:
+    slope: float
+    intercept: float
+    covariance: np.ndarray
+    residual: float
+    count: int
+
+    def __call__(self, x):
+        return self.intercept + self.slope * x
+
+    @property
+    def slope_se(self):
+        return math.sqrt(self.covariance[1, 1])
+
+    def se_at(self, x):
+        """Standard error of the fitted value at x."""
+        return math.sqrt(self.covariance[0, 0] + 2 * x * self.covariance[0, 1] + x * x * self.covariance[1, 1])
+
+
+def fit(x, y, columns=None):
+    """Least squares of y on a constant and x (and any further columns), with the
+    coefficients' covariance from the residual scatter."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    matrix = np.column_stack([np.ones_like(x), x] + [np.asarray(column, float) for column in (columns or [])])
+    if x.ndim != 1 or x.size != y.size or not np.all(np.isfinite(matrix)) or not np.all(np.isfinite(y)):
+        raise MeasurementError(f"a fit needs finite points of equal count, got {x.size} and {y.size}")
+    if x.size <= matrix.shape[1]:
+        raise MeasurementError(f"a fit of {matrix.shape[1]} coefficients needs more than {matrix.shape[1]} points, "
+                               f"got {x.size}")
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasurementError("the points of a fit don't vary independently")
+    coefficients, *_ = np.linalg.lstsq(matrix, y, rcond=None)
+    residuals = y - matrix @ coefficients
+    variance = float(residuals @ residuals) / (x.size - matrix.shape[1])
+    covariance = variance * np.linalg.inv(matrix.T @ matrix)
+    return coefficients, covariance, math.sqrt(variance)
+
+
+def line(x, y):
+    coefficients, covariance, residual = fit(x, y)
+    return Line(float(coefficients[1]), float(coefficients[0]), covariance[:2, :2], residual, len(x))
 
 
 @dataclasses.dataclass
-class FixedPoint:
+class Side:
+    """One closed-loop run: vctrl at its update windows and the gains of the pairs that made
+    its updates, each with the vctrl it was measured at."""
+
+    start: float
+    windows: list
+    pairs: list = dataclasses.field(default_factory=list)    # (vctrl, gain)
+
+    @property
+    def updates(self):
+        values = [float(value) for value in self.windows]
+        if len(values) < 2 or not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"a run started at {self.start:.4f} V gave {len(values)} update windows, "
+                                   "and an update needs two")
+        return [(values[k], values[k + 1] - values[k]) for k in range(len(values) - 1)]
+
+
+@dataclasses.dataclass
+class SettlingPoint:
     vctrl: float
+    vctrl_se: float
     loop_factor: float
-    steps: list
+    loop_factor_se: float
+    updates: list
+    gain: float = math.nan
+    gain_se: float = math.nan
+    gain_slope: float = math.nan
 
-    def remaining_gain_pct(self, change, gain_slope, gain):
-        """Gain error, in percent, that a remaining change per update stands for."""
-        if self.loop_factor <= 0:
-            raise MeasurementError("the loop factor is not positive")
-        return abs(change) / self.loop_factor * abs(gain_slope) / gain * 100
-
-
-def step_from_windows(start, windows):
-    """The servo step from vctrl read at consecutive update windows."""
-    values = [float(value) for value in windows]
-    if len(values) < 2 or not all(math.isfinite(value) for value in values):
-        raise MeasurementError(f"a servo step needs two update windows, got {windows!r}")
-    return Step(start, values[0], values[1] - values[0])
+    def se_pct(self, gain_slope, gain):
+        """Standard error of the settling point, as a share of gain in percent."""
+        return self.vctrl_se * abs(gain_slope) / gain * 100
 
 
-def find(run, low, high, bracket=0.010, most=8, reach=0.05):
-    """Secant steps between bracketing starts until the bracket is within +-bracket.
+def settling_point(sides):
+    """The line through every update of the runs; its zero is the settling point.
 
-    run(v0) returns a Step. The first update window lies away from the start
-    (warm-up drift and the first update), so every new start is placed by a
-    straight-line fit of window against start, to put its window where the
-    search wants it. Starts that don't bracket the settling point are
-    extended by reach past the secant estimate; inside a bracket, each new
-    window is aimed half a bracket past the estimate, towards the farther
-    end, so that a curved g(v) can't hold one end still.
+    The runs' starts must lie on both sides of the point, and each run must
+    move vctrl towards it: the runs started below it rise on average and
+    those above fall.
     """
-    steps = [run(low), run(high)]
-
-    def start_for(target):
-        starts = np.array([step.start for step in steps])
-        windows = np.array([step.at for step in steps])
-        if np.ptp(starts) == 0:
-            return target - float(np.mean(windows - starts))
-        slope, offset = np.polyfit(starts, windows, 1)
-        if abs(slope) < 0.1:
-            raise MeasurementError("the first update window hardly follows the start of vctrl")
-        return (target - offset) / slope
-
-    while True:
-        rising = [step for step in steps if step.change > 0]
-        falling = [step for step in steps if step.change <= 0]
-        if rising and falling:
-            lower = max(rising, key=lambda step: step.at)
-            upper = min(falling, key=lambda step: step.at)
-            if upper.at - lower.at <= 2 * bracket:
-                break
-            slope = (upper.change - lower.change) / (upper.at - lower.at)
-            estimate = lower.at - lower.change / slope
-            side = 1 if upper.at - estimate > estimate - lower.at else -1
-            target = estimate + side * bracket / 2
-        else:
-            near = sorted(steps, key=lambda step: abs(step.change))[:2]
-            if near[0].at == near[1].at or near[0].change == near[1].change:
-                raise MeasurementError("two servo steps alike: no secant through them")
-            slope = (near[1].change - near[0].change) / (near[1].at - near[0].at)
-            if slope >= 0:
-                raise MeasurementError(
-                    f"the servo step grows with vctrl ({slope * 1e3:+.2f} mV a pair per V): no settling point near "
-                    + ", ".join(f"{step.at:.4f} V" for step in steps))
-            estimate = near[0].at - near[0].change / slope
-            target = estimate + (reach if falling == [] else -reach)
-        if len(steps) >= most + 2:
-            raise MeasurementError(
-                f"no bracket within +-{bracket * 1e3:.0f} mV after {most} more runs; steps "
-                + ", ".join(f"{step.change * 1e3:+.2f} mV at {step.at:.4f} V" for step in steps))
-        steps.append(run(start_for(target)))
-    slope = (upper.change - lower.change) / (upper.at - lower.at)
-    point = lower.at - lower.change / slope
-    _check_signs(point, steps)
-    return FixedPoint(point, -slope, steps)
+    updates = [update for side in sides for update in side.updates]
+    at = np.array([value for value, _ in updates])
+    change = np.array([step for _, step in updates])
+    if len(updates) == 2:
+        if at[1] == at[0]:
+            raise MeasurementError("two updates at one vctrl: no line through them")
+        slope = (change[1] - change[0]) / (at[1] - at[0])
+        fitted = Line(float(slope), float(change[0] - slope * at[0]), np.full((2, 2), np.nan), math.nan, 2)
+    else:
+        fitted = line(at, change)
+    if not fitted.slope < 0:
+        raise MeasurementError(f"the update grows with vctrl ({fitted.slope:+.4f} a pair): the loop does not settle "
+                               "between " + ", ".join(f"{side.start:.4f} V" for side in sides))
+    point = -fitted.intercept / fitted.slope
+    # delta method on v* = -a / b
+    gradient = np.array([-1 / fitted.slope, fitted.intercept / fitted.slope ** 2])
+    spread = math.sqrt(gradient @ fitted.covariance @ gradient) if len(updates) > 2 else math.nan
+    starts = [side.start for side in sides]
+    if not min(starts) < point < max(starts):
+        raise MeasurementError(f"the settling point {point:.4f} V lies outside the starts "
+                               + ", ".join(f"{value:.4f} V" for value in starts) + ", so one side was never run")
+    for side in sides:
+        mean = float(np.mean([step for _, step in side.updates]))
+        if (side.start - point) * mean >= 0:
+            raise MeasurementError(f"the run started at {side.start:.4f} V moves {mean * 1e3:+.3f} mV a pair, away "
+                                   f"from the settling point {point:.4f} V or not at all")
+    found = SettlingPoint(point, spread, -fitted.slope, fitted.slope_se if len(updates) > 2 else math.nan, updates)
+    pairs = [pair for side in sides for pair in side.pairs]
+    if len(pairs) > 2:
+        gains = line([value for value, _ in pairs], [gain for _, gain in pairs])
+        found.gain, found.gain_se, found.gain_slope = gains(point), gains.se_at(point), gains.slope
+    return found
 
 
-def _check_signs(point, steps):
-    wrong = [step for step in steps if (step.at - point) * step.change > 0]
-    if wrong:
-        raise MeasurementError(
-            "the servo step keeps no single sign on each side of the settling point: "
-            + ", ".join(f"{step.change * 1e3:+.2f} mV at {step.at:.4f} V" for step in wrong))
+@dataclasses.dataclass
+class Rate:
+    """Change a frame of a reading, with its standard error."""
+
+    per_frame: float
+    se: float
+    count: int
+
+
+def drift(frames, levels):
+    """Slope of frame means against the frame number."""
+    if len(frames) < 3:
+        raise MeasurementError(f"a drift needs at least 3 frames, got {len(frames)}")
+    fitted = line(frames, levels)
+    return Rate(fitted.slope, fitted.slope_se, len(frames))
+
+
+def worst_drift(frames, modes):
+    """The larger drift of several common modes, each fitted over the same frames."""
+    rates = [drift(frames, levels) for levels in modes]
+    return max(rates, key=lambda rate: abs(rate.per_frame))
+
+
+HOLD_FRAMES = 6
+
+
+def hold_rate(frames, vctrl, source_mode):
+    """vctrl's change a converting frame, fitted against the frame number and the
+    degeneration MOS's source common mode, which couples to vctrl through its gate."""
+    if len(frames) < HOLD_FRAMES:
+        raise MeasurementError(f"the hold fit needs at least {HOLD_FRAMES} converting frames, got {len(frames)}")
+    coefficients, covariance, _ = fit(frames, vctrl, [source_mode])
+    return Rate(float(coefficients[1]), math.sqrt(covariance[1, 1]), len(frames))
+
+
+def larger_shift(first, second):
+    """The shift of larger size, keeping its sign."""
+    return first if abs(first) >= abs(second) else second

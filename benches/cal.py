@@ -1,56 +1,70 @@
 #!/usr/bin/env python3
 """cal: the gain servo on the transistor converter. Trim at 27 C and 1.8 V,
-settling point at this corner, final closed-loop run, and the 100 us hold."""
+settling point at this corner from two side runs, and the 100 us hold."""
 
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from adctools import MeasurementError  # noqa: E402
-from adctools.calibration import Servo, trimmed, vctrl_position  # noqa: E402
-from adctools.converter import Conditions, frame_start  # noqa: E402
-
-ACCEPT_PCT = 0.05
-HOLD_FRAMES = 1000      # conversions in a 100 us hold at 10 MS/s
+from adctools import MeasurementError, servo, study  # noqa: E402
+from adctools.calibration import (ACCEPT_PCT, DRIFT_LIMIT, HOLD_CONVERSIONS, Servo, cpu_minutes,  # noqa: E402
+                                  hold_fit, predict, vctrl_position)
+from adctools.converter import Conditions, step_error_pct  # noqa: E402
 
 
 def main():
     conditions = Conditions.from_environment()
+    if os.environ.get("SERVO_STUDY"):
+        study.main(conditions, Path.cwd(), os.environ["SERVO_STUDY"])
+        return
     bench = Servo(conditions, Path.cwd())
 
-    # trim at room, settling point here
-    code, trim_gains, here, point = trimmed(bench)
-    final = bench.final(code, point.vctrl)
-    slope = here.slope(point.vctrl)
-    remaining = point.remaining_gain_pct(final["remaining"], slope, final["gain"])
+    # trim at room, then the settling point here from two side runs
+    prediction = predict(bench)
+    code, here = prediction.code, prediction.here
+    sides = bench.sides(code, prediction.vctrl)
+    point = servo.settling_point([side for side, _, _ in sides])
+    spread_pct = point.se_pct(point.gain_slope, point.gain)
 
-    # hold: stopped clock, or the drift of converting frames over as many, whichever is larger
-    droop = bench.hold(code, point.vctrl)
-    converting = final["per_frame"] * HOLD_FRAMES
-    shift = converting if abs(converting) > abs(droop) else droop
+    # hold: converting frames after the pairs against the stopped clock
+    rate = hold_fit(sides[1][2])
+    droop = bench.droop(code, point.vctrl)
+    shift = servo.larger_shift(rate.per_frame * HOLD_CONVERSIONS, droop)
+    warmup = bench.warmups["here"]
 
-    print(f"gain = {final['gain']:.5f}")
-    print(f"gain_held = {final['gain'] + slope * shift:.5f}")
+    print(f"gain = {point.gain:.5f}")
+    print(f"gain_held = {point.gain + point.gain_slope * shift:.5f}")
     print(f"vctrl_pos = {vctrl_position(point.vctrl, here.low, here.high):.4f}")
     print(f"loop_factor = {point.loop_factor:.4f}")
+    print(f"loop_factor_se = {point.loop_factor_se:.4f}")
+    print(f"vstar_se_pct = {spread_pct:.4f}")
+    print(f"gain_se_pct = {point.gain_se / point.gain * 100:.4f}")
     print(f"trim_code = {code}")
-    print(f"trim_check_gain = {trim_gains['check']:.5f}")
+    print(f"vctrl_predicted = {prediction.vctrl:.5f}")
     print(f"vctrl_settled = {point.vctrl:.5f}")
     print(f"range_low = {here.low:.4f}")
     print(f"range_high = {here.high:.4f}")
-    print(f"dgain_dvctrl = {slope:.4f}")
-    print(f"remaining_pct = {remaining:.4f}")
+    print(f"dgain_dvctrl = {point.gain_slope:.4f}")
+    print(f"dgain_dvctrl_dc = {here.slope(point.vctrl):.4f}")
+    print(f"converting_uv_per_frame = {rate.per_frame * 1e6:.4f}")
+    print(f"converting_uv_per_frame_se = {rate.se * 1e6:.4f}")
     print(f"hold_droop_mv = {droop * 1e3:.4f}")
-    print(f"converting_uv_per_frame = {final['per_frame'] * 1e6:.4f}")
-    print(f"warmup_ns = {frame_start(max(bench.warmups)) * 1e9:.1f}")
-    print(f"warmup_drift_mv = {max(bench.drifts) * 1e3:.4f}")
-    print(f"servo_runs = {len(point.steps)}")
-    print(f"cpu_s_per_frame = {bench.ledger.per_frame:.2f}")
+    print(f"step_error_pct = {step_error_pct([pair for _, pairs, _ in sides for pair in pairs]):.4f}")
+    print(f"warmup_frames = {warmup.frames}")
+    print(f"warmup_drift_mv = {warmup.drift.per_frame * 1e3:.4f}")
+    print(f"warmup_drift_se_mv = {warmup.drift.se * 1e3:.4f}")
+    print(f"updates = {len(point.updates)}")
     print(f"frames = {bench.ledger.frames}")
-    if remaining > ACCEPT_PCT:
-        raise MeasurementError(f"the settling point is not accepted: the remaining change per update is worth "
-                               f"{remaining:.3f}% of gain, over {ACCEPT_PCT}%")
+    print(f"cpu_s_per_frame = {bench.ledger.per_frame:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    if not warmup.met:
+        print(f"cal: the common modes still drift {warmup.drift.per_frame * 1e3:.3f} mV a frame after "
+              f"{warmup.frames} warm-up frames, over {DRIFT_LIMIT * 1e3:.1f} mV", file=sys.stderr)
+    if not spread_pct < ACCEPT_PCT:
+        raise MeasurementError(f"the settling point is not accepted: its standard error is {spread_pct:.4f}% of gain, "
+                               f"not below {ACCEPT_PCT}%")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 own servo, converting a sine or 16 DC levels."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -11,42 +10,50 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from adctools import MeasurementError  # noqa: E402
-from adctools.calibration import Servo, trimmed  # noqa: E402
-from adctools.converter import (FRAME, LSB, TICK, VR, Conditions, Stimulus, frame_start,  # noqa: E402
-                                input_sine, input_steps)
+from adctools import MeasurementError, servo  # noqa: E402
+from adctools.calibration import (DRIFT_FRAMES, SHORT_WARMUP, WARMUP, Servo, cpu_minutes, predict)  # noqa: E402
+from adctools.converter import (FRAME, LSB, MODES, TICK, VR, Conditions, Stimulus, frame_means,  # noqa: E402
+                                frame_start, input_sine, input_steps)
 from adctools.linearity import max_error_lsb  # noqa: E402
 from adctools.spectrum import sndr_db  # noqa: E402
 from adctools.wave import codes as read_codes  # noqa: E402
 
 SUPPLIES = (("i(vsup)", "vdd"), ("i(vrp)", 1.3), ("i(vrn)", 0.5), ("i(vcms)", 0.9))
+CODE_VECTORS = ("v(valid)",) + tuple(f"v(code{bit})" for bit in range(10))
 
 
-def settled(conditions, root):
-    """Trim at 27 C and 1.8 V, then the settling point at this corner."""
-    bench = Servo(conditions, root)
-    code, _, _, point = trimmed(bench)
-    return bench, code, point
+def settled(bench):
+    """Trim at 27 C and 1.8 V, the predicted point here, and one pair of side runs of two pairs each."""
+    prediction = predict(bench)
+    sides = bench.sides(prediction.code, prediction.vctrl, pairs=2, converting=0)
+    return prediction, servo.settling_point([side for side, _, _ in sides])
 
 
 def convert(bench, code, vctrl, levels, lines, name):
-    """Conversions of consecutive frames after the warm-up, on the whole converter, from the
-    servo's last state; the code of frame k leaves in frame k + 1."""
-    def make(first, state):
-        return Stimulus(frames=first + levels + 2, trim=code, vctrl=vctrl, input_lines=lines(first), state=state,
-                        save=tuple(current for current, _ in SUPPLIES) + ("v(xadc.vctrl)", "v(xadc.vop)",
-                                                                           "v(xadc.von)", "v(xadc.rop)", "v(xadc.ron)"))
-
-    waves, first = bench.warmed(make, False, name)
+    """Conversions of consecutive frames after a warm-up, on the whole converter; the code
+    of frame k leaves in frame k + 1. With the servo's runs on the comparators' load, the
+    conversion warms up from its own operating point, since their state has no comparators."""
+    if bench.comparators == "transistors":
+        state, first = bench.warm(code, vctrl).state, SHORT_WARMUP
+    else:
+        state, first = None, WARMUP
+    save = CODE_VECTORS + tuple(current for current, _ in SUPPLIES) + tuple(name for mode in MODES for name in mode)
+    stimulus = Stimulus(frames=first + levels + 2, trim=code, vctrl=vctrl, input_lines=lines(first), state=state,
+                        numerics=bench.numerics, save=save)
+    waves = bench.together([(stimulus, name)])[0]
+    drift = None
+    if state is None:
+        fitted = range(first - DRIFT_FRAMES, first)
+        drift = servo.worst_drift(list(fitted), [frame_means(waves, *mode, fitted) for mode in MODES])
     times, found = read_codes(waves, bench.conditions.vdd)
-    wanted = [frame_start(first + index + 1) + 2.5 * 5e-9 for index in range(levels)]
+    wanted = [frame_start(first + index + 1) + 2.5 * TICK for index in range(levels)]
     picked = []
     for when in wanted:
         near = np.nonzero(np.abs(times - when) < 2.5e-9)[0]
         if near.size != 1:
             raise MeasurementError(f"no single valid strobe near {when * 1e9:.1f} ns")
         picked.append(found[near[0]])
-    return waves, np.array(picked), (frame_start(first), frame_start(first + levels))
+    return waves, np.array(picked), (frame_start(first), frame_start(first + levels)), drift
 
 
 def power_mw(waves, window, vdd):
@@ -65,30 +72,35 @@ def main():
     parser.add_argument("--cycles", type=int, default=3)
     args = parser.parse_args()
     conditions = Conditions.from_environment()
-    root = Path.cwd()
-    bench, code, point = settled(conditions, root)
+    bench = Servo(conditions, Path.cwd())
+    prediction, point = settled(bench)
+    code = prediction.code
 
     if args.mode == "sine":
         frequency = args.cycles / args.samples / FRAME
         amplitude = VR * 10 ** (-1 / 20)
-        waves, codes, window = convert(bench, code, point.vctrl, args.samples,
-                                       lambda first: input_sine(amplitude, frequency, frame_start(first) - 2 * TICK),
-                                       "sine")
+        waves, codes, window, drift = convert(
+            bench, code, point.vctrl, args.samples,
+            lambda first: input_sine(amplitude, frequency, frame_start(first) - 2 * TICK), "sine")
         print(f"sndr_db = {sndr_db(codes, args.cycles):.3f}")
         print(f"power_mw = {power_mw(waves, window, conditions.vdd):.4f}")
         print(f"input_mhz = {frequency / 1e6:.4f}")
-        print("codes: " + " ".join(map(str, codes)), file=sys.stderr)
     else:
         levels = np.linspace(-0.94, 0.94, 16) * VR + 0.37 * LSB
-        _, codes, _ = convert(bench, code, point.vctrl, levels.size, lambda first: input_steps(levels, first), "dc")
+        _, codes, _, drift = convert(bench, code, point.vctrl, levels.size, lambda first: input_steps(levels, first), "dc")
         print(f"max_error_lsb = {max_error_lsb(levels / LSB, codes):.3f}")
-        print("codes: " + " ".join(map(str, codes)), file=sys.stderr)
+    print("codes: " + " ".join(map(str, codes)), file=sys.stderr)
 
     print(f"trim_code = {code}")
+    print(f"vctrl_predicted = {prediction.vctrl:.5f}")
     print(f"vctrl_settled = {point.vctrl:.5f}")
-    print(f"cpu_s_per_frame = {bench.ledger.per_frame:.2f}")
+    print(f"loop_factor = {point.loop_factor:.4f}")
+    print(f"warmup_drift_mv = {bench.warmups['here'].drift.per_frame * 1e3:.4f}")
+    if drift is not None:
+        print(f"conversion_warmup_drift_mv = {drift.per_frame * 1e3:.4f}")
     print(f"frames = {bench.ledger.frames}")
-    print(f"warmup_drift_mv = {max(bench.drifts) * 1e3:.4f}")
+    print(f"cpu_s_per_frame = {bench.ledger.per_frame:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

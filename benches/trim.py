@@ -7,19 +7,20 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from adctools import MeasurementError  # noqa: E402
-from adctools.calibration import Servo, servo_range  # noqa: E402
+from adctools.calibration import TRIM_CODES, Servo, cpu_minutes, servo_range  # noqa: E402
 from adctools.converter import Conditions  # noqa: E402
 
 
 def main():
     bench = Servo(Conditions.from_environment(), Path.cwd())
-    room = servo_range(bench, room=True)
-    code, gains = bench.trim(room)
-    for tried, gain in sorted(gains.items()):
-        print(f"gain_code{tried} = {gain:.5f}")
-    print(f"gain_check = {bench.check(code, room)[0]:.5f}")
-    print(f"vctrl_middle = {room.middle:.4f}")
+    middle = servo_range(bench, room=True).middle
+    sweeps = {code: servo_range(bench, trim=code, room=True) for code in TRIM_CODES}
+    code, points = bench.trim(middle, sweeps)
+    for tried, vctrl in sorted(points.items()):
+        print(f"vctrl_code{tried} = {vctrl:.5f}")
+    print(f"vctrl_middle = {middle:.4f}")
     print(f"trim_code = {code}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,16 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from adctools import MeasurementError
-from adctools.converter import TICK, VCM, cal_source, frame_start, input_steps
+from adctools.calibration import hold_fit
+from adctools.converter import (FRAME, TICK, VCM, Pair, cal_source, frame_means, frame_start, input_steps,
+                                servo_node, servo_start, step_error_pct)
+from adctools.wave import Waves
+
+CASES = Path(__file__).parent / "cases"
 
 
 def pwl_points(line):
@@ -36,28 +42,94 @@ def test_cal_high_over_its_frames_only():
         assert np.interp(frame_start(frame) - TICK, times, values) == pytest.approx(wanted)
 
 
-class FakeWaves:
-    """Common modes that drift a fixed amount a frame, with alternating scatter."""
+class TraceWaves:
+    """Vectors given as functions of time, read as the benches read waveform files."""
 
-    def __init__(self, drift, scatter):
-        from adctools.converter import FRAME
-        self.drift, self.scatter, self.frame = drift, scatter, FRAME
+    def __init__(self, **vectors):
+        self.vectors = {f"v({name.replace('__', '.')})": function for name, function in vectors.items()}
+        self.names = ["time"] + list(self.vectors)
 
     def at(self, name, times):
-        frames = np.round((np.asarray(times) - frame_start(0)) / self.frame)
-        level = 0.8 + self.drift * frames + self.scatter * (-1) ** frames
-        return level if name.endswith("p)") else level
+        return np.array([self.vectors[name](when) for when in np.atleast_1d(times)])
 
 
-@pytest.mark.parametrize("drift, scatter", [(1e-4, 4e-4), (-6e-4, 2e-4), (0.0, 5e-4)])
-def test_drift_is_the_slope_not_the_scatter(drift, scatter):
-    from adctools.converter import common_mode_drift
-    found = common_mode_drift(FakeWaves(drift, scatter), range(3, 7))
-    # four frames leave 0.4 of an alternating scatter in the slope
-    assert found == pytest.approx(abs(drift), abs=0.41 * scatter)
+def held_vctrl(rate, coupling=0.11, seed=4):
+    """vctrl with a slow change a frame, coupling to a wandering source common mode,
+    steps at the phase edges that differ from frame to frame and return at the next
+    frame's start, and a 5 mV offset in the first converting frame (10)."""
+    generator = np.random.default_rng(seed)
+    steps = generator.normal(0, 3e-3, size=(40, 3))
+    modes = 0.35 + generator.normal(0, 2e-3, size=40)
+
+    def source(when):
+        return modes[int((when - frame_start(0)) // FRAME)]
+
+    def vctrl(when):
+        frame = int((when - frame_start(0)) // FRAME)
+        tick = (when - frame_start(frame)) / TICK
+        level = 1.109 + rate * frame + coupling * source(when)
+        level += 4.9e-3 if tick >= 0.5 else 0.0
+        for edge, step in zip((9.0, 16.0, 16.5), steps[frame]):
+            level += step if tick >= edge else 0.0
+        return level + (5e-3 if frame == 10 else 0.0)
+
+    return vctrl, source
 
 
-def test_drift_needs_two_frames():
-    from adctools.converter import common_mode_drift
+@pytest.mark.parametrize("rate", [0.1e-6, -0.04e-6, 0.0])
+def test_hold_fit_reads_away_from_edges(rate):
+    vctrl, source = held_vctrl(rate)
+    waves = TraceWaves(xadc__vctrl=vctrl, xadc__xcore__xresamp__sp=source, xadc__xcore__xresamp__sn=source)
+    found = hold_fit(waves, pairs=4, converting=8)
+    assert found.count == 7
+    assert found.per_frame == pytest.approx(rate, abs=1e-12)
+
+
+def test_hold_fit_needs_six_frames():
+    vctrl, source = held_vctrl(0.0)
+    waves = TraceWaves(xadc__vctrl=vctrl, xadc__xcore__xresamp__sp=source, xadc__xcore__xresamp__sn=source)
     with pytest.raises(MeasurementError):
-        common_mode_drift(FakeWaves(0, 0), [3])
+        hold_fit(waves, pairs=4, converting=6)
+
+
+def test_frame_means_of_a_common_mode():
+    waves = Waves(CASES / "common_mode.txt")
+    means = frame_means(waves, "v(xadc.vop)", "v(xadc.von)", [0, 1, 2])
+    # the sides ramp apart within each frame while their common mode rises 0.1 mV a frame
+    assert means == pytest.approx(0.8 + 1e-4 * (np.arange(3) + 0.5), abs=1e-9)
+
+
+def test_frame_outside_the_run_fails():
+    waves = Waves(CASES / "common_mode.txt")
+    with pytest.raises(MeasurementError, match="outside the run"):
+        frame_means(waves, "v(xadc.vop)", "v(xadc.von)", [5])
+
+
+@pytest.mark.parametrize("name, message", [("garbled_waves.txt", "not numbers"), ("no_such_file.txt", "no waveform file"),
+                                           ("short_row.txt", "rows of another width")])
+def test_bad_waveform_files_fail(name, message):
+    with pytest.raises(MeasurementError, match=message):
+        Waves(CASES / name)
+
+
+def test_step_error_against_the_taps():
+    exact = Pair(8.0, (0.4, -0.4), (0.1, -0.1), 1.1, (0.1, 0.1))
+    short = Pair(8.0, (0.4, -0.4), (0.099, -0.099), 1.1, (0.1, 0.1))
+    assert step_error_pct([exact]) == pytest.approx(0.0, abs=1e-9)
+    assert step_error_pct([short]) == pytest.approx(-1.0, abs=1e-9)
+    assert step_error_pct([exact, short]) == pytest.approx(-0.5, abs=1e-9)
+
+
+def test_step_error_needs_the_taps():
+    with pytest.raises(MeasurementError, match="tap18"):
+        step_error_pct([Pair(8.0, (0.4, -0.4), (0.1, -0.1), 1.1)])
+
+
+def test_every_run_starts_the_servo_nodes():
+    lines = servo_start(1.2345)
+    assert ".ic v(xadc.vctrl)=1.234500" in lines
+    assert ".ic v(xadc.xcore.xerr.gp)=1.234500" in lines
+    assert ".ic v(xadc.xcore.eip)=0.900000" in lines
+    assert ".ic v(xadc.xcore.xcal.t2n)=0.900000" in lines
+    assert servo_node(".ic v(xadc.xcore.xcal.a1p) = 1.03")
+    assert not servo_node(".ic v(xadc.xsha.xota.cmc) = 0.83")

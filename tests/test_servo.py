@@ -1,79 +1,170 @@
 import math
 
+import numpy as np
 import pytest
 
 from adctools import MeasurementError
-from adctools.servo import find, step_from_windows
+from adctools.servo import Side, drift, fit, hold_rate, larger_shift, line, settling_point, worst_drift
 
 
-def loop(settle, factor, curve=0.0, warmup=0.0):
-    """A servo whose update maps v to v - factor (v - settle) - curve (v - settle)^2,
-    started at start + warmup (the drift of vctrl before the first pair)."""
-
-    def update(value):
-        return value - factor * (value - settle) - curve * (value - settle) ** 2
-
-    def run(start):
-        first = update(start + warmup)
-        return step_from_windows(start, [first, update(first)])
-
-    return run
-
-
-@pytest.mark.parametrize("factor", [0.02, 0.1, 0.5, 0.96])
-def test_known_loop(factor):
-    found = find(loop(0.95, factor), 0.90, 1.00)
-    assert found.vctrl == pytest.approx(0.95, abs=1e-4)
-    assert found.loop_factor == pytest.approx(factor, rel=0.02)
+def side_runs(settle, factor, starts, pairs=4, noise=0.0, seed=1, curve=0.0):
+    """Two closed-loop runs of a servo whose pair gain is 8 + 4.45 (v - settle) + curve (v - settle)^2
+    and whose update removes the share factor of the gain error, with seeded update noise.
+    The first pair of each run, measured at the start, is left out as the benches do."""
+    generator = np.random.default_rng(seed)
+    sides = []
+    for start in starts:
+        value, windows, gains = start, [], []
+        for _ in range(pairs):
+            gain = 8.0 + 4.45 * (value - settle) + curve * (value - settle) ** 2
+            gains.append((value, gain))
+            value += -factor * (gain - 8.0) / 4.45 + noise * generator.standard_normal()
+            windows.append(value)
+        sides.append(Side(start, windows, gains[1:]))
+    return sides
 
 
-def test_concave_curve_point_is_not_biased():
-    # starts 100 mV apart on a curved step: a single interpolation lands mV off
-    found = find(loop(0.95, 0.1, curve=0.3), 0.90, 1.00)
-    assert found.vctrl == pytest.approx(0.95, abs=1e-3)
-    assert abs(found.steps[-1].at - 0.95) < 0.010
+def test_line_known_answer():
+    x = np.array([0.0, 1.0, 2.0, 3.0])
+    y = np.array([1.0, 3.1, 4.9, 7.0])
+    found = line(x, y)
+    # textbook simple regression
+    slope = np.sum((x - x.mean()) * (y - y.mean())) / np.sum((x - x.mean()) ** 2)
+    residual = y - (y.mean() - slope * x.mean()) - slope * x
+    sigma = math.sqrt(np.sum(residual ** 2) / 2)
+    assert found.slope == pytest.approx(slope)
+    assert found.intercept == pytest.approx(y.mean() - slope * x.mean())
+    assert found.slope_se == pytest.approx(sigma / math.sqrt(np.sum((x - x.mean()) ** 2)))
+    assert found.se_at(x.mean()) == pytest.approx(sigma / 2)
 
 
-def test_ringing_loop_reads_above_one():
-    found = find(loop(0.95, 1.3), 0.90, 1.00)
-    assert found.loop_factor == pytest.approx(1.3, rel=0.02)
+@pytest.mark.parametrize("factor", [0.05, 0.108, 0.5])
+def test_settling_point_and_loop_factor_exact(factor):
+    point = settling_point(side_runs(1.109, factor, (1.079, 1.139)))
+    assert point.vctrl == pytest.approx(1.109, abs=1e-9)
+    assert point.loop_factor == pytest.approx(factor, rel=1e-9)
+    assert point.gain == pytest.approx(8.0, abs=1e-9)
+    assert point.gain_slope == pytest.approx(4.45, rel=1e-9)
 
 
-def test_starts_below_the_point_are_extended():
-    found = find(loop(1.20, 0.1), 0.90, 1.00)
-    assert found.vctrl == pytest.approx(1.20, abs=1e-3)
+def test_standard_error_matches_the_scatter_of_repeats():
+    found, errors = [], []
+    for seed in range(300):
+        point = settling_point(side_runs(1.109, 0.1, (1.079, 1.139), noise=1e-4, seed=seed))
+        found.append(point.vctrl)
+        errors.append(point.vctrl_se)
+    assert np.mean(found) == pytest.approx(1.109, abs=2e-4)
+    assert np.median(errors) == pytest.approx(np.std(found), rel=0.25)
 
 
-def test_drift_before_the_first_pair_is_allowed_for():
-    # vctrl falls 40 mV before the first update window, as in the converter
-    found = find(loop(1.12, 0.07, warmup=-0.04), 1.05, 1.15)
-    assert found.vctrl == pytest.approx(1.12, abs=1e-3)
-    assert found.loop_factor == pytest.approx(0.07, rel=0.02)
+def test_acceptance_figure_in_gain():
+    sides = side_runs(1.109, 0.1, (1.079, 1.139), noise=1e-4, seed=3)
+    point = settling_point(sides)
+    # 1.8 mV of vctrl is 0.1% of a gain of 8 at 4.45 /V
+    point.vctrl_se = 1.8e-3
+    assert point.se_pct(4.45, 8.0) == pytest.approx(0.1, rel=0.01)
+    assert point.se_pct(-4.45, 8.0) == pytest.approx(0.1, rel=0.01)
 
 
-def test_point_out_of_reach_fails():
-    # the gain never reaches its target: the step shrinks but keeps its sign
-    def run(start):
-        first = start + 0.005 * math.exp(-4 * start)
-        return step_from_windows(start, [first, first + 0.005 * math.exp(-4 * first)])
-
-    with pytest.raises(MeasurementError, match="no bracket"):
-        find(run, 0.90, 1.00, most=4)
+def test_noisy_point_is_accepted_and_bad_one_is_not():
+    quiet = settling_point(side_runs(1.109, 0.1, (1.079, 1.139), noise=3e-5, seed=5))
+    loud = settling_point(side_runs(1.109, 0.1, (1.079, 1.139), noise=2e-3, seed=5))
+    assert quiet.se_pct(4.45, 8.0) < 0.05 < loud.se_pct(4.45, 8.0)
 
 
-def test_wrong_sign_loop_fails():
+def test_side_order_does_not_matter():
+    sides = side_runs(1.109, 0.1, (1.079, 1.139), noise=1e-4, seed=7)
+    forward, backward = settling_point(sides), settling_point(sides[::-1])
+    assert forward.vctrl == pytest.approx(backward.vctrl)
+    assert forward.vctrl_se == pytest.approx(backward.vctrl_se)
+
+
+def test_curved_gain_leaves_the_gain_at_the_point_unbiased():
+    # the update follows the gain error, so both lines bend alike and the gain at
+    # the fitted zero is the settled gain, while the zero itself moves
+    point = settling_point(side_runs(1.109, 0.1, (1.079, 1.139), curve=-3.0))
+    assert point.gain == pytest.approx(8.0, abs=2e-4)
+    assert point.vctrl == pytest.approx(1.109, abs=3e-3)
+
+
+def test_two_updates_give_the_secant():
+    point = settling_point(side_runs(1.2, 0.1, (1.17, 1.23), pairs=2))
+    assert point.vctrl == pytest.approx(1.2, abs=1e-9)
+    assert math.isnan(point.vctrl_se)
+
+
+def test_rising_update_fails():
+    with pytest.raises(MeasurementError, match="grows with vctrl"):
+        settling_point(side_runs(1.109, -0.1, (1.079, 1.139)))
+
+
+@pytest.mark.parametrize("starts", [(1.079, 1.099), (1.099, 1.079)])
+def test_runs_on_one_side_fail(starts):
+    # both runs start below the point: the fit's zero lies outside them
+    with pytest.raises(MeasurementError, match="outside the starts"):
+        settling_point(side_runs(1.109, 0.1, starts))
+
+
+def test_run_moving_away_fails():
+    sides = side_runs(1.109, 0.1, (1.079, 1.139))
+    sides[1].windows = [1.139 + 0.0003 * k for k in range(1, 5)]
     with pytest.raises(MeasurementError):
-        find(loop(0.95, -0.1), 0.90, 1.00)
+        settling_point(sides)
 
 
-def test_steps_need_two_windows():
+@pytest.mark.parametrize("windows", [[1.1], [1.1, float("nan")], []])
+def test_runs_need_two_windows(windows):
+    with pytest.raises(MeasurementError, match="update windows"):
+        Side(1.1, windows).updates
+
+
+def test_fit_refuses_garbled_points():
     with pytest.raises(MeasurementError):
-        step_from_windows(0.9, [0.91])
+        line([1.0, 2.0, float("nan")], [1.0, 2.0, 3.0])
     with pytest.raises(MeasurementError):
-        step_from_windows(0.9, [0.91, float("nan")])
+        line([1.0, 2.0], [1.0, 2.0])
+    with pytest.raises(MeasurementError):
+        line([1.0, 1.0, 1.0], [1.0, 2.0, 3.0])
+    with pytest.raises(MeasurementError):
+        fit([1.0, 2.0, 3.0], [1.0, 2.0])
 
 
-def test_remaining_error_in_gain():
-    found = find(loop(0.95, 0.1), 0.90, 1.00)
-    # 0.1 mV a pair at a loop factor of 0.1 is 1 mV of vctrl; at 0.4 V/V per V of vctrl on 8 V/V, 0.005 %
-    assert found.remaining_gain_pct(1e-4, 0.4, 8.0) == pytest.approx(0.005, rel=0.05)
+@pytest.mark.parametrize("slope", [1e-4, -6e-4, 0.0])
+def test_drift_is_the_slope_not_the_scatter(slope):
+    frames = np.arange(4, 10)
+    generator = np.random.default_rng(11)
+    levels = 0.8 + slope * frames + 3e-4 * generator.standard_normal(frames.size)
+    found = drift(frames, levels)
+    assert abs(found.per_frame - slope) < 3 * found.se
+    assert 3e-4 / 6 < found.se < 3e-4
+
+
+def test_worst_drift_either_order():
+    frames = np.arange(6)
+    small, large = 0.9 + 1e-5 * frames, 0.8 - 3e-4 * frames
+    assert worst_drift(frames, [small, large]).per_frame == pytest.approx(-3e-4)
+    assert worst_drift(frames, [large, small]).per_frame == pytest.approx(-3e-4)
+
+
+def test_drift_needs_three_frames():
+    with pytest.raises(MeasurementError):
+        drift([3, 4], [0.8, 0.8])
+
+
+def test_hold_rate_removes_the_source_coupling():
+    frames = np.arange(11, 18)
+    generator = np.random.default_rng(2)
+    source = 0.35 + 2e-3 * generator.standard_normal(frames.size)
+    vctrl = 1.109 + 0.1e-6 * frames + 0.11 * source
+    found = hold_rate(frames, vctrl, source)
+    assert found.per_frame == pytest.approx(0.1e-6, abs=1e-12)
+
+
+def test_hold_rate_needs_six_frames():
+    with pytest.raises(MeasurementError, match="six|6"):
+        hold_rate(np.arange(5), np.zeros(5), np.arange(5) ** 2)
+
+
+def test_larger_shift_either_order():
+    assert larger_shift(-2e-3, 1e-4) == -2e-3
+    assert larger_shift(1e-4, -2e-3) == -2e-3

@@ -1,0 +1,128 @@
+"""Convergence study of the servo's transients and the comparator stand-in check.
+
+Every setting runs the same pairs from one warm-up state near the settling
+point, and each pair's gain is moved to one fixed vctrl with dG/dvctrl from
+the DC sweep, so that the settings differ only in their numerics.
+"""
+
+import dataclasses
+import math
+import re
+import sys
+
+import numpy as np
+
+from . import MeasurementError
+from .calibration import NUMERICS, TARGET, WARMUP, Servo, cpu_minutes, held_levels, servo_range
+from .converter import CAL_VECTORS, Numerics, residue_gains, update_windows
+
+STUDY_CODE = 8
+STUDY_PAIRS = 4
+REFERENCE = Numerics(reltol=1e-5, chgtol=1e-14)
+SETTINGS = (
+    ("reltol 1e-3", Numerics(reltol=1e-3, chgtol=1e-14)),
+    ("reltol 3e-4", Numerics(reltol=3e-4, chgtol=1e-14)),
+    ("reltol 1e-4", Numerics(reltol=1e-4, chgtol=1e-14)),
+    ("chgtol 1e-15", Numerics(reltol=1e-3, chgtol=1e-15)),
+    ("chgtol 1e-13", Numerics(reltol=1e-3, chgtol=1e-13)),
+)
+
+
+@dataclasses.dataclass
+class Reading:
+    name: str
+    gains: np.ndarray
+    cpu_per_frame: float
+
+    @property
+    def mean(self):
+        return float(np.mean(self.gains))
+
+    @property
+    def spread_pct(self):
+        return float(np.std(self.gains, ddof=1) / self.mean * 100)
+
+
+def fixed_gains(waves, start, vctrl, sweep):
+    """Each pair's gain moved to one vctrl with the DC slope, from the level held through it."""
+    pairs = residue_gains(waves)
+    levels = held_levels(start, update_windows(waves), pairs)
+    return np.array([pair.gain + sweep.slope(level) * (vctrl - level) for level, pair in zip(levels, pairs)])
+
+
+def anchor(bench):
+    """A vctrl near this corner's settling point at the study's code: the DC estimate,
+    moved by the gain error of two pairs there."""
+    sweep = servo_range(bench, trim=STUDY_CODE)
+    estimate = sweep.estimate
+    warm = bench.warm(STUDY_CODE, estimate)
+    waves = bench.together([(bench.closed(STUDY_CODE, estimate, 2, state=warm.state), "anchor")])[0]
+    pairs = residue_gains(waves)
+    levels = held_levels(estimate, update_windows(waves), pairs)
+    point = float(np.mean([level + (TARGET - pair.gain) / sweep.slope(level) for level, pair in zip(levels, pairs)]))
+    return point, sweep, warm
+
+
+def read(bench, runs, vctrl, sweep):
+    """Run the named settings two at a time and read their fixed-vctrl gains."""
+    found = []
+    for index in range(0, len(runs), 2):
+        batch = runs[index:index + 2]
+        waves = bench.together([(stimulus, re.sub(r"\W+", "_", name)) for name, stimulus in batch])
+        for (name, stimulus), run, job in zip(batch, waves, bench.last_jobs):
+            gains = fixed_gains(run, stimulus.vctrl, vctrl, sweep)
+            found.append(Reading(name, gains, job.cpu_seconds / stimulus.frames))
+    return found
+
+
+def tolerances(bench):
+    vctrl, sweep, warm = anchor(bench)
+    runs = [("reltol 1e-5 (reference)", REFERENCE)] + list(SETTINGS)
+    stimuli = []
+    for name, numerics in runs:
+        stimulus = bench.closed(STUDY_CODE, vctrl, STUDY_PAIRS, state=warm.state)
+        stimulus.numerics = numerics
+        stimuli.append((name, stimulus))
+    readings = read(bench, stimuli, vctrl, sweep)
+    report(bench, readings, vctrl)
+
+
+def comparators(bench):
+    """Fixed-vctrl gain with the comparators' measured load against the transistors,
+    each from its own warm-up at the chosen tolerances."""
+    vctrl, sweep, _ = anchor(bench)
+    stimuli = []
+    for choice in ("load", "transistors"):
+        bench.comparators = choice
+        stimulus = bench.stimulus(WARMUP + 2 * STUDY_PAIRS, STUDY_CODE, vctrl,
+                                  cal=list(range(WARMUP, WARMUP + 2 * STUDY_PAIRS)), save=CAL_VECTORS)
+        stimuli.append((choice, stimulus))
+    readings = read(bench, stimuli, vctrl, sweep)
+    report(bench, readings, vctrl)
+    load, transistors = readings
+    difference = (load.mean - transistors.mean) / transistors.mean * 100
+    error = math.hypot(*(np.std(reading.gains, ddof=1) / math.sqrt(reading.gains.size) for reading in readings))
+    print(f"load_minus_transistors_pct = {difference:.4f}")
+    print(f"load_minus_transistors_se_pct = {error / transistors.mean * 100:.4f}")
+
+
+def report(bench, readings, vctrl):
+    reference = readings[0]
+    print(f"study_vctrl = {vctrl:.5f}")
+    for index, reading in enumerate(readings):
+        key = f"s{index}"
+        print(f"# {key}: {reading.name}", file=sys.stderr)
+        print(f"{key}_gain = {reading.mean:.5f}")
+        print(f"{key}_bias_pct = {(reading.mean - reference.mean) / reference.mean * 100:.4f}")
+        print(f"{key}_spread_pct = {reading.spread_pct:.4f}")
+        print(f"{key}_cpu_s_per_frame = {reading.cpu_per_frame:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+
+
+STUDIES = {"tolerances": tolerances, "comparators": comparators}
+
+
+def main(conditions, root, which):
+    if which not in STUDIES:
+        raise MeasurementError(f"SERVO_STUDY is one of {', '.join(STUDIES)}, not {which!r}")
+    STUDIES[which](Servo(conditions, root, numerics=NUMERICS))
