@@ -2,6 +2,7 @@
 from two side runs, and the hold, as the command benches run them."""
 
 import dataclasses
+import functools
 import math
 import resource
 
@@ -9,14 +10,16 @@ import numpy as np
 
 from . import MeasurementError, ngspice, servo
 from .wave import Waves
-from .converter import (CAL_VECTORS, FRAME, MODES, SOURCE_MODE, VCM, VR, Numerics, Stimulus, finish, frame_means,
+from .converter import (CAL_VECTORS, MODES, SOURCE_MODE, VCM, VR, Numerics, Stimulus, frame_means,
                         frame_readings, input_dc, residue_gains, servo_start, start, update_windows)
 
 # the comparators in the servo's runs: "load" (their measured capacitance) or "transistors"
 COMPARATORS = "load"
 
-# tolerances of every converter transient, from the convergence study
-NUMERICS = Numerics(reltol=1e-3, chgtol=1e-14)
+# Tolerances of the side runs, whose pairs give the gain, from the convergence study.
+# Warm-ups and the trim's predictions keep the defaults: their error moves no figure.
+NUMERICS = Numerics(reltol=1e-3, chgtol=1e-15)
+DEFAULT = Numerics()
 
 TARGET = 8.0
 ROOM = {"temp": 27.0, "vdd": 1.8}
@@ -43,21 +46,26 @@ READ_TICK = 4.25
 
 @dataclasses.dataclass
 class Ledger:
-    """CPU time of every ngspice run and the frames of the converter transients."""
+    """CPU time of every ngspice run, and of the converter transients by their tolerances."""
 
     seconds: float = 0.0
-    transient_seconds: float = 0.0
-    frames: int = 0
+    transients: dict = dataclasses.field(default_factory=dict)
 
-    def add(self, job, frames=0):
+    def add(self, job, stimulus=None):
         self.seconds += job.cpu_seconds
-        if frames:
-            self.transient_seconds += job.cpu_seconds
-            self.frames += frames
+        if stimulus is not None:
+            seconds, frames = self.transients.get(stimulus.numerics.options, (0.0, 0))
+            self.transients[stimulus.numerics.options] = (seconds + job.cpu_seconds, frames + stimulus.frames)
 
     @property
-    def per_frame(self):
-        return self.transient_seconds / self.frames if self.frames else math.nan
+    def frames(self):
+        return sum(frames for _, frames in self.transients.values())
+
+    def per_frame(self, numerics=None):
+        """CPU seconds a frame, of every transient or of those at one setting."""
+        found = [self.transients.get(numerics.options, (0.0, 0))] if numerics else list(self.transients.values())
+        seconds, frames = sum(item[0] for item in found), sum(item[1] for item in found)
+        return seconds / frames if frames else math.nan
 
 
 def cpu_minutes():
@@ -107,20 +115,20 @@ class Servo:
         return self._load
 
     def together(self, runs):
-        """Run up to two transients at once; return their waveforms in order."""
-        jobs = [(start(self.conditions, self.root, stimulus, self.label(name)), stimulus) for stimulus, name in runs]
-        found = []
-        for job, stimulus in jobs:
-            found.append(finish(job))
-            self.ledger.add(job, stimulus.frames)
-        self.last = [job.folder for job, _ in jobs]
-        self.last_jobs = [job for job, _ in jobs]
-        return found
+        """Run transients two at a time; return their waveforms in order."""
+        labels = [self.label(name) for _, name in runs]
+        jobs = ngspice.pool([functools.partial(start, self.conditions, self.root, stimulus, label)
+                             for (stimulus, _), label in zip(runs, labels)])
+        for job, (stimulus, _) in zip(jobs, runs):
+            self.ledger.add(job, stimulus)
+        self.last = [job.folder for job in jobs]
+        self.last_jobs = jobs
+        return [Waves(job.folder / "waves.txt") for job in jobs]
 
-    def stimulus(self, frames, trim, vctrl, room=False, **settings):
+    def stimulus(self, frames, trim, vctrl, room=False, numerics=DEFAULT, **settings):
         extra = dict(ROOM) if room else {}
         return Stimulus(frames=frames, trim=trim, vctrl=vctrl, input_lines=input_dc(0.0), load=self.load,
-                        numerics=self.numerics, **extra, **settings)
+                        numerics=numerics, **extra, **settings)
 
     def warm(self, trim, vctrl, room=False):
         """The warm-up state at these conditions: cal low from the operating point until the
@@ -147,9 +155,9 @@ class Servo:
     def at_room(self):
         return (abs(self.conditions.temp - ROOM["temp"]) < 0.01 and abs(self.conditions.vdd - ROOM["vdd"]) < 1e-3)
 
-    def closed(self, trim, vctrl, pairs, converting=0, room=False, state=None):
+    def closed(self, trim, vctrl, pairs, converting=0, room=False, state=None, numerics=DEFAULT):
         """A closed-loop run from a warm-up state: short warm-up, pairs, converting frames."""
-        return self.stimulus(SHORT_WARMUP + 2 * pairs + converting, trim, vctrl, room,
+        return self.stimulus(SHORT_WARMUP + 2 * pairs + converting, trim, vctrl, room, numerics,
                              cal=list(range(SHORT_WARMUP, SHORT_WARMUP + 2 * pairs)), state=state,
                              save=CAL_VECTORS)
 
@@ -181,8 +189,8 @@ class Servo:
         point; the upper one goes on converting for the hold fit."""
         warm = self.warm(trim, predicted)
         starts = (predicted - SIDE_OFFSET, predicted + SIDE_OFFSET)
-        runs = [(self.closed(trim, value, pairs, after, state=warm.state), f"side_{value:.4f}")
-                for value, after in zip(starts, (0, converting))]
+        runs = [(self.closed(trim, value, pairs, after, state=warm.state, numerics=self.numerics),
+                 f"side_{value:.4f}") for value, after in zip(starts, (0, converting))]
         found = []
         for value, waves in zip(starts, self.together(runs)):
             gains = residue_gains(waves)

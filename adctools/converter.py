@@ -232,22 +232,17 @@ def deck(conditions, root, stimulus, folder):
 
 
 def start(conditions, root, stimulus, name):
-    """Start one transient; simulate() and finish() wait for it."""
+    """Start one transient."""
     folder = Path(conditions.folder, name)
     folder.mkdir(parents=True, exist_ok=True)
     return ngspice.start(deck(conditions, root, stimulus, folder), folder, name)
 
 
-def finish(job):
-    """Wait for a transient; return its waveforms."""
-    job.log = job.finish()
-    return Waves(job.folder / "waves.txt")
-
-
 def simulate(conditions, root, stimulus, name):
     """Run one transient; return its waveforms and the finished job."""
     job = start(conditions, root, stimulus, name)
-    return finish(job), job
+    job.finish()
+    return Waves(job.folder / "waves.txt"), job
 
 
 @dataclasses.dataclass

@@ -29,8 +29,12 @@ class Job:
     cpu_seconds: float = 0.0
 
     def finish(self):
-        """Wait for the run; return its log. The CPU time is the child's own, from the kernel."""
+        """Wait for the run; return its log."""
         _, status, usage = os.wait4(self.process.pid, 0)
+        return self.reaped(status, usage)
+
+    def reaped(self, status, usage):
+        """The log of a run that has ended. The CPU time is the child's own, from the kernel."""
         self.process.returncode = os.waitstatus_to_exitcode(status)
         self.cpu_seconds = usage.ru_utime + usage.ru_stime
         log = (self.folder / f"{self.name}.log").read_text(errors="replace")
@@ -38,7 +42,26 @@ class Job:
         if found or self.process.returncode != 0:
             reason = found[0] if found else f"exit code {self.process.returncode}"
             raise MeasurementError(f"ngspice failed on {self.folder / self.name}.sp: {reason}")
+        self.log = log
         return log
+
+
+def pool(starts, slots=2):
+    """Start runs from a list of callables, at most slots at a time, as each one ends;
+    return the finished jobs in the order of the list."""
+    waiting, running, done = list(enumerate(starts)), {}, {}
+    while waiting or running:
+        while waiting and len(running) < slots:
+            index, begin = waiting.pop(0)
+            job = begin()
+            running[job.process.pid] = (index, job)
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        index, job = running.pop(pid)
+        job.reaped(status, usage)
+        done[index] = job
+    return [done[index] for index in range(len(starts))]
 
 
 def start(deck, folder, name):
@@ -55,7 +78,7 @@ def start(deck, folder, name):
 def run(deck, folder, name):
     """Run one deck to its end and return the job, with its log in job.log."""
     job = start(deck, folder, name)
-    job.log = job.finish()
+    job.finish()
     return job
 
 

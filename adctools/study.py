@@ -13,15 +13,14 @@ import sys
 import numpy as np
 
 from . import MeasurementError
-from .calibration import NUMERICS, TARGET, WARMUP, Servo, cpu_minutes, held_levels, servo_range
-from .converter import CAL_VECTORS, Numerics, residue_gains, update_windows
+from .calibration import NUMERICS, TARGET, Servo, cpu_minutes, held_levels, servo_range
+from .converter import Numerics, residue_gains, update_windows
 
 STUDY_CODE = 8
 STUDY_PAIRS = 4
 REFERENCE = Numerics(reltol=1e-5, chgtol=1e-14)
 SETTINGS = (
     ("reltol 1e-3", Numerics(reltol=1e-3, chgtol=1e-14)),
-    ("reltol 3e-4", Numerics(reltol=3e-4, chgtol=1e-14)),
     ("reltol 1e-4", Numerics(reltol=1e-4, chgtol=1e-14)),
     ("chgtol 1e-15", Numerics(reltol=1e-3, chgtol=1e-15)),
     ("chgtol 1e-13", Numerics(reltol=1e-3, chgtol=1e-13)),
@@ -65,14 +64,9 @@ def anchor(bench):
 
 def read(bench, runs, vctrl, sweep):
     """Run the named settings two at a time and read their fixed-vctrl gains."""
-    found = []
-    for index in range(0, len(runs), 2):
-        batch = runs[index:index + 2]
-        waves = bench.together([(stimulus, re.sub(r"\W+", "_", name)) for name, stimulus in batch])
-        for (name, stimulus), run, job in zip(batch, waves, bench.last_jobs):
-            gains = fixed_gains(run, stimulus.vctrl, vctrl, sweep)
-            found.append(Reading(name, gains, job.cpu_seconds / stimulus.frames))
-    return found
+    waves = bench.together([(stimulus, re.sub(r"\W+", "_", name)) for name, stimulus in runs])
+    return [Reading(name, fixed_gains(run, stimulus.vctrl, vctrl, sweep), job.cpu_seconds / stimulus.frames)
+            for (name, stimulus), run, job in zip(runs, waves, bench.last_jobs)]
 
 
 def tolerances(bench):
@@ -80,30 +74,30 @@ def tolerances(bench):
     runs = [("reltol 1e-5 (reference)", REFERENCE)] + list(SETTINGS)
     stimuli = []
     for name, numerics in runs:
-        stimulus = bench.closed(STUDY_CODE, vctrl, STUDY_PAIRS, state=warm.state)
-        stimulus.numerics = numerics
-        stimuli.append((name, stimulus))
+        stimuli.append((name, bench.closed(STUDY_CODE, vctrl, STUDY_PAIRS, state=warm.state, numerics=numerics)))
     readings = read(bench, stimuli, vctrl, sweep)
     report(bench, readings, vctrl)
 
 
 def comparators(bench):
-    """Fixed-vctrl gain with the comparators' measured load against the transistors,
-    each from its own warm-up at the chosen tolerances."""
-    vctrl, sweep, _ = anchor(bench)
-    stimuli = []
-    for choice in ("load", "transistors"):
-        bench.comparators = choice
-        stimulus = bench.stimulus(WARMUP + 2 * STUDY_PAIRS, STUDY_CODE, vctrl,
-                                  cal=list(range(WARMUP, WARMUP + 2 * STUDY_PAIRS)), save=CAL_VECTORS)
-        stimuli.append((choice, stimulus))
+    """Fixed-vctrl gain with the comparators' measured load against the transistors, at the
+    chosen tolerances, each from its own warm-up state at the same vctrl."""
+    vctrl, sweep, warm = anchor(bench)
+    transistors = Servo(bench.conditions, bench.root, numerics=bench.numerics, comparators="transistors")
+    transistors.runs = bench.runs
+    state = transistors.warm(STUDY_CODE, vctrl).state
+    bench.runs = transistors.runs
+    stimuli = [("load", bench.closed(STUDY_CODE, vctrl, STUDY_PAIRS, state=warm.state, numerics=bench.numerics)),
+               ("transistors", transistors.closed(STUDY_CODE, vctrl, STUDY_PAIRS, state=state,
+                                                  numerics=bench.numerics))]
     readings = read(bench, stimuli, vctrl, sweep)
     report(bench, readings, vctrl)
-    load, transistors = readings
-    difference = (load.mean - transistors.mean) / transistors.mean * 100
+    load, transistor = readings
+    difference = (load.mean - transistor.mean) / transistor.mean * 100
     error = math.hypot(*(np.std(reading.gains, ddof=1) / math.sqrt(reading.gains.size) for reading in readings))
     print(f"load_minus_transistors_pct = {difference:.4f}")
-    print(f"load_minus_transistors_se_pct = {error / transistors.mean * 100:.4f}")
+    print(f"load_minus_transistors_se_pct = {error / transistor.mean * 100:.4f}")
+    print(f"transistors_warmup_cpu_s_per_frame = {transistors.ledger.per_frame():.2f}")
 
 
 def report(bench, readings, vctrl):

@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from adctools import MeasurementError, servo, study  # noqa: E402
@@ -51,13 +53,18 @@ def main():
     print(f"converting_uv_per_frame = {rate.per_frame * 1e6:.4f}")
     print(f"converting_uv_per_frame_se = {rate.se * 1e6:.4f}")
     print(f"hold_droop_mv = {droop * 1e3:.4f}")
-    print(f"step_error_pct = {step_error_pct([pair for _, pairs, _ in sides for pair in pairs]):.4f}")
+    pairs = [pair for _, found, _ in sides for pair in found]
+    print(f"step_plus_mv = {np.mean([pair.steps[0] for pair in pairs]) * 1e3:.4f}")
+    print(f"step_minus_mv = {np.mean([pair.steps[1] for pair in pairs]) * 1e3:.4f}")
+    print(f"tap18_tap14_mv = {np.mean([pair.taps[0] for pair in pairs if pair.taps]) * 1e3:.4f}")
+    print(f"step_error_pct = {step_error_pct(pairs):.4f}")
     print(f"warmup_frames = {warmup.frames}")
     print(f"warmup_drift_mv = {warmup.drift.per_frame * 1e3:.4f}")
     print(f"warmup_drift_se_mv = {warmup.drift.se * 1e3:.4f}")
     print(f"updates = {len(point.updates)}")
     print(f"frames = {bench.ledger.frames}")
-    print(f"cpu_s_per_frame = {bench.ledger.per_frame:.2f}")
+    print(f"cpu_s_per_frame = {bench.ledger.per_frame():.2f}")
+    print(f"cpu_s_per_side_frame = {bench.ledger.per_frame(bench.numerics):.2f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     if not warmup.met:
         print(f"cal: the common modes still drift {warmup.drift.per_frame * 1e3:.3f} mV a frame after "

@@ -39,7 +39,7 @@ def convert(bench, code, vctrl, levels, lines, name):
         state, first = None, WARMUP
     save = CODE_VECTORS + tuple(current for current, _ in SUPPLIES) + tuple(name for mode in MODES for name in mode)
     stimulus = Stimulus(frames=first + levels + 2, trim=code, vctrl=vctrl, input_lines=lines(first), state=state,
-                        numerics=bench.numerics, save=save)
+                        save=save)
     waves = bench.together([(stimulus, name)])[0]
     drift = None
     if state is None:
@@ -99,7 +99,7 @@ def main():
     if drift is not None:
         print(f"conversion_warmup_drift_mv = {drift.per_frame * 1e3:.4f}")
     print(f"frames = {bench.ledger.frames}")
-    print(f"cpu_s_per_frame = {bench.ledger.per_frame:.2f}")
+    print(f"cpu_s_per_frame = {bench.ledger.per_frame():.2f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 

@@ -1,0 +1,60 @@
+Convergence of the servo's transients
+=====================================
+
+The servo's gain is read from calibration pairs in transients of the whole converter, and ngspice's integration error moves it.
+Most of that error is in the OTA's output common mode, which the switched-capacitor CMFB holds as charge on its capacitors.
+A setting that leaves the common mode 2 mV off moves the pair gain by about 0.2%, while the pair-to-pair spread stays small.
+The side runs of cal, conv_sine and conv_dc therefore use tolerances chosen by this study, which must keep the mean fixed-vctrl gain of the pairs within 0.05% of a run at reltol 1e-5.
+Warm-ups, the trim's predictions and the conversions keep ngspice's defaults, because their error moves no servo figure.
+
+Method
+------
+
+Each process corner is run at 27 C and 1.8 V with trim code 8.
+One warm-up (cal low from the operating point, default tolerances) and one run of two pairs put vctrl near the corner's settling point.
+From that warm-up state every setting then runs two frames with cal low and four calibration pairs, with the servo's floating nodes started at the same values.
+Each pair's gain is moved to one fixed vctrl with dG/dvctrl from the DC sweep, using the vctrl held through the pair (the start value or the previous update window), so that the loop's own moves drop out.
+The bias is the mean of the four pairs against the reference run, the spread is their standard deviation, and the CPU time a frame is the kernel's account of each ngspice process (getrusage of the child).
+All runs use Gear integration, KLU, ``xtrtol=7`` and a 1 ns largest step, and the comparators as their measured load.
+
+The study runs as a mode of the cal bench:
+
+.. code-block:: sh
+
+   SERVO_STUDY=tolerances signoff sim signoff/adc.toml cal --corner tt --samples 0 --at temp=27 -j 1 --out build/signoff/study-tt
+   SERVO_STUDY=tolerances signoff sim signoff/adc.toml cal --corner ss --samples 0 --at temp=27 -j 1 --out build/signoff/study-ss
+   SERVO_STUDY=tolerances signoff sim signoff/adc.toml cal --corner ff --samples 0 --at temp=27 -j 1 --out build/signoff/study-ff
+
+Results
+-------
+
+The reference (reltol 1e-5, chgtol 1e-14) read 8.0041 at tt (vctrl 1.1283 V) and 8.0030 at ff (vctrl 1.2338 V).
+Bias and spread are in percent of gain, CPU time in seconds a frame.
+
+=============================  ========  ==========  =====  ========  ==========  =====
+Setting                        tt bias   tt spread   tt     ff bias   ff spread   ff
+                                                     CPU                          CPU
+=============================  ========  ==========  =====  ========  ==========  =====
+reltol 1e-5 (reference)        0         0.008       104    0         0.033       119
+reltol 1e-3, chgtol 1e-14      -0.080    0.047       19.1   -0.033    0.082       23.6
+reltol 3e-4                    +0.212    0.033       37.3
+reltol 1e-4                    -0.029    0.008       56.1   +0.072    0.026       54.5
+chgtol 1e-15                   -0.039    0.007       39.5   -0.021    0.027       37.1
+chgtol 1e-13                   +0.012    0.014       14.6   -0.815    0.078       11.3
+=============================  ========  ==========  =====  ========  ==========  =====
+
+The bias does not fall steadily with reltol: at tt, reltol 3e-4 left the OTA's common mode 2 mV low and read 0.21% high, more than the default.
+chgtol 1e-13 is the fastest and passes at tt, but at ff it left the common mode 9 mV high and read 0.8% low.
+reltol 3e-4 was run at tt only, before it was dropped from the list.
+
+Choice
+------
+
+The side runs use reltol 1e-3 with chgtol 1e-15 (``NUMERICS`` in adctools/calibration.py).
+It is the only setting within 0.05% at both tt and ff, and it costs about 38 CPU seconds a frame against 19 to 24 at the defaults.
+A cal run spends about two thirds of its frames in the side runs at this setting.
+
+Comparators in the servo's runs
+-------------------------------
+
+COMPARATORS
