@@ -57,4 +57,23 @@ A cal run spends about two thirds of its frames in the side runs at this setting
 Comparators in the servo's runs
 -------------------------------
 
-COMPARATORS
+The servo's runs see the 14 comparators as their measured input and clock capacitance (benches/servo/sub_adc_load.spice, sized by ``comparator_load`` in the same bench), and the conversions run every comparator as transistors.
+``COMPARATORS`` in adctools/calibration.py selects ``"load"`` or ``"transistors"`` for the servo's runs.
+The stand-in is kept only while the calibrated gain at a fixed vctrl agrees with the transistors within 0.02%.
+
+The check runs each choice from its own warm-up (cal low from the operating point) and then four pairs at the chosen tolerances, at tt, 27 C, trim code 8, vctrl 1.1283 V:
+
+.. code-block:: sh
+
+   SERVO_STUDY=comparators signoff sim signoff/adc.toml cal --corner tt --samples 0 --at temp=27 -j 1 --out build/signoff/study-comparators
+
+==================  =============  ==========  ======================  ========================
+Comparators         Gain at        Spread (%)  CPU s a frame, pairs    CPU s a frame, warm-up
+                    1.1283 V                   (chgtol 1e-15)          (defaults)
+==================  =============  ==========  ======================  ========================
+Measured load       8.0010         0.007       45                      19
+Transistors         8.0008         0.003       80                      36
+==================  =============  ==========  ======================  ========================
+
+The load reads 0.003% above the transistors, with a standard error of 0.004%, so the stand-in is kept.
+The check was made on the comparators without their track-and-hold, and must be repeated when that cell changes their load.
