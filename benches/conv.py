@@ -56,13 +56,31 @@ def convert(bench, code, vctrl, levels, lines, name):
     return waves, np.array(picked), (frame_start(first), frame_start(first + levels)), drift
 
 
-def power_mw(waves, window, vdd):
+# the logic runs as RTL here; its share is the budget's 0.2 mA at 1.8 V until the flow reports it
+LOGIC_MW_ESTIMATE = 0.36
+
+
+def pin_powers_mw(waves, window, vdd):
+    """Mean power that each pin's source delivers into the macro over the window, in mW.
+
+    ngspice's source current is positive into the source's + terminal, so a source that
+    feeds the macro reads a negative current and delivers -V I. vrefn sinks the string's
+    current and reads a negative power.
+    """
     inside = (waves.time >= window[0]) & (waves.time <= window[1])
-    total = 0.0
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("the power window holds fewer than two time points")
+    powers = {}
     for current, volts in SUPPLIES:
         level = vdd if volts == "vdd" else volts
-        total += -level * np.trapezoid(waves[current][inside], waves.time[inside])
-    return total / (window[1] - window[0]) * 1e3
+        charge = np.trapezoid(waves[current][inside], waves.time[inside])
+        powers[current] = -level * charge / (window[1] - window[0]) * 1e3
+    return powers
+
+
+def power_mw(powers):
+    """Power drawn from the supplies: every source that feeds the macro, none that it feeds."""
+    return sum(max(power, 0.0) for power in powers.values())
 
 
 def main():
@@ -83,7 +101,12 @@ def main():
             bench, code, point.vctrl, args.samples,
             lambda first: input_sine(amplitude, frequency, frame_start(first) - 2 * TICK), "sine")
         print(f"sndr_db = {sndr_db(codes, args.cycles):.3f}")
-        print(f"power_mw = {power_mw(waves, window, conditions.vdd):.4f}")
+        powers = pin_powers_mw(waves, window, conditions.vdd)
+        for current, power in powers.items():
+            print(f"power_{current[2:-1]}_mw = {power:.4f}")
+        print(f"power_analog_mw = {power_mw(powers):.4f}")
+        print(f"power_logic_estimate_mw = {LOGIC_MW_ESTIMATE:.2f}")
+        print(f"power_mw = {power_mw(powers) + LOGIC_MW_ESTIMATE:.4f}")
         print(f"input_mhz = {frequency / 1e6:.4f}")
     else:
         levels = np.linspace(-0.94, 0.94, 16) * VR + 0.37 * LSB
