@@ -28,31 +28,47 @@ The study runs as a mode of the cal bench:
 Results
 -------
 
-The reference (reltol 1e-5, chgtol 1e-14) read 8.0041 at tt (vctrl 1.1283 V) and 8.0030 at ff (vctrl 1.2338 V).
-Bias and spread are in percent of gain, CPU time in seconds a frame.
+The reference (reltol 1e-5, chgtol 1e-14) read 8.0041 at tt (vctrl 1.1283 V), 7.9909 at ss (1.0658 V) and 8.0030 at ff (1.2338 V).
+The first table gives the bias of each setting's mean against the reference, in percent of gain.
 
-=============================  ========  ==========  =====  ========  ==========  =====
-Setting                        tt bias   tt spread   tt     ff bias   ff spread   ff
-                                                     CPU                          CPU
-=============================  ========  ==========  =====  ========  ==========  =====
-reltol 1e-5 (reference)        0         0.008       104    0         0.033       119
-reltol 1e-3, chgtol 1e-14      -0.080    0.047       19.1   -0.033    0.082       23.6
-reltol 3e-4                    +0.212    0.033       37.3
-reltol 1e-4                    -0.029    0.008       56.1   +0.072    0.026       54.5
-chgtol 1e-15                   -0.039    0.007       39.5   -0.021    0.027       37.1
-chgtol 1e-13                   +0.012    0.014       14.6   -0.815    0.078       11.3
-=============================  ========  ==========  =====  ========  ==========  =====
+=============================  ========  ========  ========
+Setting                        tt        ss        ff
+=============================  ========  ========  ========
+reltol 1e-3, chgtol 1e-14      -0.080    +0.055    -0.033
+reltol 3e-4                    +0.212
+reltol 1e-4                    -0.029    +0.060    +0.072
+chgtol 1e-15                   -0.039    -0.021    -0.021
+chgtol 1e-13                   +0.012    +0.202    -0.815
+=============================  ========  ========  ========
+
+The second table gives the pair-to-pair spread (percent of gain) and the CPU time (seconds a frame).
+
+=============================  ======  ======  ======  ======  ======  ======
+Setting                        Spread  Spread  Spread  CPU     CPU     CPU
+                               tt      ss      ff      tt      ss      ff
+=============================  ======  ======  ======  ======  ======  ======
+reltol 1e-5 (reference)        0.008   0.106   0.033   104     113     119
+reltol 1e-3, chgtol 1e-14      0.047   0.135   0.082   19.1    22.4    23.6
+reltol 3e-4                    0.033                   37.3
+reltol 1e-4                    0.008   0.108   0.026   56.1    53.4    54.5
+chgtol 1e-15                   0.007   0.100   0.027   39.5    41.7    37.1
+chgtol 1e-13                   0.014   0.143   0.078   14.6    14.0    11.3
+=============================  ======  ======  ======  ======  ======  ======
 
 The bias does not fall steadily with reltol: at tt, reltol 3e-4 left the OTA's common mode 2 mV low and read 0.21% high, more than the default.
 chgtol 1e-13 is the fastest and passes at tt, but at ff it left the common mode 9 mV high and read 0.8% low.
 reltol 3e-4 was run at tt only, before it was dropped from the list.
+At ss the servo drove vctrl up about 5 mV a pair in every run, because the sampled DAC step there is 4.4% short of the taps and the loop settles well above a gain of 8.
+Most of the ss spread is therefore the DC slope's error in moving each pair to the fixed vctrl, and it is common to all settings.
 
 Choice
 ------
 
 The side runs use reltol 1e-3 with chgtol 1e-15 (``NUMERICS`` in adctools/calibration.py).
-It is the only setting within 0.05% at both tt and ff, and it costs about 38 CPU seconds a frame against 19 to 24 at the defaults.
-A cal run spends about two thirds of its frames in the side runs at this setting.
+It is the only setting within 0.05% at tt, ss and ff, and it costs 35 to 45 CPU seconds a frame against 19 to 24 at the defaults (the spread is the machine's load).
+
+A cal run at tt, 27 C (``signoff sim signoff/adc.toml cal --corner tt --samples 0 --at temp=27 -j 1``) ran 45 frames: 18 at the defaults (warm-up and trim) and 27 in the side runs at 34.7 CPU seconds a frame.
+It took 21.3 CPU minutes in all and 17 minutes of wall time, with the two side runs side by side.
 
 Comparators in the servo's runs
 -------------------------------
