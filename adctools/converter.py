@@ -43,8 +43,11 @@ def servo_start(vctrl):
 
 
 def servo_node(line):
-    """Whether an .ic line of a saved state sets one of the servo's floating nodes."""
-    return any(f"v({node})" in line.lower() for node in ("xadc.vctrl",) + ERRAMP_NODES + CAL_NODES)
+    """Whether an .ic line of a saved state sets one of the servo's floating nodes, or a node
+    inside the filter resistor, which the operating point then solves from vctrl and fm."""
+    line = line.lower()
+    return "v(xadc.xcore.xerr.xr1." in line or any(f"v({node})" in line
+                                                   for node in ("xadc.vctrl",) + ERRAMP_NODES + CAL_NODES)
 
 
 def frame_start(frame):

@@ -132,4 +132,5 @@ def test_every_run_starts_the_servo_nodes():
     assert ".ic v(xadc.xcore.eip)=0.900000" in lines
     assert ".ic v(xadc.xcore.xcal.t2n)=0.900000" in lines
     assert servo_node(".ic v(xadc.xcore.xcal.a1p) = 1.03")
+    assert servo_node(".ic v(xadc.xcore.xerr.xr1.rb) = 1.1419")
     assert not servo_node(".ic v(xadc.xsha.xota.cmc) = 0.83")
