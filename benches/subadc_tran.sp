@@ -115,6 +115,9 @@ save v(vdd) v(vrefp) v(vrefn) v(sap) v(san) v(a_top) v(cmpd) v(t1) v(t1b) v(t2) 
 setplot const
 let comparator = vector(21)
 let error = vector(21)
+let offset = vector(21)
+let low = vector(21)
+let high = vector(21)
 let tally = 0 * vector(2)
 let comparator[1] = 1
 let comparator[2] = 2
@@ -158,15 +161,10 @@ foreach f 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   meas tran refn find v(xdut.heldrefn$&k) at=$&edge
   let threshold = (2 * k - 15) * (top - bottom) / 16
   let error[$f] = sampled_p - sampled_n - threshold - (inp - inn - refp + refn)
+  let offset[$f] = error[$f] + threshold - (2 * k - 15) * 0.05
 end
-foreach f 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  let value = 1000 * error[$f]
-  echo "th_err{$f}_mv = $&value"
-end
-let th_err_worst_mv = 1000 * vecmax(abs(error[1,14]))
-echo "th_err_worst_mv = $&th_err_worst_mv"
 
-* aperture: a ramp's threshold against the same comparator's static one
+* aperture: a ramp's error against the same comparator's static one
 let aperture = vector(6)
 let aperture[0] = error[15] - error[1]
 let aperture[1] = error[16] - error[1]
@@ -189,10 +187,48 @@ echo "aperture14_fall_mv = $&value"
 let aperture_mv = 1000 * vecmax(abs(aperture))
 echo "aperture_mv = $&aperture_mv"
 
-* decisions 1 mV past each threshold found above, on the side that flips the output: the residue
-* side showed zero at tick 0, so comparators 1 to 7 must fall and 8 to 14 must rise
+* the thresholds themselves: a bisection of each comparator's decisions within 6 mV of the
+* estimate above, to 0.75 mV
 foreach f 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  let level = error[$f] + 0.001 * (2 * (comparator[$f] gt 7) - 1)
+  let low[$f] = offset[$f] - 0.006
+  let high[$f] = offset[$f] + 0.006
+end
+foreach step 1 2 3 4
+  foreach f 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    let level = (low[$f] + high[$f]) / 2
+    alterparam off$f = $&level
+  end
+  reset
+  tran 0.1n 1470.5n 0 1n
+  meas tran supply find v(vdd) at=1n
+  let half = supply / 2
+  foreach f 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    let read = 70e-9 + 100e-9 * $f
+    meas tran decided find v(t$f) at=$&read
+    let level = (low[$f] + high[$f]) / 2
+    if decided gt half
+      let high[$f] = level
+    else
+      let low[$f] = level
+    end
+  end
+end
+
+* a comparator that never changed its decision is reported at the edge of the search
+foreach f 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let found = (low[$f] + high[$f]) / 2 - offset[$f] + error[$f]
+  let error[$f] = found
+  let value = 1000 * found
+  echo "th_err{$f}_mv = $&value"
+  let offset[$f] = (low[$f] + high[$f]) / 2
+end
+let th_err_worst_mv = 1000 * vecmax(abs(error[1,14]))
+echo "th_err_worst_mv = $&th_err_worst_mv"
+
+* decision time 1 mV past each threshold, on the side that flips the output: the residue side
+* showed zero at tick 0, so comparators 1 to 7 must fall and 8 to 14 must rise
+foreach f 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let level = offset[$f] + 0.001 * (2 * (comparator[$f] gt 7) - 1)
   alterparam off$f = $&level
 end
 reset

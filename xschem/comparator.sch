@@ -205,4 +205,4 @@ T {reset pmos 0.5/0.15: latch nodes back at vdd well within the reset} 0 440 0 0
 T {wire load estimate} 680 -110 0 0 0.2 0.2 {}
 T {inverters nmos 1/0.15, hvt pmos 0.42/0.15: switch low, so both stay low} 950 20 0 0 0.2 0.2 {}
 T {while the latch nodes sag together, and load them alike whatever the last decision} 950 50 0 0 0.2 0.2 {}
-T {nor latch, nmos 0.84/0.15, series pmos 1.68/0.15: set within 0.3 ns at ss} 950 80 0 0 0.2 0.2 {}
+T {nor latch, nmos 0.84/0.15, series pmos 1.68/0.15: drives the tap tree gates and holds through reset} 950 80 0 0 0.2 0.2 {}
