@@ -33,7 +33,7 @@ DRIFT_LIMIT = 1e-4
 SHORT_WARMUP = 2        # frames with cal low ahead of the pairs, from a warm-up state
 
 SIDE_OFFSET = 0.030
-SIDE_PAIRS = 4
+SIDE_PAIRS = 3
 CONVERTING = 7          # converting frames after the upper run's last pair, for the hold fit
 TRIM_PAIRS = 1
 ACCEPT_PCT = 0.05
