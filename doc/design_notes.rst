@@ -20,13 +20,22 @@ XSPICE tightens the truncation error
    The converter benches set ``xtrtol=7``.
 
 Slow common-mode drift
-   From the operating point the OTA's and the residue amplifier's output common modes settle to within a millivolt in three frames, but then keep drifting 0.1 to 0.4 mV a frame (ff at 27 C, ss at 0 C) for tens of frames, more than the plan's warm-up rule of 0.1 mV.
-   The cause is not found yet.
-   The benches carry each run's final node voltages (wrnodev) into the next run at the same conditions, warm up for 7 frames from the operating point or 3 from a carried state, add 4 frames where needed, and accept 0.5 mV a frame.
+   The first benches read the common modes at one tick of each frame and saw 0.1 to 0.4 mV a frame of drift for tens of frames.
+   That reading picks up the frame-to-frame scatter of the integration, not a slow node.
+   Fitted to frame means with its standard error, the drift is 0.005 +- 0.027 mV a frame by frames 4 to 9 at tt, so the 0.1 mV warm-up rule is met within 10 frames from the operating point.
 
-Warm-up per run
-   The fixed-point search repeats the warm-up in every run, and from the operating point the common modes needed 4 to 5 frames to come within a millivolt.
-   Carrying the state between runs cut the warm-up of the later runs to 3 frames.
+Tolerances that are not monotonic
+   The pair gain follows the OTA's output common mode, which the switched-capacitor CMFB holds as charge.
+   reltol 3e-4 left that common mode 2 mV low (+0.21% of gain at tt), and chgtol 1e-13 left it 9 mV high at ff (-0.8%), while the defaults were within 0.08%.
+   The side runs use chgtol 1e-15, the only setting within 0.05% of a reltol 1e-5 run at tt, ss and ff (doc/convergence.rst).
+
+vctrl read at a pair's sampling edge
+   The degeneration device's gate-channel capacitance couples vctrl to its source common mode, which steps by millivolts at every phase edge.
+   Each pair takes the vctrl held between update windows, and the first pair of a run is left out of the fit.
+
+Warm-up from the operating point moves vctrl
+   vctrl rose 18 mV while the OTA's common mode settled from 0.57 to 0.8 V through that coupling.
+   Every run after the warm-up starts vctrl, the error amplifier's inner nodes and the summing nodes at defined values, never carried from a run.
 
 Error amplifier's gate carried between runs
    The error amplifier's auto-zeroed gate sits behind a 1 pF input capacitor and shares about 40% of its charge with the 1.5 pF filter when the auto-zero closes.
@@ -95,16 +104,14 @@ Summing nodes wandered
    The hold switches on the calibration summing nodes were 0.42 um wide, about 25 kohm, with a 70 ns time constant, and the nodes moved about 100 mV.
    Widened to 4/8 um, and the ev switches likewise.
 
-Outer decisions of the converter (open)
-   On the whole converter at tt the codes of the DC levels beyond about +-0.5 V lie 33 to 99 LSB toward mid-scale of the line through the others (conv_dc, max_error_lsb 47.1), and the top two levels both read 895.
-   The error is a whole decision or more, so the first stage's outer decisions (D1 of +-6 and +-7, thresholds at +-0.55 and +-0.65 V, DAC taps 2, 4, 28 and 30) are the place to look; the sub-ADC's own bench, with 100 ohm sources, put comparators 1 and 14 within 8 mV.
-   Not mended yet; conversion_corners is open.
+Outer decisions of the converter
+   On the first cut at tt the codes of DC levels beyond about +-0.5 V lay 33 to 99 LSB toward mid-scale (conv_dc, 47.1 LSB), and a sine clipped at codes 129 and 895.
+   After 37.5 ns of reset the comparators' tails floated up, and at the edge each drew about 15 fC/V from the shared nodes behind sub_mux, whose resistance was 0.75 to 5.7 kohm; comparator 14 saw -101 mV for +52 mV.
+   Every comparator now sits behind its own track-and-hold (cmp_th), which opens on phase_drv's trk before the comparator edge, and sub_mux is lvt.
 
-vctrl falls while converting (open)
-   After the final pair, vctrl falls 156 to 209 uV in every converting frame (cal, ff 0 C to ff 85 C and tt), while with the clock stopped it moves only 0.03 to 0.07 mV in 100 us.
-   The filter switch is open in converting frames, so the charge must come through a path that switches every frame.
-   A likely one, not yet checked by a run, is the error amplifier's auto-zero switch between its gate and vctrl, whose gate side follows the summing nodes as they are tied and released each frame.
-   Not mended yet; gain_after_hold is open.
+vctrl fell while converting
+   The first cal read vctrl at F(0) of the first converting frame, where the degeneration device's gate coupling steps it by about 5 mV, and reported a fall of 156 to 209 uV a frame.
+   Fitted over converting frames at one tick away from every edge, vctrl moves 0.0096 +- 0.0007 uV a frame at tt (cal).
 
 Servo settled 2.2% low
    The error amplifier's output was a high-impedance node behind 0.9 Mohm of filter resistance and barely moved in the 12.5 ns update, so the update was set by where the output started, and the auto-zero switch's charge set that (+37 mV when it opened).
@@ -201,3 +208,23 @@ Memory in the latch
 Fast clocked switch
    A W = 1 um, L = 0.15 um switch let the charge-sharing step decide before the inputs acted, 50 mV wrong.
    A slow switch, W = 0.42 um, L = 0.5 um.
+
+Sub-range DAC
+-------------
+
+Joined taps on a bubbled code
+   The tree selected tap 2k through t_k and not t_(k+1), so a bubble closed two paths and loaded the string.
+   A decoder reads the code as a binary tree and drives one switch a tap, so every code selects one tap a side (dac_tran, bubble_taps), and the logic reads the code the same way.
+
+Four series switches too slow
+   A four-level tree put four switches in series, each 0.7 to 1.2 kohm near mid-rail at ss, 0 C and 1.71 V.
+   One lvt switch a tap (nf = 2, drain on the bus), 100 to 280 ohm at ss, 0 C.
+
+Settling figure within the solver's noise
+   At reltol 1e-3 with trapezoidal integration the 10 ns level error moved by 0.1 LSB between runs and rang +-0.1 LSB with a 2 ns period.
+   dac_tran uses Gear at reltol 1e-4.
+
+DAC settling (open)
+   At 10 ns after the decision the level is 0.64 LSB off at tt, 0 C and 6.4 LSB at ss, 0 C, against the 0.1 LSB of the budget (dac_tran).
+   The tail is set by bank B's top-plate switch (about 1.1 kohm at 0.9 V), its hold switch and the string behind each tap, more than by sha_dac.
+   A trial with the bank's top switches at 24/16 um and hold switches at 12/48 um brought ss, 0 C to 1.85 LSB; the bank is not changed yet.
