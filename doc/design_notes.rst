@@ -177,10 +177,20 @@ Sub-ADC
 -------
 
 Kickback on the shared comparator inputs
-   The 14 dynamic comparators hang on one pair of nodes behind about 1 kohm (source and input switch).
-   Each clock edge moves them by hundreds of mV, and the split tails, floating up during reset, recharge them after the edge.
-   A StrongARM with split clocked tails and no compensation kicked op by -330 mV and put thresholds 48 to 76 mV off.
-   Four clock-driven dummy devices on the inputs cancel most of the charge; the thresholds are within 9.4 mV at tt, but the cancellation is steep in the dummies' length and does not hold at ss and ff (subadc_tran).
+   The 14 dynamic comparators hung on one pair of nodes behind about 1 kohm (source and input switch), and each clock edge moved them by hundreds of mV.
+   Four clock-driven dummy devices on the inputs cancelled most of the charge at tt but not at ss and ff, and on the whole converter the outer decisions failed (see the gain core's note on the outer decisions).
+   Each comparator now has its own track-and-hold on all four inputs, and the dummies are gone.
+
+Hold pedestal shared on op
+   The first hold gates (nmos 1/0.15, pmos 2/0.35) kicked op by about 30 mV as 14 switches opened together, while each tap saw only two, so the thresholds moved in proportion to their level, up to 27.7 mV at tt.
+   Gates of 0.42/0.15 and 1.26/0.35 bring the worst threshold to 7.0 mV (subadc_tran).
+
+Aperture at mid-range at ss (open)
+   At 0.9 V and ss, 0 C both lvt hold gates have about 0.1 V of overdrive, so the held node lags op by about 0.45 ns, and a full-scale 4.9 MHz ramp moves comparator 8's threshold by 19.1 mV against the 10 mV budget.
+   Widening the gates raises the pedestal at tt and ff; in a trial with trk, trkb and cmpd all 0.4 ns later the aperture at ss, 0 C fell to 7.5 mV and the thresholds to 3.8 mV, but phase_drv is not changed yet.
+
+The held-input estimate is not a threshold
+   At ff, decisions 1 mV past the threshold estimated from the held inputs were wrong for 8 of 14 comparators, so subadc_tran bisects the real decisions.
 
 Triode-input latch
    The first comparator acted on the latch only through a 0.1 to 0.2 V shift of its sources, so the latch's own mismatch was multiplied by about 7; a mismatch sample decided at random within +-20 mV.
@@ -191,15 +201,15 @@ Tail-less StrongARM
 
 Output latch hysteresis
    Set devices driven straight from the latch nodes conducted while both nodes sagged to about 0.8 V during integration, and coupled back: +-1.5 mV of hysteresis.
-   hvt set devices; wider ones are faster at ss but worsen the thresholds at tt.
+   The latch nodes now drive inverters with hvt pmos, which switch late and load both nodes alike.
 
 Kickback of a two-pair StrongARM
    Each pair's tail floated up during reset and was pulled down at the clock edge by a swing that followed that pair's common mode; the 14 comparators pulled one input down by 430 mV, and comparator 1 read high 46 mV below its threshold.
    Replaced by a latch whose inputs work as resistors into its sources.
 
-SR latch on the latch nodes
-   The held state loaded the two nodes unequally, and a 10 mV input was decided wrongly.
-   Inverters, then a NOR SR latch.
+Output latch memory
+   A NAND SR latch on the latch nodes loaded them by its state and repeated the previous decision at tt, even at +5 mV.
+   Inverters with hvt pmos on both latch nodes feed a NOR latch; the output settles 1.12 ns after the edge at tt and 1.43 ns at ss, 0 C, 1 mV past the threshold.
 
 Memory in the latch
    The latch's source nodes kept the last decision's level, about 7 mV apart, and the comparator toggled from cycle to cycle.
