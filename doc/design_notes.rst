@@ -187,7 +187,9 @@ Hold pedestal shared on op
 
 Aperture at mid-range at ss (open)
    At 0.9 V and ss, 0 C both lvt hold gates have about 0.1 V of overdrive, so the held node lags op by about 0.45 ns, and a full-scale 4.9 MHz ramp moves comparator 8's threshold by 19.1 mV against the 10 mV budget.
-   Widening the gates raises the pedestal at tt and ff; in a trial with trk, trkb and cmpd all 0.4 ns later the aperture at ss, 0 C fell to 7.5 mV and the thresholds to 3.8 mV, but phase_drv is not changed yet.
+   Widening the gates raises the pedestal at tt and ff.
+   A trial bench with l_cmp 0.4 ns later at tick 8 gave 7.5 mV at ss, 0 C.
+   In phase_drv, a shared long-channel stage that put both trk and cmpd 0.3 ns later brought the aperture to 1.2 (tt), 13.0 (ss, 0 C) and 1.2 mV (ff, 85 C), but the held nodes then took in the kick of bank A's top plates opening, and the outer thresholds moved to 11.0 mV at ff, 85 C (8.1 mV before), so the change was not kept (subadc_tran, both runs).
 
 The held-input estimate is not a threshold
    At ff, decisions 1 mV past the threshold estimated from the held inputs were wrong for 8 of 14 comparators, so subadc_tran bisects the real decisions.

@@ -16,7 +16,8 @@ A 4-bit res_high_po trim, set from pins, centres the servo's range at room tempe
                   │                       ├─► sha_ota ─► resamp ─┬─► cal_sw ─► erramp ─► vctrl
                   │          sha_dac ─────┘   (flip-around)  ▲   │                       │
                   │            ▲                             └───┼───────────────────────┘
-                  └─► sub_mux ─┴─ 14 comparators ◄── ref_string  │
+                  └─► sub_mux ─┴─ 14 cmp_th ─► 14 comparators    │
+                          │                   ▲ ref_string       │
                           ▲                                      │
                           └──────────────────────────────────────┘
  clk, rst_n, cal ─► adc_logic (adc_ctrl, adc_decode) ─► phase_drv ─► every switch
@@ -73,32 +74,24 @@ The CI rehearsal ran `.ci/run` on a fresh clone of commit ec22660 with an empty 
 
 | Bench | Kind | Figures | What it runs |
 |---|---|---|---|
-| cal | command | gain, gain_held, vctrl_pos, loop_factor | Trim at 27 C and 1.8 V, the servo's fixed point at the corner, a final closed-loop run, the 100 us hold |
-| conv_sine | command | sndr_db, power_mw | Its own trim and fixed point, then 32 conversions of a 0.94 MHz sine at -1 dBFS on the whole converter |
-| conv_dc | command | max_error_lsb | Its own trim and fixed point, then 16 DC levels from -0.94 VR to +0.94 VR on the whole converter |
-| resamp_ac | deck | bw_mhz, cmfb_pm_deg | Residue amplifier loaded by bank B and the sub-ADC, at three vctrl points in the middle 60% of the range |
-| sha_stb | deck | pm_deg, cm_pm_deg | Differential and common-mode loops of the S/H in hold, broken by double injection |
-| startup | deck | settle_ns | Supply ramp with the bias, OTA, residue amplifier and error amplifier |
-| trim | command | trim_code | The trim search of cal alone (`make trim`) |
-| drv_tran, sha_tran, gain_tran, subadc_tran, bias_dc | deck | block figures | Development benches of the blocks |
+| cal | command | gain, gain_held, vctrl_pos, loop_factor | Trim at 27 C and 1.8 V, two side runs at the corner, the hold fit and the 100 us stopped clock |
+| conv_sine | command | sndr_db, power_mw | Its own trim, one pair of side runs, then 32 conversions of a 0.94 MHz sine at -1 dBFS on the whole converter |
+| conv_dc | command | max_error_lsb | Its own trim, one pair of side runs, then 16 DC levels from -0.94 VR to +0.94 VR on the whole converter |
+| resamp_ac | deck | bw_mhz, cmfb_pm_deg | Residue amplifier into bank B, the calibration switches and the tracking sub-ADC at three vctrl points; its common-mode loop broken at the CMFB gate |
+| resamp_dc | deck | tail_margin_mv, cmfb_tail_margin_mv, secant_dev_pct | Headroom of the residue amplifier's tails at +-VR output and its deviation from the +-VR secant |
+| sha_stb | deck | pm_deg, cm_pm_deg, az_pm_deg, headroom_mv | The S/H on the bias cell, string, residue amplifier and sub-ADC in both hold states and in auto-zero, loops broken by double injection |
+| subadc_tran | deck | th_err_worst_mv, aperture_mv, tdec_ns | The sub-ADC at the converter's cadence through the bootstrapped switch, bank A, sub_mux and the 14 track-and-holds |
+| loops_ac | deck | bias_loop_db, erramp_az_pm_deg | The bias cell's loop and the error amplifier's auto-zero loop, each broken at a gate |
+| erramp_ac | deck | gain_min_db | Error amplifier gain through its input capacitors over vctrl |
+| startup | deck | settle_ns, levels_out | Supply ramp with the bias, OTA, residue amplifier and error amplifier, and their final levels |
+| dac_tran | deck | level_err_lsb, bubble_taps | sha_dac with the string and the bank's Cd, every code, bubbled codes and the forced calibration levels |
+| trim | command | trim_code | The trim of cal alone (`make trim`) |
+| drv_tran, sha_tran, gain_tran, bias_dc | deck | block figures | Development benches of the blocks |
 
 The command benches share their code in `adctools/`.
-The fixed point follows the plan: runs from bracketing starts of the filter capacitor, two pairs each after a warm-up with cal low, the change of vctrl between consecutive update windows, and secant steps until the bracket is within +-10 mV.
-Each run starts from the node voltages of the previous run at the same conditions, so that its warm-up is short.
-To fit CI's time, the servo's runs see the 14 comparators as their input and clock capacitance, measured in the same bench (comparator_load), and the conversions run the whole converter with every comparator.
-This is an open item in `signoff/pending`.
-
-CPU time per 100 ns frame, on this machine, schematic at tt:
-
-| Circuit | CPU-s a frame | Run |
-|---|---|---|
-| Gain core with its bias, controls from sources | 1.9 | gain_tran, 18 frames in 36.9 s |
-| Converter with the comparators as their load (the servo's runs) | 19.5 alone, 27 to 29 with eight runs beside it | trim at tt (176 s for 9 frames); cal in the CI rehearsal of commit ec22660 |
-| Whole converter | about 42 | a 9-frame conversion of six DC levels (391 s) |
-
-Measured bench times, with eight runs side by side (CI rehearsal of commit ec22660): cal 32 to 37 minutes a point where its search took 4 or 5 runs and more where it took up to 9; resamp_ac and sha_stb a few seconds a point; startup 1 to 3 minutes.
-In CI every bench run starts within minutes (16 slots on 8 cores) and cal's runs are stopped at 50 minutes, before they finish, so its rows, all open, fail there by the time limit; the figures above are from the rehearsal.
-The whole of CI was not timed end to end in this session: the rehearsal was stopped after 37 minutes, once every cal row had a point that decided it, and the conversions were run on their own.
+The settling point comes from two closed-loop runs started 30 mV either side of a predicted point, three pairs each, run side by side.
+A line through every update gives the settling point, the loop factor and their standard errors, and the point is accepted when the standard error is worth less than 0.05% of gain.
+doc/convergence.rst gives the tolerances of these runs and the check of the comparators' capacitive stand-in in them; the conversions run every comparator as transistors.
 
 ## Tools
 
