@@ -39,11 +39,6 @@ cah a_hold 0 80f
 .meas tran t_az when v(az)={vdd/2} fall=1 from=100n
 .meas tran t_cmp when v(cmpd)={vdd/2} rise=2 from=100n
 .meas tran tcmp_ns param='(t_cmp-t_az)*1e9'
-.meas tran t_lcmp when v(l_cmp)={vdd/2} rise=1 from=100n
-.meas tran t_trk when v(trk)={vdd/2} fall=1 from=100n
-.meas tran t_cmpd when v(cmpd)={vdd/2} rise=1 from=100n
-.meas tran trk_after_ns param='(t_trk-t_lcmp)*1e9'
-.meas tran cmpd_after_ns param='(t_cmpd-t_lcmp)*1e9'
 .meas tran trise_az_ps trig v(az) val={0.1*vdd} rise=1 from=100n targ v(az) val={0.9*vdd} rise=1 from=100n
 .meas tran trise_cmp_ps trig v(cmpd) val={0.1*vdd} rise=1 from=100n targ v(cmpd) val={0.9*vdd} rise=1 from=100n
 .option acct klu

@@ -189,43 +189,27 @@ def draw():
         output(name, out, (360, y))
         sheet.load(rails[1], 360, y, f"CW{row}", "5f")
 
-    # common delay of the comparator edge and the track clock: the hold gates lag the input by
-    # about 0.45 ns at ss, so both move later together
-    y = ROW * len(PHASES) + 50
-    sheet.text(0, y - 170, "about 0.4 ns: long-channel stage, then a sharp edge for both rows below")
-    rails = sheet.supply(y, left=-100)
-    delay = [sheet.inverter(rails, 0, y, 0.42, 0.84, l=0.6), sheet.inverter(rails, 200, y, 1.0, 2.0)]
-    feed("l_cmp", delay[0][0])
-    sheet.wire(delay[0][1], (80, y), delay[1][0])
-    sheet.name(80, y, "late_d1")
-    sheet.wire(delay[1][1], (360, y))
-    sheet.label(360, y, "late", flip=1)
-
-    def late(point):
-        sheet.wire((point[0] - 60, point[1]), point)
-        sheet.label(point[0] - 60, point[1], "late")
-
     # comparator edge
-    y += ROW
-    sheet.text(0, y - 170, "about 0.4 ns behind the track clock: long-channel stages")
+    y = ROW * len(PHASES) + 50
+    sheet.text(0, y - 170, "about 0.4 ns behind the phases: long-channel stages")
     sheet.text(600, y - 140, "drives 14 comparators")
     rails = sheet.supply(y, left=-100)
     stages = [sheet.inverter(rails, 0, y, 0.42, 0.84, l=0.6), sheet.inverter(rails, 200, y, 0.42, 0.84, l=0.6),
               sheet.inverter(rails, 400, y, 1.5, 3.0), sheet.inverter(rails, 600, y, 6.0, 12.0)]
-    late(stages[0][0])
+    feed("l_cmp", stages[0][0])
     for k, ((_, out), (gate, _)) in enumerate(zip(stages, stages[1:])):
         sheet.wire(out, (out[0] + 80, y), gate)
         sheet.name(out[0] + 80, y, f"cmp_d{k + 1}")
     output("cmpd", stages[-1][1], (760, y))
     sheet.load(rails[1], 760, y, "CWC", "30f")
 
-    # comparators' track-and-hold, opened ahead of cmpd
+    # comparators' track-and-hold, opened on the undelayed edge ahead of cmpd
     y += ROW
     sheet.text(0, y - 170, "track low while the comparators evaluate: 56 switch gates")
     rails = sheet.supply(y, left=-100)
     stages = [sheet.inverter(rails, 0, y, 1.0, 2.0), sheet.inverter(rails, 200, y, 2.0, 4.0),
               sheet.inverter(rails, 400, y, 6.0, 12.0)]
-    late(stages[0][0])
+    feed("l_cmp", stages[0][0])
     sheet.wire(stages[0][1], (60, y), (100, y), stages[1][0])
     sheet.name(60, y, "trk_d1")
     sheet.wire(stages[1][1], (300, y), stages[2][0])

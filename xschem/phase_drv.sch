@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {iopin.sym} -300 -90 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -300 7840 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 7650 0 0 {name=p3 lab=clk}
+C {iopin.sym} -300 7540 0 0 {name=p2 lab=vss}
+C {ipin.sym} -300 7350 0 0 {name=p3 lab=clk}
 C {ipin.sym} -300 0 0 0 {name=p4 lab=l_a_smp}
 C {ipin.sym} -300 600 0 0 {name=p5 lab=l_a_top}
 C {ipin.sym} -300 900 0 0 {name=p6 lab=l_az}
@@ -64,13 +64,13 @@ C {opin.sym} 1200 5100 0 0 {name=p57 lab=ovp}
 C {opin.sym} 1200 5230 0 0 {name=p58 lab=ovpb}
 C {opin.sym} 1200 5400 0 0 {name=p59 lab=ovn}
 C {opin.sym} 1200 5530 0 0 {name=p60 lab=ovnb}
-C {opin.sym} 1200 6050 0 0 {name=p61 lab=cmpd}
-C {opin.sym} 1200 6350 0 0 {name=p62 lab=trk}
-C {opin.sym} 1200 6600 0 0 {name=p63 lab=trkb}
-C {opin.sym} 1200 7190 0 0 {name=p64 lab=ck1}
-C {opin.sym} 1200 6950 0 0 {name=p65 lab=ck1b}
-C {opin.sym} 1200 7890 0 0 {name=p66 lab=ck2}
-C {opin.sym} 1200 7650 0 0 {name=p67 lab=ck2b}
+C {opin.sym} 1200 5750 0 0 {name=p61 lab=cmpd}
+C {opin.sym} 1200 6050 0 0 {name=p62 lab=trk}
+C {opin.sym} 1200 6300 0 0 {name=p63 lab=trkb}
+C {opin.sym} 1200 6890 0 0 {name=p64 lab=ck1}
+C {opin.sym} 1200 6650 0 0 {name=p65 lab=ck1b}
+C {opin.sym} 1200 7590 0 0 {name=p66 lab=ck2}
+C {opin.sym} 1200 7350 0 0 {name=p67 lab=ck2b}
 N -20 -60 -20 0 {}
 N -20 0 -20 60 {}
 N 20 -30 20 0 {}
@@ -562,11 +562,33 @@ N 220 5690 250 5690 {}
 N 250 5690 250 5660 {}
 N 220 5810 250 5810 {}
 N 250 5810 250 5840 {}
+N 380 5690 380 5750 {}
+N 380 5750 380 5810 {}
+N 420 5720 420 5750 {}
+N 420 5750 420 5780 {}
+N 420 5690 450 5690 {}
+N 450 5690 450 5660 {}
+N 420 5810 450 5810 {}
+N 450 5810 450 5840 {}
+N 580 5690 580 5750 {}
+N 580 5750 580 5810 {}
+N 620 5720 620 5750 {}
+N 620 5750 620 5780 {}
+N 620 5690 650 5690 {}
+N 650 5690 650 5660 {}
+N 620 5810 650 5810 {}
+N 650 5810 650 5840 {}
 N -300 5750 -160 5750 {}
 N -160 5750 -20 5750 {}
-N 20 5750 80 5750 {}
-N 80 5750 180 5750 {}
-N 220 5750 360 5750 {}
+N 20 5750 100 5750 {}
+N 100 5750 180 5750 {}
+N 220 5750 300 5750 {}
+N 300 5750 380 5750 {}
+N 420 5750 500 5750 {}
+N 500 5750 580 5750 {}
+N 620 5750 760 5750 {}
+N 760 5750 1200 5750 {}
+N 760 5750 760 5780 {}
 N -20 5990 -20 6050 {}
 N -20 6050 -20 6110 {}
 N 20 6020 20 6050 {}
@@ -591,189 +613,148 @@ N 420 5990 450 5990 {}
 N 450 5990 450 5960 {}
 N 420 6110 450 6110 {}
 N 450 6110 450 6140 {}
-N 580 5990 580 6050 {}
-N 580 6050 580 6110 {}
-N 620 6020 620 6050 {}
-N 620 6050 620 6080 {}
-N 620 5990 650 5990 {}
-N 650 5990 650 5960 {}
-N 620 6110 650 6110 {}
-N 650 6110 650 6140 {}
-N -80 6050 -20 6050 {}
-N 20 6050 100 6050 {}
+N -160 5750 -160 6050 {}
+N -160 6050 -20 6050 {}
+N 20 6050 60 6050 {}
+N 60 6050 100 6050 {}
 N 100 6050 180 6050 {}
 N 220 6050 300 6050 {}
 N 300 6050 380 6050 {}
-N 420 6050 500 6050 {}
-N 500 6050 580 6050 {}
-N 620 6050 760 6050 {}
-N 760 6050 1200 6050 {}
-N 760 6050 760 6080 {}
-N -20 6290 -20 6350 {}
-N -20 6350 -20 6410 {}
-N 20 6320 20 6350 {}
-N 20 6350 20 6380 {}
-N 20 6290 50 6290 {}
-N 50 6290 50 6260 {}
-N 20 6410 50 6410 {}
-N 50 6410 50 6440 {}
-N 180 6290 180 6350 {}
-N 180 6350 180 6410 {}
-N 220 6320 220 6350 {}
-N 220 6350 220 6380 {}
-N 220 6290 250 6290 {}
-N 250 6290 250 6260 {}
-N 220 6410 250 6410 {}
-N 250 6410 250 6440 {}
-N 380 6290 380 6350 {}
-N 380 6350 380 6410 {}
-N 420 6320 420 6350 {}
-N 420 6350 420 6380 {}
-N 420 6290 450 6290 {}
-N 450 6290 450 6260 {}
-N 420 6410 450 6410 {}
-N 450 6410 450 6440 {}
-N -80 6350 -20 6350 {}
-N 20 6350 60 6350 {}
-N 60 6350 100 6350 {}
-N 100 6350 180 6350 {}
-N 220 6350 300 6350 {}
-N 300 6350 380 6350 {}
-N 420 6350 560 6350 {}
-N 560 6350 1200 6350 {}
-N 560 6350 560 6380 {}
-N 380 6540 380 6600 {}
-N 380 6600 380 6660 {}
-N 420 6570 420 6600 {}
-N 420 6600 420 6630 {}
-N 420 6540 450 6540 {}
-N 450 6540 450 6510 {}
-N 420 6660 450 6660 {}
-N 450 6660 450 6690 {}
-N 100 6350 100 6600 {}
-N 100 6600 380 6600 {}
-N 420 6600 560 6600 {}
-N 560 6600 1200 6600 {}
-N 560 6600 560 6630 {}
-N -20 7590 -20 7650 {}
-N -20 7650 -20 7710 {}
-N 20 7620 20 7650 {}
-N 20 7650 20 7680 {}
-N 20 7590 50 7590 {}
-N 50 7590 50 7560 {}
-N 20 7710 50 7710 {}
-N 50 7710 50 7840 {}
-N 20 7740 20 7840 {}
-N -300 7650 -160 7650 {}
-N -160 7650 -20 7650 {}
-N 180 6890 180 6950 {}
-N 180 6950 180 7010 {}
-N 220 6920 220 6950 {}
-N 220 6950 220 6980 {}
-N 400 6920 400 6950 {}
-N 220 6950 400 6950 {}
-N 220 7040 220 7060 {}
-N 220 7060 220 7080 {}
-N 220 6890 250 6890 {}
-N 250 6890 250 6860 {}
-N 400 6890 430 6890 {}
-N 430 6890 430 6860 {}
-N 220 7010 250 7010 {}
-N 250 7010 250 7110 {}
-N 250 7110 250 7140 {}
-N 220 7110 250 7110 {}
-N -160 7650 -160 6950 {}
-N -160 6950 180 6950 {}
-N 580 6890 580 6950 {}
-N 580 6950 580 7010 {}
-N 620 6920 620 6950 {}
-N 620 6950 620 6980 {}
-N 620 6890 650 6890 {}
-N 650 6890 650 6860 {}
-N 620 7010 650 7010 {}
-N 650 7010 650 7140 {}
-N 620 7040 620 7140 {}
-N 400 6950 500 6950 {}
-N 500 6950 580 6950 {}
-N 780 6890 780 6950 {}
-N 780 6950 780 7010 {}
-N 820 6920 820 6950 {}
-N 820 6950 820 6980 {}
-N 820 6890 850 6890 {}
-N 850 6890 850 6860 {}
-N 820 7010 850 7010 {}
-N 850 7010 850 7140 {}
-N 820 7040 820 7140 {}
-N 620 6950 700 6950 {}
-N 700 6950 780 6950 {}
-N 820 6950 1200 6950 {}
-N 700 6950 700 7190 {}
-N 700 7190 1200 7190 {}
-N 980 7290 980 7350 {}
-N 980 7350 980 7410 {}
-N 1020 7320 1020 7350 {}
-N 1020 7350 1020 7380 {}
-N 1020 7290 1050 7290 {}
-N 1050 7290 1050 7260 {}
-N 1020 7410 1050 7410 {}
-N 1050 7410 1050 7440 {}
-N 700 7190 700 7350 {}
-N 700 7350 980 7350 {}
-N 1020 7350 1080 7350 {}
-N 180 7590 180 7650 {}
-N 180 7650 180 7710 {}
-N 220 7620 220 7650 {}
-N 220 7650 220 7680 {}
-N 400 7620 400 7650 {}
-N 220 7650 400 7650 {}
-N 220 7740 220 7760 {}
-N 220 7760 220 7780 {}
-N 220 7590 250 7590 {}
-N 250 7590 250 7560 {}
-N 400 7590 430 7590 {}
-N 430 7590 430 7560 {}
-N 220 7710 250 7710 {}
-N 250 7710 250 7810 {}
-N 250 7810 250 7840 {}
-N 220 7810 250 7810 {}
-N 20 7650 100 7650 {}
-N 100 7650 180 7650 {}
-N 580 7590 580 7650 {}
-N 580 7650 580 7710 {}
-N 620 7620 620 7650 {}
-N 620 7650 620 7680 {}
-N 620 7590 650 7590 {}
-N 650 7590 650 7560 {}
-N 620 7710 650 7710 {}
-N 650 7710 650 7840 {}
-N 620 7740 620 7840 {}
-N 400 7650 500 7650 {}
-N 500 7650 580 7650 {}
-N 780 7590 780 7650 {}
-N 780 7650 780 7710 {}
-N 820 7620 820 7650 {}
-N 820 7650 820 7680 {}
-N 820 7590 850 7590 {}
-N 850 7590 850 7560 {}
-N 820 7710 850 7710 {}
-N 850 7710 850 7840 {}
-N 820 7740 820 7840 {}
-N 620 7650 700 7650 {}
-N 700 7650 780 7650 {}
-N 820 7650 1200 7650 {}
-N 700 7650 700 7890 {}
-N 700 7890 1200 7890 {}
-N 980 7990 980 8050 {}
-N 980 8050 980 8110 {}
-N 1020 8020 1020 8050 {}
-N 1020 8050 1020 8080 {}
-N 1020 7990 1050 7990 {}
-N 1050 7990 1050 7960 {}
-N 1020 8110 1050 8110 {}
-N 1050 8110 1050 8140 {}
-N 700 7890 700 8050 {}
-N 700 8050 980 8050 {}
-N 1020 8050 1080 8050 {}
+N 420 6050 560 6050 {}
+N 560 6050 1200 6050 {}
+N 560 6050 560 6080 {}
+N 380 6240 380 6300 {}
+N 380 6300 380 6360 {}
+N 420 6270 420 6300 {}
+N 420 6300 420 6330 {}
+N 420 6240 450 6240 {}
+N 450 6240 450 6210 {}
+N 420 6360 450 6360 {}
+N 450 6360 450 6390 {}
+N 100 6050 100 6300 {}
+N 100 6300 380 6300 {}
+N 420 6300 560 6300 {}
+N 560 6300 1200 6300 {}
+N 560 6300 560 6330 {}
+N -20 7290 -20 7350 {}
+N -20 7350 -20 7410 {}
+N 20 7320 20 7350 {}
+N 20 7350 20 7380 {}
+N 20 7290 50 7290 {}
+N 50 7290 50 7260 {}
+N 20 7410 50 7410 {}
+N 50 7410 50 7540 {}
+N 20 7440 20 7540 {}
+N -300 7350 -160 7350 {}
+N -160 7350 -20 7350 {}
+N 180 6590 180 6650 {}
+N 180 6650 180 6710 {}
+N 220 6620 220 6650 {}
+N 220 6650 220 6680 {}
+N 400 6620 400 6650 {}
+N 220 6650 400 6650 {}
+N 220 6740 220 6760 {}
+N 220 6760 220 6780 {}
+N 220 6590 250 6590 {}
+N 250 6590 250 6560 {}
+N 400 6590 430 6590 {}
+N 430 6590 430 6560 {}
+N 220 6710 250 6710 {}
+N 250 6710 250 6810 {}
+N 250 6810 250 6840 {}
+N 220 6810 250 6810 {}
+N -160 7350 -160 6650 {}
+N -160 6650 180 6650 {}
+N 580 6590 580 6650 {}
+N 580 6650 580 6710 {}
+N 620 6620 620 6650 {}
+N 620 6650 620 6680 {}
+N 620 6590 650 6590 {}
+N 650 6590 650 6560 {}
+N 620 6710 650 6710 {}
+N 650 6710 650 6840 {}
+N 620 6740 620 6840 {}
+N 400 6650 500 6650 {}
+N 500 6650 580 6650 {}
+N 780 6590 780 6650 {}
+N 780 6650 780 6710 {}
+N 820 6620 820 6650 {}
+N 820 6650 820 6680 {}
+N 820 6590 850 6590 {}
+N 850 6590 850 6560 {}
+N 820 6710 850 6710 {}
+N 850 6710 850 6840 {}
+N 820 6740 820 6840 {}
+N 620 6650 700 6650 {}
+N 700 6650 780 6650 {}
+N 820 6650 1200 6650 {}
+N 700 6650 700 6890 {}
+N 700 6890 1200 6890 {}
+N 980 6990 980 7050 {}
+N 980 7050 980 7110 {}
+N 1020 7020 1020 7050 {}
+N 1020 7050 1020 7080 {}
+N 1020 6990 1050 6990 {}
+N 1050 6990 1050 6960 {}
+N 1020 7110 1050 7110 {}
+N 1050 7110 1050 7140 {}
+N 700 6890 700 7050 {}
+N 700 7050 980 7050 {}
+N 1020 7050 1080 7050 {}
+N 180 7290 180 7350 {}
+N 180 7350 180 7410 {}
+N 220 7320 220 7350 {}
+N 220 7350 220 7380 {}
+N 400 7320 400 7350 {}
+N 220 7350 400 7350 {}
+N 220 7440 220 7460 {}
+N 220 7460 220 7480 {}
+N 220 7290 250 7290 {}
+N 250 7290 250 7260 {}
+N 400 7290 430 7290 {}
+N 430 7290 430 7260 {}
+N 220 7410 250 7410 {}
+N 250 7410 250 7510 {}
+N 250 7510 250 7540 {}
+N 220 7510 250 7510 {}
+N 20 7350 100 7350 {}
+N 100 7350 180 7350 {}
+N 580 7290 580 7350 {}
+N 580 7350 580 7410 {}
+N 620 7320 620 7350 {}
+N 620 7350 620 7380 {}
+N 620 7290 650 7290 {}
+N 650 7290 650 7260 {}
+N 620 7410 650 7410 {}
+N 650 7410 650 7540 {}
+N 620 7440 620 7540 {}
+N 400 7350 500 7350 {}
+N 500 7350 580 7350 {}
+N 780 7290 780 7350 {}
+N 780 7350 780 7410 {}
+N 820 7320 820 7350 {}
+N 820 7350 820 7380 {}
+N 820 7290 850 7290 {}
+N 850 7290 850 7260 {}
+N 820 7410 850 7410 {}
+N 850 7410 850 7540 {}
+N 820 7440 820 7540 {}
+N 620 7350 700 7350 {}
+N 700 7350 780 7350 {}
+N 820 7350 1200 7350 {}
+N 700 7350 700 7590 {}
+N 700 7590 1200 7590 {}
+N 980 7690 980 7750 {}
+N 980 7750 980 7810 {}
+N 1020 7720 1020 7750 {}
+N 1020 7750 1020 7780 {}
+N 1020 7690 1050 7690 {}
+N 1050 7690 1050 7660 {}
+N 1020 7810 1050 7810 {}
+N 1050 7810 1050 7840 {}
+N 700 7590 700 7750 {}
+N 700 7750 980 7750 {}
+N 1020 7750 1080 7750 {}
 N -300 -90 20 -90 {}
 N 20 -90 50 -90 {}
 N 50 -90 220 -90 {}
@@ -949,85 +930,77 @@ N -100 5660 20 5660 {}
 N 20 5660 50 5660 {}
 N 50 5660 220 5660 {}
 N 220 5660 250 5660 {}
+N 250 5660 420 5660 {}
+N 420 5660 450 5660 {}
+N 450 5660 620 5660 {}
+N 620 5660 650 5660 {}
 N -100 5840 20 5840 {}
 N 20 5840 50 5840 {}
 N 50 5840 220 5840 {}
 N 220 5840 250 5840 {}
+N 250 5840 420 5840 {}
+N 420 5840 450 5840 {}
+N 450 5840 620 5840 {}
+N 620 5840 650 5840 {}
+N 650 5840 760 5840 {}
 N -100 5960 20 5960 {}
 N 20 5960 50 5960 {}
 N 50 5960 220 5960 {}
 N 220 5960 250 5960 {}
 N 250 5960 420 5960 {}
 N 420 5960 450 5960 {}
-N 450 5960 620 5960 {}
-N 620 5960 650 5960 {}
 N -100 6140 20 6140 {}
 N 20 6140 50 6140 {}
 N 50 6140 220 6140 {}
 N 220 6140 250 6140 {}
 N 250 6140 420 6140 {}
 N 420 6140 450 6140 {}
-N 450 6140 620 6140 {}
-N 620 6140 650 6140 {}
-N 650 6140 760 6140 {}
-N -100 6260 20 6260 {}
-N 20 6260 50 6260 {}
-N 50 6260 220 6260 {}
-N 220 6260 250 6260 {}
-N 250 6260 420 6260 {}
-N 420 6260 450 6260 {}
-N -100 6440 20 6440 {}
-N 20 6440 50 6440 {}
-N 50 6440 220 6440 {}
-N 220 6440 250 6440 {}
-N 250 6440 420 6440 {}
-N 420 6440 450 6440 {}
-N 450 6440 560 6440 {}
-N 300 6510 420 6510 {}
-N 420 6510 450 6510 {}
-N 300 6690 420 6690 {}
-N 420 6690 450 6690 {}
-N 450 6690 560 6690 {}
-N 100 6860 220 6860 {}
-N 220 6860 250 6860 {}
-N 250 6860 400 6860 {}
-N 400 6860 430 6860 {}
-N 430 6860 620 6860 {}
-N 620 6860 650 6860 {}
-N 650 6860 820 6860 {}
-N 820 6860 850 6860 {}
-N 100 7140 220 7140 {}
-N 220 7140 250 7140 {}
-N 250 7140 620 7140 {}
-N 620 7140 650 7140 {}
-N 650 7140 820 7140 {}
-N 820 7140 850 7140 {}
-N -100 7560 20 7560 {}
-N 20 7560 50 7560 {}
-N 50 7560 220 7560 {}
-N 220 7560 250 7560 {}
-N 250 7560 400 7560 {}
-N 400 7560 430 7560 {}
-N 430 7560 620 7560 {}
-N 620 7560 650 7560 {}
-N 650 7560 820 7560 {}
-N 820 7560 850 7560 {}
-N -300 7840 20 7840 {}
-N 20 7840 50 7840 {}
-N 50 7840 220 7840 {}
-N 220 7840 250 7840 {}
-N 250 7840 620 7840 {}
-N 620 7840 650 7840 {}
-N 650 7840 820 7840 {}
-N 820 7840 850 7840 {}
-N 900 7260 1020 7260 {}
-N 1020 7260 1050 7260 {}
-N 900 7440 1020 7440 {}
-N 1020 7440 1050 7440 {}
-N 900 7960 1020 7960 {}
-N 1020 7960 1050 7960 {}
-N 900 8140 1020 8140 {}
-N 1020 8140 1050 8140 {}
+N 450 6140 560 6140 {}
+N 300 6210 420 6210 {}
+N 420 6210 450 6210 {}
+N 300 6390 420 6390 {}
+N 420 6390 450 6390 {}
+N 450 6390 560 6390 {}
+N 100 6560 220 6560 {}
+N 220 6560 250 6560 {}
+N 250 6560 400 6560 {}
+N 400 6560 430 6560 {}
+N 430 6560 620 6560 {}
+N 620 6560 650 6560 {}
+N 650 6560 820 6560 {}
+N 820 6560 850 6560 {}
+N 100 6840 220 6840 {}
+N 220 6840 250 6840 {}
+N 250 6840 620 6840 {}
+N 620 6840 650 6840 {}
+N 650 6840 820 6840 {}
+N 820 6840 850 6840 {}
+N -100 7260 20 7260 {}
+N 20 7260 50 7260 {}
+N 50 7260 220 7260 {}
+N 220 7260 250 7260 {}
+N 250 7260 400 7260 {}
+N 400 7260 430 7260 {}
+N 430 7260 620 7260 {}
+N 620 7260 650 7260 {}
+N 650 7260 820 7260 {}
+N 820 7260 850 7260 {}
+N -300 7540 20 7540 {}
+N 20 7540 50 7540 {}
+N 50 7540 220 7540 {}
+N 220 7540 250 7540 {}
+N 250 7540 620 7540 {}
+N 620 7540 650 7540 {}
+N 650 7540 820 7540 {}
+N 820 7540 850 7540 {}
+N 900 6960 1020 6960 {}
+N 1020 6960 1050 6960 {}
+N 900 7140 1020 7140 {}
+N 1020 7140 1050 7140 {}
+N 900 7660 1020 7660 {}
+N 1020 7660 1050 7660 {}
+N 900 7840 1020 7840 {}
+N 1020 7840 1050 7840 {}
 T {complement drives the true stage} 0 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP1 W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MN1 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -1124,126 +1097,115 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 5460 0 0 {name=MN37 W=1.0 L=0.15 nf=1 mult=1 mo
 C {sky130_fd_pr/pfet_01v8.sym} 200 5340 0 0 {name=MP38 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 5460 0 0 {name=MN38 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {capa.sym} 360 5460 0 0 {name=CW18 m=1 value=5f}
-T {about 0.4 ns: long-channel stage, then a sharp edge for both rows below} 0 5580 0 0 0.2 0.2 {}
+T {about 0.4 ns behind the phases: long-channel stages} 0 5580 0 0 0.2 0.2 {}
+T {drives 14 comparators} 600 5610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 5690 0 0 {name=MP39 W=0.84 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 5810 0 0 {name=MN39 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 200 5690 0 0 {name=MP40 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 5810 0 0 {name=MN40 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_wire.sym} 80 5750 0 0 {name=l1 lab=late_d1}
-C {lab_pin.sym} 360 5750 0 1 {name=l2 lab=late}
-T {about 0.4 ns behind the track clock: long-channel stages} 0 5880 0 0 0.2 0.2 {}
-T {drives 14 comparators} 600 5910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 5990 0 0 {name=MP41 W=0.84 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 6110 0 0 {name=MN41 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 200 5990 0 0 {name=MP42 W=0.84 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 6110 0 0 {name=MN42 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 5990 0 0 {name=MP43 W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 6110 0 0 {name=MN43 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 600 5990 0 0 {name=MP44 W=12.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 600 6110 0 0 {name=MN44 W=6.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -80 6050 0 0 {name=l3 lab=late}
-C {lab_wire.sym} 100 6050 0 0 {name=l4 lab=cmp_d1}
-C {lab_wire.sym} 300 6050 0 0 {name=l5 lab=cmp_d2}
-C {lab_wire.sym} 500 6050 0 0 {name=l6 lab=cmp_d3}
-C {capa.sym} 760 6110 0 0 {name=CWC m=1 value=30f}
-T {track low while the comparators evaluate: 56 switch gates} 0 6180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 6290 0 0 {name=MP45 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 6410 0 0 {name=MN45 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 200 6290 0 0 {name=MP46 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 6410 0 0 {name=MN46 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 6290 0 0 {name=MP47 W=12.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 6410 0 0 {name=MN47 W=6.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -80 6350 0 0 {name=l7 lab=late}
-C {lab_wire.sym} 60 6350 0 0 {name=l8 lab=trk_d1}
-C {lab_wire.sym} 300 6350 0 0 {name=l9 lab=trk_d2}
-C {capa.sym} 560 6410 0 0 {name=CWT m=1 value=30f}
-C {sky130_fd_pr/pfet_01v8.sym} 400 6540 0 0 {name=MP48 W=12.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 6660 0 0 {name=MN48 W=6.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {capa.sym} 560 6660 0 0 {name=CWTB m=1 value=30f}
-T {non-overlapping cmfb phases} 0 6780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 7590 0 0 {name=MP49 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 7710 0 0 {name=MN49 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 200 6890 0 0 {name=MPA50 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 380 6890 0 0 {name=MPB50 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 7010 0 0 {name=MNA50 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 7110 0 0 {name=MNB50 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_wire.sym} 220 7060 0 0 {name=l10 lab=nand50}
-C {lab_pin.sym} 360 6890 0 0 {name=l11 lab=ck2d}
-C {lab_pin.sym} 180 7110 0 0 {name=l12 lab=ck2d}
-C {sky130_fd_pr/pfet_01v8.sym} 600 6890 0 0 {name=MP51 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 600 7010 0 0 {name=MN51 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_wire.sym} 500 6950 0 0 {name=l13 lab=ck1n}
-C {sky130_fd_pr/pfet_01v8.sym} 800 6890 0 0 {name=MP52 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 7010 0 0 {name=MN52 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 7290 0 0 {name=MP53 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 7410 0 0 {name=MN53 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 7350 0 1 {name=l14 lab=ck1d}
-T {0.3 um channel: non-overlap time} 960 7470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 7590 0 0 {name=MPA54 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 380 7590 0 0 {name=MPB54 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 7710 0 0 {name=MNA54 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 7810 0 0 {name=MNB54 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_wire.sym} 220 7760 0 0 {name=l15 lab=nand54}
-C {lab_pin.sym} 360 7590 0 0 {name=l16 lab=ck1d}
-C {lab_pin.sym} 180 7810 0 0 {name=l17 lab=ck1d}
-C {lab_wire.sym} 100 7650 0 0 {name=l18 lab=clkb}
-C {sky130_fd_pr/pfet_01v8.sym} 600 7590 0 0 {name=MP55 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 600 7710 0 0 {name=MN55 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_wire.sym} 500 7650 0 0 {name=l19 lab=ck2n}
-C {sky130_fd_pr/pfet_01v8.sym} 800 7590 0 0 {name=MP56 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 7710 0 0 {name=MN56 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 7990 0 0 {name=MP57 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 8110 0 0 {name=MN57 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1080 8050 0 1 {name=l20 lab=ck2d}
-C {lab_pin.sym} -100 90 0 0 {name=l21 lab=vss}
-C {lab_pin.sym} -100 210 0 0 {name=l22 lab=vdd}
-C {lab_pin.sym} -100 390 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} -100 510 0 0 {name=l24 lab=vdd}
-C {lab_pin.sym} -100 690 0 0 {name=l25 lab=vss}
-C {lab_pin.sym} -100 810 0 0 {name=l26 lab=vdd}
-C {lab_pin.sym} -100 990 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} -100 1110 0 0 {name=l28 lab=vdd}
-C {lab_pin.sym} -100 1290 0 0 {name=l29 lab=vss}
-C {lab_pin.sym} -100 1410 0 0 {name=l30 lab=vdd}
-C {lab_pin.sym} -100 1590 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} -100 1710 0 0 {name=l32 lab=vdd}
-C {lab_pin.sym} -100 1890 0 0 {name=l33 lab=vss}
-C {lab_pin.sym} -100 2010 0 0 {name=l34 lab=vdd}
-C {lab_pin.sym} -100 2190 0 0 {name=l35 lab=vss}
-C {lab_pin.sym} -100 2310 0 0 {name=l36 lab=vdd}
-C {lab_pin.sym} -100 2490 0 0 {name=l37 lab=vss}
-C {lab_pin.sym} -100 2610 0 0 {name=l38 lab=vdd}
-C {lab_pin.sym} -100 2790 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} -100 2910 0 0 {name=l40 lab=vdd}
-C {lab_pin.sym} -100 3090 0 0 {name=l41 lab=vss}
-C {lab_pin.sym} -100 3210 0 0 {name=l42 lab=vdd}
-C {lab_pin.sym} -100 3390 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} -100 3510 0 0 {name=l44 lab=vdd}
-C {lab_pin.sym} -100 3690 0 0 {name=l45 lab=vss}
-C {lab_pin.sym} -100 3810 0 0 {name=l46 lab=vdd}
-C {lab_pin.sym} -100 3990 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} -100 4110 0 0 {name=l48 lab=vdd}
-C {lab_pin.sym} -100 4290 0 0 {name=l49 lab=vss}
-C {lab_pin.sym} -100 4410 0 0 {name=l50 lab=vdd}
-C {lab_pin.sym} -100 4590 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} -100 4710 0 0 {name=l52 lab=vdd}
-C {lab_pin.sym} -100 4890 0 0 {name=l53 lab=vss}
-C {lab_pin.sym} -100 5010 0 0 {name=l54 lab=vdd}
-C {lab_pin.sym} -100 5190 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} -100 5310 0 0 {name=l56 lab=vdd}
-C {lab_pin.sym} -100 5490 0 0 {name=l57 lab=vss}
-C {lab_pin.sym} -100 5660 0 0 {name=l58 lab=vdd}
-C {lab_pin.sym} -100 5840 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} -100 5960 0 0 {name=l60 lab=vdd}
-C {lab_pin.sym} -100 6140 0 0 {name=l61 lab=vss}
-C {lab_pin.sym} -100 6260 0 0 {name=l62 lab=vdd}
-C {lab_pin.sym} -100 6440 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 300 6510 0 0 {name=l64 lab=vdd}
-C {lab_pin.sym} 300 6690 0 0 {name=l65 lab=vss}
-C {lab_pin.sym} 100 6860 0 0 {name=l66 lab=vdd}
-C {lab_pin.sym} 100 7140 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} -100 7560 0 0 {name=l68 lab=vdd}
-C {lab_pin.sym} 900 7260 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 900 7440 0 0 {name=l70 lab=vss}
-C {lab_pin.sym} 900 7960 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 900 8140 0 0 {name=l72 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 5690 0 0 {name=MP40 W=0.84 L=0.6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 5810 0 0 {name=MN40 W=0.42 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 5690 0 0 {name=MP41 W=3.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 5810 0 0 {name=MN41 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 5690 0 0 {name=MP42 W=12.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 5810 0 0 {name=MN42 W=6.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 100 5750 0 0 {name=l1 lab=cmp_d1}
+C {lab_wire.sym} 300 5750 0 0 {name=l2 lab=cmp_d2}
+C {lab_wire.sym} 500 5750 0 0 {name=l3 lab=cmp_d3}
+C {capa.sym} 760 5810 0 0 {name=CWC m=1 value=30f}
+T {track low while the comparators evaluate: 56 switch gates} 0 5880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5990 0 0 {name=MP43 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 6110 0 0 {name=MN43 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 5990 0 0 {name=MP44 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 6110 0 0 {name=MN44 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 5990 0 0 {name=MP45 W=12.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 6110 0 0 {name=MN45 W=6.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 60 6050 0 0 {name=l4 lab=trk_d1}
+C {lab_wire.sym} 300 6050 0 0 {name=l5 lab=trk_d2}
+C {capa.sym} 560 6110 0 0 {name=CWT m=1 value=30f}
+C {sky130_fd_pr/pfet_01v8.sym} 400 6240 0 0 {name=MP46 W=12.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 6360 0 0 {name=MN46 W=6.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {capa.sym} 560 6360 0 0 {name=CWTB m=1 value=30f}
+T {non-overlapping cmfb phases} 0 6480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 7290 0 0 {name=MP47 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 7410 0 0 {name=MN47 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 6590 0 0 {name=MPA48 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 380 6590 0 0 {name=MPB48 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 6710 0 0 {name=MNA48 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 6810 0 0 {name=MNB48 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 220 6760 0 0 {name=l6 lab=nand48}
+C {lab_pin.sym} 360 6590 0 0 {name=l7 lab=ck2d}
+C {lab_pin.sym} 180 6810 0 0 {name=l8 lab=ck2d}
+C {sky130_fd_pr/pfet_01v8.sym} 600 6590 0 0 {name=MP49 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 6710 0 0 {name=MN49 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 500 6650 0 0 {name=l9 lab=ck1n}
+C {sky130_fd_pr/pfet_01v8.sym} 800 6590 0 0 {name=MP50 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 6710 0 0 {name=MN50 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 6990 0 0 {name=MP51 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 7110 0 0 {name=MN51 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 7050 0 1 {name=l10 lab=ck1d}
+T {0.3 um channel: non-overlap time} 960 7170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 7290 0 0 {name=MPA52 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 380 7290 0 0 {name=MPB52 W=1.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 7410 0 0 {name=MNA52 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 7510 0 0 {name=MNB52 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 220 7460 0 0 {name=l11 lab=nand52}
+C {lab_pin.sym} 360 7290 0 0 {name=l12 lab=ck1d}
+C {lab_pin.sym} 180 7510 0 0 {name=l13 lab=ck1d}
+C {lab_wire.sym} 100 7350 0 0 {name=l14 lab=clkb}
+C {sky130_fd_pr/pfet_01v8.sym} 600 7290 0 0 {name=MP53 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 7410 0 0 {name=MN53 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_wire.sym} 500 7350 0 0 {name=l15 lab=ck2n}
+C {sky130_fd_pr/pfet_01v8.sym} 800 7290 0 0 {name=MP54 W=2.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 7410 0 0 {name=MN54 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 7690 0 0 {name=MP55 W=0.84 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 7810 0 0 {name=MN55 W=0.42 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 7750 0 1 {name=l16 lab=ck2d}
+C {lab_pin.sym} -100 90 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} -100 210 0 0 {name=l18 lab=vdd}
+C {lab_pin.sym} -100 390 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} -100 510 0 0 {name=l20 lab=vdd}
+C {lab_pin.sym} -100 690 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} -100 810 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} -100 990 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} -100 1110 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} -100 1290 0 0 {name=l25 lab=vss}
+C {lab_pin.sym} -100 1410 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} -100 1590 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} -100 1710 0 0 {name=l28 lab=vdd}
+C {lab_pin.sym} -100 1890 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} -100 2010 0 0 {name=l30 lab=vdd}
+C {lab_pin.sym} -100 2190 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} -100 2310 0 0 {name=l32 lab=vdd}
+C {lab_pin.sym} -100 2490 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} -100 2610 0 0 {name=l34 lab=vdd}
+C {lab_pin.sym} -100 2790 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} -100 2910 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} -100 3090 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} -100 3210 0 0 {name=l38 lab=vdd}
+C {lab_pin.sym} -100 3390 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} -100 3510 0 0 {name=l40 lab=vdd}
+C {lab_pin.sym} -100 3690 0 0 {name=l41 lab=vss}
+C {lab_pin.sym} -100 3810 0 0 {name=l42 lab=vdd}
+C {lab_pin.sym} -100 3990 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} -100 4110 0 0 {name=l44 lab=vdd}
+C {lab_pin.sym} -100 4290 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} -100 4410 0 0 {name=l46 lab=vdd}
+C {lab_pin.sym} -100 4590 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} -100 4710 0 0 {name=l48 lab=vdd}
+C {lab_pin.sym} -100 4890 0 0 {name=l49 lab=vss}
+C {lab_pin.sym} -100 5010 0 0 {name=l50 lab=vdd}
+C {lab_pin.sym} -100 5190 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} -100 5310 0 0 {name=l52 lab=vdd}
+C {lab_pin.sym} -100 5490 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} -100 5660 0 0 {name=l54 lab=vdd}
+C {lab_pin.sym} -100 5840 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} -100 5960 0 0 {name=l56 lab=vdd}
+C {lab_pin.sym} -100 6140 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 300 6210 0 0 {name=l58 lab=vdd}
+C {lab_pin.sym} 300 6390 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 100 6560 0 0 {name=l60 lab=vdd}
+C {lab_pin.sym} 100 6840 0 0 {name=l61 lab=vss}
+C {lab_pin.sym} -100 7260 0 0 {name=l62 lab=vdd}
+C {lab_pin.sym} 900 6960 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} 900 7140 0 0 {name=l64 lab=vss}
+C {lab_pin.sym} 900 7660 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} 900 7840 0 0 {name=l66 lab=vss}
