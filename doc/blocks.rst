@@ -59,11 +59,10 @@ sha_bank
    ===== ===================================================================
 
 sha_dac
-   ``vdd vss t1 ... t14 ovr ovrb ovp ovnb tap2 tap4 ... tap30 dacp dacn``.
-   ``t1`` to ``t14`` are the comparator outputs in rising threshold order (``tk`` high when the input lies above threshold k).
-   The code is read as a binary tree (t8, then t4 or t12, then t2, t6, t10 or t14, then the odd bit below them), which gives a leaf s from 0 to 14 and D = s - 7 for any code, bubbles included; for a clean code D = (t1 + ... + t14) - 7.
-   One switch a side connects dacp to tap(16 + 2D) and dacn to tap(16 - 2D).
-   While ``ovr`` is high the code of D = +1 (``ovp`` high), -1 (``ovnb`` low) or 0 is forced through the same decoder and switches, so calibration takes the conversion's DAC path.
+   ``vdd vss t1 ... t14 t1b ... t14b ovr ovrb ovp ovn tap2 tap4 ... tap30 dacp dacn``.
+   ``t1`` to ``t14`` are the comparator outputs in rising threshold order (``tk`` high when the input lies above threshold k) and ``tkb`` their complements.
+   The decision is D = (t1 + ... + t14) - 7, and the outputs are dacp = tap(16 + 2D), dacn = tap(16 - 2D).
+   While ``ovr`` is high the comparators are ignored: D = +1 with ``ovp`` high, -1 with ``ovn`` high, else 0.
 
 ref_string
    ``vrefp vrefn vss tap1 ... tap31``.
@@ -126,8 +125,7 @@ cmp     R(t) to F(t)      comparators fire at t = 0, 8, 15, delayed by about 0.4
 ======= ================= ==========================================================
 
 In a calibration frame a_smp and b_smp stay low and b_hold is not used.
-The logic captures D1 at R(15), D2 at R(0) and D3 at R(1), the last rising edges before the comparators fire again, so a decision that resolves late moves the DAC and the code together; it reads each code as sha_dac's tree does.
-The DAC is overridden from F(0) of the first calibration frame to F(0) of the next converting frame (ovr), with ovp (first frame) or ovn (second frame) high from F(0) to F(8).
+The DAC is overridden for the whole frame (ovr), with ovp (first frame) or ovn (second frame) high from R(0) to F(8).
 
 ======= ============================== ================================================
 Phase   High                           Function

@@ -220,23 +220,3 @@ Memory in the latch
 Fast clocked switch
    A W = 1 um, L = 0.15 um switch let the charge-sharing step decide before the inputs acted, 50 mV wrong.
    A slow switch, W = 0.42 um, L = 0.5 um.
-
-Sub-range DAC
--------------
-
-Joined taps on a bubbled code
-   The tree selected tap 2k through t_k and not t_(k+1), so a bubble closed two paths and loaded the string.
-   A decoder reads the code as a binary tree and drives one switch a tap, so every code selects one tap a side (dac_tran, bubble_taps), and the logic reads the code the same way.
-
-Four series switches too slow
-   A four-level tree put four switches in series, each 0.7 to 1.2 kohm near mid-rail at ss, 0 C and 1.71 V.
-   One lvt switch a tap (nf = 2, drain on the bus), 100 to 280 ohm at ss, 0 C.
-
-Settling figure within the solver's noise
-   At reltol 1e-3 with trapezoidal integration the 10 ns level error moved by 0.1 LSB between runs and rang +-0.1 LSB with a 2 ns period.
-   dac_tran uses Gear at reltol 1e-4.
-
-DAC settling (open)
-   At 10 ns after the decision the level is 0.64 LSB off at tt, 0 C and 6.4 LSB at ss, 0 C, against the 0.1 LSB of the budget (dac_tran).
-   The tail is set by bank B's top-plate switch (about 1.1 kohm at 0.9 V), its hold switch and the string behind each tap, more than by sha_dac.
-   A trial with the bank's top switches at 24/16 um and hold switches at 12/48 um brought ss, 0 C to 1.85 LSB; the bank is not changed yet.

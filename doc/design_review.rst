@@ -128,12 +128,12 @@ Severity: *blocks* means the converter or a row fails outright; *margin* means a
      - ss, 0 C, 1.71 V: the comparators' SR latch reaches 0.77 of the supply 3 ns after the edge and falls back at reset; the bubbled code joins two taps in sha_dac and loads the string.
      - blocks
      - An output latch that completes within 1.5 ns at ss, and a tap tree that selects one tap a side for any thermometer code.
-     - subadc_tran (decision time), dac_tran (taps connected for bubbled codes), conv_dc at ss
+     - subadc_tran (decision time, row comparator_decision); the tap tree is still the first cut's (signoff/pending, tap_tree)
    * - R3
      - ss, 0 C: the calibration override's own NMOS switches pass tap18 through 10.3 kohm, the sampled step is 8% short, and calibration does not see conversion's DAC path.
      - blocks
      - The override forces the thermometer code of +1, 0 and -1 onto the conversion's tap tree.
-     - dac_tran (forced levels against the taps), cal (sampled step against the taps)
+     - cal prints the sampled step against the taps (step_error_pct); the override still has its own switches (signoff/pending, override_path)
    * - R4
      - The hold was read at F(0) of the first converting frame, where the degeneration MOS's gate-channel coupling steps vctrl by about 5 mV; read so, vctrl fell 156 to 209 uV a frame.
      - blocks
@@ -188,12 +188,12 @@ Severity: *blocks* means the converter or a row fails outright; *margin* means a
      - ss, 0 C: the logic copied D1 at R(9) and D2 at R(16), while a late decision may still resolve and move the DAC, so residue and code could be one step apart.
      - margin
      - D1 captured at R(15), D2 at R(0) and D3 at R(1).
-     - conv_dc; the logic testbench's check of the capture ticks is pending.
+     - Open: the logic still captures at R(9), R(16) and R(1) (signoff/pending, review_v2).
    * - V3
      - The override registered at R(0) moved bank B's Cd while it still held the last residue for D3.
      - margin
      - ovr, ovp and ovn registered on F(0), after bank B lets go.
-     - The logic testbench's check is pending.
+     - Open: the override is still registered at R(0) (signoff/pending, review_v3).
    * - V4
      - The time estimate used default tolerances that the convergence study as first written would reject.
      - blocks

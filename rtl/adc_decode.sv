@@ -10,21 +10,13 @@ module adc_decode (
   output logic        valid
 );
 
-  // Read the thermometer code the way sha_dac's tap tree does (t8, then t4
-  // or t12, then t2 to t14, then the odd ones), so that a bubbled code gives
-  // the same decision in the code as on the DAC.
+  // thermometer to decision, bubble tolerant
   function automatic logic signed [4:0] decision(input logic [13:0] levels);
-    logic [15:0] t;
-    logic [3:0]  leaf;
-    t = {1'b0, levels, 1'b0};
-    leaf[3] = t[8];
-    leaf[2] = t[{leaf[3], 3'b100}];
-    leaf[1] = t[{leaf[3], leaf[2], 2'b10}];
-    leaf[0] = t[{leaf[3], leaf[2], leaf[1], 1'b1}];
-    return $signed({1'b0, leaf}) - 5'sd7;
+    logic [3:0] ones;
+    ones = '0;
+    for (int k = 0; k < 14; k++) ones += {3'b000, levels[k]};
+    return $signed({1'b0, ones}) - 5'sd7;
   endfunction
-
-  localparam logic [4:0] LAST = 5'd19;
 
   logic signed [4:0]  d1, d2, d3;
   logic               d1_conv;
@@ -37,12 +29,11 @@ module adc_decode (
       d3 <= '0;
       d1_conv <= 1'b0;
     end else begin
-      // each decision is taken on the last rising edge before the comparators fire again
-      if (tick == 5'd14) begin
+      if (tick == 5'd8) begin
         d1 <= decision(therm);
         d1_conv <= conv_frame;
       end
-      if (tick == LAST) d2 <= decision(therm);
+      if (tick == 5'd15) d2 <= decision(therm);
       if (tick == 5'd0)  d3 <= decision(therm);
     end
 
