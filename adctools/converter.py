@@ -128,10 +128,11 @@ def input_steps(levels, first_frame):
             f"vinn inns 0 pwl({' '.join(points_n)})\nrinn inns vinn 25\n")
 
 
-def input_sine(amplitude, frequency, delay=0.0):
-    """Differential sine of the given peak differential amplitude."""
-    return (f"vinp inps 0 sin({VCM} {amplitude / 2:.6f} {frequency:.6e} {delay:.4e})\nrinp inps vinp 25\n"
-            f"vinn inns 0 sin({VCM} {-amplitude / 2:.6f} {frequency:.6e} {delay:.4e})\nrinn inns vinn 25\n")
+def input_sine(amplitude, frequency, delay=0.0, phase=0.0):
+    """Differential sine of the given peak differential amplitude, starting at phase (degrees) after delay."""
+    return (f"vinp inps 0 sin({VCM} {amplitude / 2:.6f} {frequency:.6e} {delay:.4e} 0 {phase:.6f})\nrinp inps vinp 25\n"
+            f"vinn inns 0 sin({VCM} {-amplitude / 2:.6f} {frequency:.6e} {delay:.4e} 0 {phase:.6f})\n"
+            "rinn inns vinn 25\n")
 
 
 def cal_source(frames, vdd):

@@ -11,9 +11,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from adctools import MeasurementError, servo  # noqa: E402
-from adctools.calibration import (DRIFT_FRAMES, SHORT_WARMUP, WARMUP, Servo, cpu_minutes, predict)  # noqa: E402
-from adctools.converter import (FRAME, LSB, MODES, TICK, VR, Conditions, Stimulus, frame_means,  # noqa: E402
-                                frame_start, input_sine, input_steps)
+from adctools.calibration import SHORT_WARMUP, Servo, cpu_minutes, predict  # noqa: E402
+from adctools.converter import (FRAME, LSB, TICK, VR, Conditions, Stimulus, frame_start, input_sine,  # noqa: E402
+                                input_steps)
 from adctools.linearity import max_error_lsb  # noqa: E402
 from adctools.spectrum import sndr_db  # noqa: E402
 from adctools.wave import codes as read_codes  # noqa: E402
@@ -29,31 +29,32 @@ def settled(bench):
     return prediction, servo.settling_point([side for side, _, _ in sides])
 
 
-def convert(bench, code, vctrl, levels, lines, name):
-    """Conversions of consecutive frames after a warm-up, on the whole converter; the code
-    of frame k leaves in frame k + 1. With the servo's runs on the comparators' load, the
-    conversion warms up from its own operating point, since their state has no comparators."""
-    if bench.comparators == "transistors":
-        state, first = bench.warm(code, vctrl).state, SHORT_WARMUP
-    else:
-        state, first = None, WARMUP
-    save = CODE_VECTORS + tuple(current for current, _ in SUPPLIES) + tuple(name for mode in MODES for name in mode)
-    stimulus = Stimulus(frames=first + levels + 2, trim=code, vctrl=vctrl, input_lines=lines(first), state=state,
-                        save=save)
-    waves = bench.together([(stimulus, name)])[0]
-    drift = None
-    if state is None:
-        fitted = range(first - DRIFT_FRAMES, first)
-        drift = servo.worst_drift(list(fitted), [frame_means(waves, *mode, fitted) for mode in MODES])
-    times, found = read_codes(waves, bench.conditions.vdd)
-    wanted = [frame_start(first + index + 1) + 2.5 * TICK for index in range(levels)]
+def convert(bench, code, vctrl, chunks, name):
+    """Conversions on the whole converter from the servo's warm-up state, in chunks of
+    consecutive frames run side by side; chunk k is (count, lines), where lines(first) gives
+    the input with its first conversion in frame first. The code of frame k leaves in
+    frame k + 1. With the servo's runs on the comparators' load the state has no comparator
+    nodes, and the comparators start from the operating point: they reset at every decision,
+    so the short lead-in before the first conversion covers them."""
+    state, first = bench.warm(code, vctrl).state, SHORT_WARMUP
+    save = CODE_VECTORS + tuple(current for current, _ in SUPPLIES)
+    runs = [(Stimulus(frames=first + count + 2, trim=code, vctrl=vctrl, input_lines=lines(first), state=state,
+                      save=save), f"{name}{index + 1}") for index, (count, lines) in enumerate(chunks)]
+    found = bench.together(runs)
     picked = []
-    for when in wanted:
-        near = np.nonzero(np.abs(times - when) < 2.5e-9)[0]
-        if near.size != 1:
-            raise MeasurementError(f"no single valid strobe near {when * 1e9:.1f} ns")
-        picked.append(found[near[0]])
-    return waves, np.array(picked), (frame_start(first), frame_start(first + levels)), drift
+    for waves, (count, _) in zip(found, chunks):
+        times, codes = read_codes(waves, bench.conditions.vdd)
+        for index in range(count):
+            when = frame_start(first + index + 1) + 2.5 * TICK
+            near = np.nonzero(np.abs(times - when) < 2.5e-9)[0]
+            if near.size != 1:
+                raise MeasurementError(f"no single valid strobe near {when * 1e9:.1f} ns")
+            picked.append(codes[near[0]])
+    return found[0], np.array(picked), (frame_start(first), frame_start(first + chunks[0][0]))
+
+
+def halves(count):
+    return [count // 2, count - count // 2]
 
 
 # the logic runs as RTL here; its share is the budget's 0.2 mA at 1.8 V until the flow reports it
@@ -97,9 +98,13 @@ def main():
     if args.mode == "sine":
         frequency = args.cycles / args.samples / FRAME
         amplitude = VR * 10 ** (-1 / 20)
-        waves, codes, window, drift = convert(
-            bench, code, point.vctrl, args.samples,
-            lambda first: input_sine(amplitude, frequency, frame_start(first) - 2 * TICK), "sine")
+        def sine(start):
+            phase = 360.0 * frequency * start * FRAME
+            return lambda first: input_sine(amplitude, frequency, frame_start(first) - 2 * TICK, phase)
+
+        sizes = halves(args.samples)
+        waves, codes, window = convert(bench, code, point.vctrl, [(sizes[0], sine(0)), (sizes[1], sine(sizes[0]))],
+                                       "sine")
         print(f"sndr_db = {sndr_db(codes, args.cycles):.3f}")
         powers = pin_powers_mw(waves, window, conditions.vdd)
         for current, power in powers.items():
@@ -110,7 +115,10 @@ def main():
         print(f"input_mhz = {frequency / 1e6:.4f}")
     else:
         levels = np.linspace(-0.94, 0.94, 16) * VR + 0.37 * LSB
-        _, codes, _, drift = convert(bench, code, point.vctrl, levels.size, lambda first: input_steps(levels, first), "dc")
+        split = halves(levels.size)[0]
+        parts = [levels[:split], levels[split:]]
+        _, codes, _ = convert(bench, code, point.vctrl,
+                              [(part.size, lambda first, part=part: input_steps(part, first)) for part in parts], "dc")
         print(f"max_error_lsb = {max_error_lsb(levels / LSB, codes):.3f}")
     print("codes: " + " ".join(map(str, codes)), file=sys.stderr)
 
@@ -119,8 +127,6 @@ def main():
     print(f"vctrl_settled = {point.vctrl:.5f}")
     print(f"loop_factor = {point.loop_factor:.4f}")
     print(f"warmup_drift_mv = {bench.warmups['here'].drift.per_frame * 1e3:.4f}")
-    if drift is not None:
-        print(f"conversion_warmup_drift_mv = {drift.per_frame * 1e3:.4f}")
     print(f"frames = {bench.ledger.frames}")
     print(f"cpu_s_per_frame = {bench.ledger.per_frame():.2f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
