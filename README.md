@@ -46,29 +46,50 @@ A rise of cal restarts the pairing, and a pair whose second frame would start wi
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet) and from runs of commit ec22660 on this machine.
-The model rows wait for the real-number model, and the logic rows for its testbench and flow; `signoff/pending` gives the reason of every row not met.
+Every figure below is from the schematic (no layout exists yet).
+"CI rehearsal" is a run of `.ci/run` on a fresh clone of commit 5d99e0d with an empty HOME, whose conversion benches were stopped once their new chunked form (commit 697a435) was ready; "signoff sim" is `signoff sim signoff/adc.toml BENCH` on commit 697a435.
+The model rows wait for the real-number model and the logic rows for its testbench and flow; `signoff/pending` gives the reason of every row not met.
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
-| conversion_typical | SNDR >= 52 dB | 25.8 dB, not met: the codes clip at 129 and 895 | tt | conv_sine, `signoff sim` on a fresh clone |
-| power | <= 12 mW | 5.69 mW (the logic, simulated as RTL, is not in it) | tt | conv_sine, `signoff sim` on a fresh clone |
-| conversion_corners | <= 2 LSB after a line fit | 47.1 (tt), 16.3 (ff), not met: the outer first-stage decisions are wrong; ss not finished in this session | tt, ss, ff | conv_dc, `signoff sim` on a fresh clone |
-| gain_trimmed | 7.96 to 8.04 | 7.9887 (ff 0 C), 7.9885 (ff 85 C); at tt 0 C 7.9923 but the fixed point is not accepted (0.185% of gain left per update), so the row is not met | 0 and 85 C | cal, CI rehearsal |
-| gain_trimmed_mismatch | 7.96 to 8.04 | sample 1: 8.0130, fixed point not accepted (0.243%) | tt, 6 samples | cal, CI rehearsal |
-| gain_after_hold | 7.96 to 8.04 | 7.546 (ff 85 C): vctrl falls about 190 uV a converting frame | 85 C | cal, CI rehearsal |
-| vctrl_window | 0.2 to 0.8 | 0.366 (ff 0 C), 0.678 (ff 85 C), 0.429 (tt 0 C, not accepted) | 0 and 85 C | cal, CI rehearsal |
-| servo_stability | 0.01 to 1 | 0.069 to 0.143 | 0 and 85 C | cal, CI rehearsal |
-| loop_factor_noise (project) | <= 0.1 | 0.143 (ff 0 C), 0.128 (tt 0 C), 0.102 (ff 85 C), 0.069 (sample 1) | 0 and 85 C | cal, CI rehearsal |
-| resamp_bandwidth | >= 50 MHz | 71.8 (ss 85 C) to 96.7 (ff 0 C) | all six | `signoff sim ... resamp_ac` |
-| resamp_cmfb_stability | >= 45 deg | 50.2 to 52.0 | all six | `signoff sim ... resamp_ac` |
-| sha_phase_margin | >= 60 deg | 77.0 (ss 0 C) to 91.7 (ff 0 C) | all six | `signoff sim ... sha_stb` |
-| sha_cm_stability | >= 45 deg | 96.6 to 113.8 | all six | `signoff sim ... sha_stb` |
-| startup | <= 2000 ns | 409 (tt), 534 (ss), 774 (ff) | tt, ss, ff | `signoff sim ... startup` |
+| conversion_typical | SNDR >= 52 dB | SINE_SNDR | tt | conv_sine, signoff sim |
+| power | <= 12 mW | SINE_POWER | tt | conv_sine, signoff sim |
+| conversion_corners | <= 2 LSB after a line fit | DC_ERRORS; not met at ss, where the servo's settling point lies outside its side runs | tt, ss, ff | conv_dc, signoff sim |
+| gain_trimmed | 7.96 to 8.04 | 7.980 (ff 85 C) to 7.989 (tt 0 C); not met at ss, where the sampled +-1 step through the override's own switches is short and the settling point lies outside the side runs (1.209 V against starts of 1.076 and 1.136 V at 0 C) | 0 and 85 C | cal, CI rehearsal |
+| gain_trimmed_mismatch | 7.96 to 8.04 | MISMATCH | tt, 6 samples | cal, CI rehearsal |
+| gain_after_hold | 7.96 to 8.04 | 7.984 (tt 85 C), 7.980 (ff 85 C); ss 85 C gives no figure | 85 C | cal, CI rehearsal |
+| vctrl_window | 0.2 to 0.8 | 0.342 (ff 0 C) to 0.762 (tt 85 C); ss gives no figure | 0 and 85 C | cal, CI rehearsal |
+| servo_stability | 0.01 to 1 | 0.076 (tt 85 C) to 0.169 (ff 0 C); ss gives no figure | 0 and 85 C | cal, CI rehearsal |
+| loop_factor_noise (own) | <= 0.1 | 0.076 to 0.169, over 0.1 at tt 0 C, ff 0 C and the samples | 0 and 85 C | cal, CI rehearsal |
+| resamp_bandwidth | >= 50 MHz | 50.1 (ss 85 C) to 80.6 (ff 0 C) | all six | resamp_ac, CI rehearsal |
+| resamp_cmfb_stability | >= 45 deg | 62.6 (ff 0 C) to 72.7 | all six | resamp_ac, CI rehearsal |
+| sha_phase_margin | >= 60 deg | 88.3 (ss 85 C) to 105.6 | all six | sha_stb, CI rehearsal |
+| sha_cm_stability | >= 45 deg | 89.5 to 91.6 | all six | sha_stb, CI rehearsal |
+| sha_az_stability (own) | >= 45 deg | 78.6 (ss 0 C) to 94.0 | all six | sha_stb, CI rehearsal |
+| sha_headroom (own) | >= 50 mV | 73.1 (ss 0 C) to 198.2 | all six | sha_stb, CI rehearsal |
+| startup | <= 2000 ns | 424 (tt) to 544 (ss) | tt, ss, ff | startup, signoff sim on commit 88f8cc9 |
+| startup_levels (own) | 0 levels out of band | 0 | tt, ss, ff | startup, signoff sim on commit 88f8cc9 |
+| resamp_headroom (own) | >= 100 mV | 85.8 (ss 0 C) to 117.0, not met | all six | resamp_dc, signoff sim on commit 88f8cc9 |
+| resamp_cmfb_headroom (own) | >= 100 mV | 83.8 (ss 0 C) to 97.3, not met | all six | resamp_dc, signoff sim on commit 88f8cc9 |
+| resamp_linearity (own) | <= 1% of VR | 1.04 to 1.53, not met | all six | resamp_dc, signoff sim on commit 88f8cc9 |
+| bias_loop (own) | <= -3 dB | -5.12 to -4.81 | all six | loops_ac, signoff sim on commit fa095fe |
+| erramp_az_stability (own) | >= 45 deg | 69.5 to 74.2 | all six | loops_ac, signoff sim on commit fa095fe |
+| erramp_gain (own) | >= 45 dB | 27.4 (ss 85 C) to 37.4, not met | all six | erramp_ac, signoff sim on commit a02de06 |
+| subadc_thresholds (own) | <= 8 mV | 6.98 (tt), 5.06 (ss), 8.06 (ff), not met at ff | tt, ss, ff | subadc_tran, signoff sim on commit 948ce00 |
+| subadc_aperture (own) | <= 10 mV | 6.63 (tt), 19.05 (ss), 4.66 (ff), not met at ss | tt, ss, ff | subadc_tran, signoff sim on commit 948ce00 |
+| comparator_decision (own) | <= 1.5 ns | 1.12 (tt), 1.43 (ss), 0.94 (ff) | tt, ss, ff | subadc_tran, signoff sim on commit 948ce00 |
 | sndr_1mhz, sndr_4p9mhz, inl, inl_mismatch, model_agreement | | not built (model) | | |
 | logic_bench, logic_reset, logic_routed, slacks | | not built | | |
 
-The CI rehearsal ran `.ci/run` on a fresh clone of commit ec22660 with an empty HOME; the deck figures come from `signoff sim` on the same commit.
+In every calibrated run the sampled +-1 step and the taps it comes from agree within 0.23% (cal, step_error_pct), vctrl moves 0.004 to 0.06 uV a converting frame, and the stopped-clock droop over 100 us is 0.03 to 0.09 mV.
+
+CPU time from the operating system, in the CI rehearsal with eight bench runs side by side:
+
+| Run | CPU minutes | CPU-s a frame |
+|---|---|---|
+| cal, tt mismatch sample (41 frames) | 28.7 to 29.1 | 40.5 to 41.2 |
+| cal, 0 and 85 C points (51 frames) | 32.0 to 33.1 | 35.8 to 37.6 |
+| conv_sine, tt | SINE_CPU | |
 
 ## Benches
 
