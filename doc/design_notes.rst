@@ -220,3 +220,11 @@ Memory in the latch
 Fast clocked switch
    A W = 1 um, L = 0.15 um switch let the charge-sharing step decide before the inputs acted, 50 mV wrong.
    A slow switch, W = 0.42 um, L = 0.5 um.
+
+Sub-range DAC
+-------------
+
+Tap decoder too costly for the servo's runs
+   A decoder that reads the thermometer code as a binary tree and drives one switch a tap selected one tap a side for every code, bubbles included, and took the calibration override through the conversion's switches (dac_tran, bubble_taps = 1 at every corner).
+   Its 266 extra devices took the servo's runs from about 27 to 59 CPU-s a frame, and CI's estimate past its time limit, so sha_dac is still the first cut's tree with its own override switches.
+   The decoder also showed that the 0.1 LSB settling budget at 10 ns is missed at tt and ss (0.64 and 6.4 LSB at 0 C), set by bank B's top-plate and hold switches and the string more than by the DAC.
