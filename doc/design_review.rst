@@ -123,7 +123,7 @@ Severity: *blocks* means the converter or a row fails outright; *margin* means a
      - tt, +0.70 V: after 37.5 ns of reset the comparators' tails float up and draw about 15 fC/V each from the shared nodes behind sub_mux; comparator 14 sees -101 mV for +52 mV, so D1 = 5 for 7 and the codes clip at 129 and 895.
      - blocks
      - A track-and-hold (cmp_th) on each comparator's four inputs, opened by phase_drv's trk before the delayed comparator edge, and an lvt sub_mux.
-     - subadc_tran at the converter's cadence through the real input path (14 threshold errors, aperture), conv_dc, conv_sine
+     - subadc_tran at the converter's cadence through the real input path (rows subadc_thresholds and subadc_aperture, both still open at one corner), conv_sine (conversion_typical), conv_dc
    * - R2
      - ss, 0 C, 1.71 V: the comparators' SR latch reaches 0.77 of the supply 3 ns after the edge and falls back at reset; the bubbled code joins two taps in sha_dac and loads the string.
      - blocks
@@ -178,7 +178,7 @@ Severity: *blocks* means the converter or a row fails outright; *margin* means a
      - Every leaf schematic is a grid of labelled devices with no wires.
      - style
      - Devices placed by function and wired, labels only at ports and long nets.
-     - reading the cells
+     - reading the cells; every cell is drawn so except sha_dac (signoff/pending, sha_dac_drawing)
    * - V1
      - Each side of the residue amplifier drives 14 hold capacitors of 32 fF through sub_mux, about 0.47 pF more, which takes ss, 85 C to about 50 MHz.
      - blocks
