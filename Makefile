@@ -38,7 +38,8 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	  /usr/bin/time -f "$$config: %e s wall, %U s user and %S s system CPU of every bench run" \
+	    signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
