@@ -54,9 +54,9 @@ The model rows wait for the real-number model and the logic rows for its testben
 |---|---|---|---|---|
 | conversion_typical | SNDR >= 52 dB | SINE_SNDR | tt | conv_sine, signoff sim |
 | power | <= 12 mW | SINE_POWER | tt | conv_sine, signoff sim |
-| conversion_corners | <= 2 LSB after a line fit | DC_ERRORS; not met at ss, where the servo's settling point lies outside its side runs | tt, ss, ff | conv_dc, signoff sim |
-| gain_trimmed | 7.96 to 8.04 | 7.980 (ff 85 C) to 7.989 (tt 0 C); not met at ss, where the sampled +-1 step through the override's own switches is short and the settling point lies outside the side runs (1.209 V against starts of 1.076 and 1.136 V at 0 C) | 0 and 85 C | cal, CI rehearsal |
-| gain_trimmed_mismatch | 7.96 to 8.04 | MISMATCH | tt, 6 samples | cal, CI rehearsal |
+| conversion_corners | <= 2 LSB after a line fit | not met: at ss the servo's settling point lies outside its side runs, as in cal; the runs at tt and ff were stopped before their conversions to give conv_sine the cores, so they gave no figure | tt, ss, ff | conv_dc, signoff sim |
+| gain_trimmed | 7.96 to 8.04 | 7.981 (ff 85 C) to 7.989 (tt 0 C); not met at ss, where the sampled +-1 step through the override's own switches is short and the settling point lies outside the side runs (1.209 V against starts of 1.076 and 1.136 V at 0 C) | 0 and 85 C | cal, CI rehearsal |
+| gain_trimmed_mismatch | 7.96 to 8.04 | 7.986 (sample 6) to 7.994 (sample 5) | tt, 6 samples | cal, CI rehearsal |
 | gain_after_hold | 7.96 to 8.04 | 7.984 (tt 85 C), 7.980 (ff 85 C); ss 85 C gives no figure | 85 C | cal, CI rehearsal |
 | vctrl_window | 0.2 to 0.8 | 0.342 (ff 0 C) to 0.762 (tt 85 C); ss gives no figure | 0 and 85 C | cal, CI rehearsal |
 | servo_stability | 0.01 to 1 | 0.076 (tt 85 C) to 0.169 (ff 0 C); ss gives no figure | 0 and 85 C | cal, CI rehearsal |
