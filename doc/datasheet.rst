@@ -50,4 +50,4 @@ Curves
 
 .. image:: img/gain_vctrl.png
 
-Both plots are made by ``tools/plots.py``: the spectrum from the codes of conv_sine at tt, the gain from the range sweep of cal at tt, 0 C, trimmed, both runs of commit ec22660.
+Both plots are made by ``tools/plots.py``: the spectrum from the codes of conv_sine at tt (``signoff sim`` on commit 697a435, 53.6 dB), the gain from the range sweep of cal at tt, 0 C with its trim code 8 (the CI rehearsal of commit 5d99e0d).

@@ -52,8 +52,8 @@ The model rows wait for the real-number model and the logic rows for its testben
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
-| conversion_typical | SNDR >= 52 dB | SINE_SNDR | tt | conv_sine, signoff sim |
-| power | <= 12 mW | SINE_POWER | tt | conv_sine, signoff sim |
+| conversion_typical | SNDR >= 52 dB | 53.64 dB (32 conversions of a 0.94 MHz sine at -1 dBFS, trim 8, vctrl 1.137 V) | tt | conv_sine, signoff sim |
+| power | <= 12 mW | 6.45 mW: vdd 5.74, vrefp 0.34, vcm 0.003 (vrefn takes 0.13 back and is not counted), logic 0.36 as an estimate from its budget | tt | conv_sine, signoff sim |
 | conversion_corners | <= 2 LSB after a line fit | not met: at ss the servo's settling point lies outside its side runs, as in cal; the runs at tt and ff were stopped before their conversions to give conv_sine the cores, so they gave no figure | tt, ss, ff | conv_dc, signoff sim |
 | gain_trimmed | 7.96 to 8.04 | 7.981 (ff 85 C) to 7.989 (tt 0 C); not met at ss, where the sampled +-1 step through the override's own switches is short and the settling point lies outside the side runs (1.209 V against starts of 1.076 and 1.136 V at 0 C) | 0 and 85 C | cal, CI rehearsal |
 | gain_trimmed_mismatch | 7.96 to 8.04 | 7.986 (sample 6) to 7.994 (sample 5) | tt, 6 samples | cal, CI rehearsal |
@@ -89,7 +89,8 @@ CPU time from the operating system, in the CI rehearsal with eight bench runs si
 |---|---|---|
 | cal, tt mismatch sample (41 frames) | 28.7 to 29.1 | 40.5 to 41.2 |
 | cal, 0 and 85 C points (51 frames) | 32.0 to 33.1 | 35.8 to 37.6 |
-| conv_sine, tt | SINE_CPU | |
+| conv_sine, tt (70 frames, the last 40 on the whole converter) | 53.8 | 44.6 |
+In the CI rehearsal the first eight calibration runs ended after 33 to 35 minutes and the last two after 74, slowed by the conversion runs beside them. The whole of CI was not timed end to end on the final commit; its estimate is about 640 CPU-minutes and 95 to 100 minutes on 8 cores, over the 60 minutes asked for, because the conversions (conv_sine 53.8 CPU-minutes) start only after the first eight calibration runs.
 
 ## Benches
 
