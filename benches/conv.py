@@ -98,6 +98,7 @@ def main():
     if args.mode == "sine":
         frequency = args.cycles / args.samples / FRAME
         amplitude = VR * 10 ** (-1 / 20)
+
         def sine(start):
             phase = 360.0 * frequency * start * FRAME
             return lambda first: input_sine(amplitude, frequency, frame_start(first) - 2 * TICK, phase)
