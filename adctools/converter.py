@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasurementError, ngspice
-from .wave import Waves
 
 FRAME = 100e-9
 TICK = 5e-9
@@ -240,13 +239,6 @@ def start(conditions, root, stimulus, name):
     folder = Path(conditions.folder, name)
     folder.mkdir(parents=True, exist_ok=True)
     return ngspice.start(deck(conditions, root, stimulus, folder), folder, name)
-
-
-def simulate(conditions, root, stimulus, name):
-    """Run one transient; return its waveforms and the finished job."""
-    job = start(conditions, root, stimulus, name)
-    job.finish()
-    return Waves(job.folder / "waves.txt"), job
 
 
 @dataclasses.dataclass
