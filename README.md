@@ -81,7 +81,7 @@ The model rows wait for the real-number model and the logic rows for its testben
 | sndr_1mhz, sndr_4p9mhz, inl, inl_mismatch, model_agreement | | not built (model) | | |
 | logic_bench, logic_reset, logic_routed, slacks | | not built | | |
 
-In every calibrated run the sampled +-1 step and the taps it comes from agree within 0.23% (cal, step_error_pct), vctrl moves 0.004 to 0.06 uV a converting frame, and the stopped-clock droop over 100 us is 0.03 to 0.09 mV.
+In every calibrated run of the CI rehearsal the sampled +-1 step and the taps it comes from agree within 0.23% (cal, step_error_pct), vctrl moves 0.004 to 0.06 uV a converting frame, and the stopped-clock droop over 100 us is 0.03 to 0.09 mV.
 
 CPU time from the operating system, in the CI rehearsal with eight bench runs side by side:
 
