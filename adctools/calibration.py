@@ -271,6 +271,7 @@ xcore vdd 0 vip vin rop ron vctrl trim3 trim2 trim1 trim0 ib_res ib_err vcm vref
 .option klu method=gear
 .save v(vctrl)
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1n {stop:.4e} 0 50n
@@ -361,6 +362,7 @@ vein eins 0 0.9
 rein eins ein 100
 .option klu
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc vvc 0.2 {vdd} 0.01
@@ -405,6 +407,7 @@ vmux mp 0 dc 0.9 ac 1
 vmux2 mn 0 0.9
 xmux vdd 0 sp sn mp mn 0 {vdd} mop mon sub_mux
 .control
+set num_threads=1
 ac lin 1 10meg 10meg
 let whole = imag(-i(vres)) / (2 * pi * 1e7)
 let switch = imag(-i(vmux)) / (2 * pi * 1e7)

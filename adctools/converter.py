@@ -224,6 +224,7 @@ def deck(conditions, root, stimulus, folder):
         f".option acct klu method=gear xtrtol=7 {numerics.options}",
         f".save {' '.join(stimulus.save)}",
         ".control",
+        "set num_threads=1",
         "set wr_singlescale", "set wr_vecnames",
         f"tran {numerics.tstep:.3e} {stop:.6e} 0 {numerics.tmax:.3e}",
         f"wrdata waves.txt {' '.join(stimulus.save)}",

@@ -65,7 +65,8 @@ def pool(starts, slots=2):
 
 
 def start(deck, folder, name):
-    """Write the deck into folder/name.sp and start ngspice on it, one thread."""
+    """Write the deck into folder/name.sp and start ngspice on it. The deck itself holds ngspice to one
+    thread (set num_threads=1): ngspice takes two by default and does not read OMP_NUM_THREADS."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)

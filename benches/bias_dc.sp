@@ -14,6 +14,8 @@ vmerr ib_err derr 0
 xderr derr derr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
 
 .control
+* one thread a run: ngspice's OpenMP default is two threads, the second spinning while idle
+set num_threads=1
 op
 let ib_ota_ua = i(vmota)*1e6
 let ib_res_ua = i(vmres)*1e6

@@ -23,6 +23,8 @@ xerr vdd 0 vsum vsumn vctrl ib_err lo hi lo hi erramp
 
 .option klu
 .control
+* one thread a run: ngspice's OpenMP default is two threads, the second spinning while idle
+set num_threads=1
 let worst = 1000
 foreach v 0.9 1.0 1.1 1.2 1.3
   alterparam vc = $v

@@ -72,6 +72,8 @@ cron ron 0 0.4p
 .ic v(vctrl)={vstart} v(xgc.xerr.gp)={vstart} v(xgc.xerr.gn)={vstart}
 
 .control
+* one thread a run: ngspice's OpenMP default is two threads, the second spinning while idle
+set num_threads=1
 save v(vctrl) v(rop) v(ron) i(vcore)
 * starts 50 mV either side of the settling point
 let starts = vector(2)

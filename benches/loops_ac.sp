@@ -25,6 +25,8 @@ ibrke 0 xerr.gn dc 0 ac 0
 
 .option klu
 .control
+* one thread a run: ngspice's OpenMP default is two threads, the second spinning while idle
+set num_threads=1
 * middlebrook double injection: t = (tv ti - 1)/(tv + ti + 2)
 alter @v.xbias.v1[acmag] = 1
 ac dec 40 1e3 10g

@@ -59,6 +59,8 @@ ibrkc 0 xcore.xresamp.cmg dc 0 ac 0
 
 .option klu
 .control
+* one thread a run: ngspice's OpenMP default is two threads, the second spinning while idle
+set num_threads=1
 save v(rop) v(ron) v(vip) v(vin) v(xcore.xresamp.ocm) v(xcore.xresamp.cmg) i(v.xcore.xresamp.v1) i(vsup)
 let bwmin = 1e12
 let pmmin = 360

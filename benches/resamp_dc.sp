@@ -26,6 +26,8 @@ xres vdd 0 vip vin rop ron vctrl trim3 trim2 trim1 trim0 ib_res vcm resamp
 
 .option klu
 .control
+* one thread a run: ngspice's OpenMP default is two threads, the second spinning while idle
+set num_threads=1
 let worst_tail = 10000
 let worst_cmfb = 10000
 let worst_dev = 0

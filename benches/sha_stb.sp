@@ -89,6 +89,8 @@ lcmdc cmdc xota.cmc 1e6
 
 .option klu
 .control
+* one thread a run: ngspice's OpenMP default is two threads, the second spinning while idle
+set num_threads=1
 let vddv = @vsup[dc]
 * middlebrook double injection: t = (tv ti - 1)/(tv + ti + 2). each clock phase of the cmfb is
 * a static network of its own; the worse margin of the two phases is the figure

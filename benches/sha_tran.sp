@@ -182,6 +182,8 @@ cresn von 0 80f
 .ic v(xsha.xota.cmc)=0.83
 
 .control
+* one thread a run: ngspice's OpenMP default is two threads, the second spinning while idle
+set num_threads=1
 save vop von @m.xsha.xota.xm3.msky130_fd_pr__pfet_01v8[id] @m.xsha.xota.xm4.msky130_fd_pr__pfet_01v8[id] @m.xsha.xota.xm7.msky130_fd_pr__pfet_01v8[id] @m.xsha.xota.xm8.msky130_fd_pr__pfet_01v8[id] @m.xsha.xota.xm17.msky130_fd_pr__pfet_01v8[id] @m.xsha.xota.xm18.msky130_fd_pr__pfet_01v8[id]
 tran 0.1n 510n
 

@@ -32,6 +32,8 @@ cein ein 0 0.4p
 
 .option klu
 .control
+* one thread a run: ngspice's OpenMP default is two threads, the second spinning while idle
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.2n 2.4u
