@@ -5,7 +5,7 @@ PYTHON ?= python3
 # one bench run a core
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all netlists rtl test trim sine phase_drv_sch clean
+.PHONY: all netlists rtl test trim sine phase_drv_sch sha_dac_sch clean
 
 all: netlists rtl
 
@@ -29,6 +29,9 @@ build/rtl/adc_cosim.vvp: $(RTL) benches/cosim/adc_cosim.sv
 
 phase_drv_sch:
 	$(PYTHON) tools/draw_phase_drv.py xschem/phase_drv.sch
+
+sha_dac_sch:
+	$(PYTHON) tools/draw_sha_dac.py xschem/sha_dac.sch
 
 clean:
 	rm -rf build

@@ -11,9 +11,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from adctools import MeasurementError, servo, study  # noqa: E402
-from adctools.calibration import (ACCEPT_PCT, DRIFT_LIMIT, HOLD_CONVERSIONS, Servo, cpu_minutes,  # noqa: E402
-                                  hold_fit, predict, vctrl_position)
+from adctools.calibration import (ACCEPT_PCT, CONVERTING, DRIFT_LIMIT, HOLD_CONVERSIONS, Servo,  # noqa: E402
+                                  cpu_minutes, hold_fit, predict, vctrl_position)
 from adctools.converter import Conditions, step_error_pct  # noqa: E402
+
+HOLD_TEMP = 85.0
 
 
 def main():
@@ -23,21 +25,26 @@ def main():
         return
     bench = Servo(conditions, Path.cwd())
 
+    # the hold is read hot only, where leakage is worst and its row applies
+    hold = conditions.temp > HOLD_TEMP - 1
+
     # trim at room, then the settling point here from two side runs
     prediction = predict(bench)
     code, here = prediction.code, prediction.here
-    sides = bench.sides(code, prediction.vctrl)
+    sides = bench.sides(code, prediction.vctrl, converting=CONVERTING if hold else 0)
     point = servo.settling_point([side for side, _, _ in sides])
     spread_pct = point.se_pct(point.gain_slope, point.gain)
 
     # hold: converting frames after the pairs against the stopped clock
-    rate = hold_fit(sides[1][2])
-    droop = bench.droop(code, point.vctrl)
-    shift = servo.larger_shift(rate.per_frame * HOLD_CONVERSIONS, droop)
+    if hold:
+        rate = hold_fit(sides[1][2])
+        droop = bench.droop(code, point.vctrl)
+        shift = servo.larger_shift(rate.per_frame * HOLD_CONVERSIONS, droop)
     warmup = bench.warmups["here"]
 
     print(f"gain = {point.gain:.5f}")
-    print(f"gain_held = {point.gain + point.gain_slope * shift:.5f}")
+    if hold:
+        print(f"gain_held = {point.gain + point.gain_slope * shift:.5f}")
     print(f"vctrl_pos = {vctrl_position(point.vctrl, here.low, here.high):.4f}")
     print(f"loop_factor = {point.loop_factor:.4f}")
     print(f"loop_factor_se = {point.loop_factor_se:.4f}")
@@ -50,9 +57,10 @@ def main():
     print(f"range_high = {here.high:.4f}")
     print(f"dgain_dvctrl = {point.gain_slope:.4f}")
     print(f"dgain_dvctrl_dc = {here.slope(point.vctrl):.4f}")
-    print(f"converting_uv_per_frame = {rate.per_frame * 1e6:.4f}")
-    print(f"converting_uv_per_frame_se = {rate.se * 1e6:.4f}")
-    print(f"hold_droop_mv = {droop * 1e3:.4f}")
+    if hold:
+        print(f"converting_uv_per_frame = {rate.per_frame * 1e6:.4f}")
+        print(f"converting_uv_per_frame_se = {rate.se * 1e6:.4f}")
+        print(f"hold_droop_mv = {droop * 1e3:.4f}")
     pairs = [pair for _, found, _ in sides for pair in found]
     print(f"step_plus_mv = {np.mean([pair.steps[0] for pair in pairs]) * 1e3:.4f}")
     print(f"step_minus_mv = {np.mean([pair.steps[1] for pair in pairs]) * 1e3:.4f}")

@@ -59,9 +59,8 @@ xbanka vdd 0 vcm vcm sap san vip vin vop von dacp dacn vcm lo hi a_top a_topb a_
 xbankb vdd 0 rop ron bbp bbn vip vin vop von dacp dacn vcm b_smp b_smpb b_hold b_holdb b_tie b_tieb b_hold
 + b_holdb b_rst b_rstb sha_bank
 * dac at code 0
-xdac vdd 0 hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi
-+ lo hi lo lo tap2 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30
-+ dacp dacn sha_dac
+xdac vdd 0 hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo hi lo hi
++ tap2 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30 dacp dacn sha_dac
 
 * next stages: the residue amplifier, loaded by bank b and the sub-adc as it tracks
 xres vdd 0 vop von rop ron vctrl lo hi lo lo ib_res vcm resamp

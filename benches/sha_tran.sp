@@ -105,68 +105,40 @@ vck2b ck2b_s 0 pwl(0n {vdd} 12.65n {vdd} 12.75n 0 14.75n 0 14.85n {vdd} 17.65n {
 rck2b ck2b_s ck2b 100
 vt1 t1_s 0 pwl(0n {vdd} 351.45n {vdd} 351.55n 0 386.45n 0 386.55n {vdd})
 rt1 t1_s t1 100
-vt1b t1b_s 0 pwl(0n 0 351.45n 0 351.55n {vdd} 386.45n {vdd} 386.55n 0)
-rt1b t1b_s t1b 100
 vt2 t2_s 0 pwl(0n {vdd} 351.45n {vdd} 351.55n 0 386.45n 0 386.55n {vdd})
 rt2 t2_s t2 100
-vt2b t2b_s 0 pwl(0n 0 351.45n 0 351.55n {vdd} 386.45n {vdd} 386.55n 0)
-rt2b t2b_s t2b 100
 vt3 t3_s 0 pwl(0n {vdd} 351.45n {vdd} 351.55n 0 386.45n 0 386.55n {vdd})
 rt3 t3_s t3 100
-vt3b t3b_s 0 pwl(0n 0 351.45n 0 351.55n {vdd} 386.45n {vdd} 386.55n 0)
-rt3b t3b_s t3b 100
 vt4 t4_s 0 pwl(0n {vdd} 351.45n {vdd} 351.55n 0 386.45n 0 386.55n {vdd})
 rt4 t4_s t4 100
-vt4b t4b_s 0 pwl(0n 0 351.45n 0 351.55n {vdd} 386.45n {vdd} 386.55n 0)
-rt4b t4b_s t4b 100
 vt5 t5_s 0 pwl(0n {vdd} 186.45n {vdd} 186.55n 0 251.45n 0 251.55n {vdd} 351.45n {vdd} 351.55n 0 386.45n 0 386.55n {vdd})
 rt5 t5_s t5 100
-vt5b t5b_s 0 pwl(0n 0 186.45n 0 186.55n {vdd} 251.45n {vdd} 251.55n 0 351.45n 0 351.55n {vdd} 386.45n {vdd} 386.55n 0)
-rt5b t5b_s t5b 100
 vt6 t6_s 0 pwl(0n {vdd} 186.45n {vdd} 186.55n 0 251.45n 0 251.55n {vdd} 351.45n {vdd} 351.55n 0 386.45n 0 386.55n {vdd})
 rt6 t6_s t6 100
-vt6b t6b_s 0 pwl(0n 0 186.45n 0 186.55n {vdd} 251.45n {vdd} 251.55n 0 351.45n 0 351.55n {vdd} 386.45n {vdd} 386.55n 0)
-rt6b t6b_s t6b 100
 vt7 t7_s 0 pwl(0n {vdd} 186.45n {vdd} 186.55n 0 251.45n 0 251.55n {vdd} 351.45n {vdd} 351.55n 0 386.45n 0 386.55n {vdd})
 rt7 t7_s t7 100
-vt7b t7b_s 0 pwl(0n 0 186.45n 0 186.55n {vdd} 251.45n {vdd} 251.55n 0 351.45n 0 351.55n {vdd} 386.45n {vdd} 386.55n 0)
-rt7b t7b_s t7b 100
 vt8 t8_s 0 pwl(0n {vdd} 51.45n {vdd} 51.55n 0 86.45n 0 86.55n {vdd} 151.45n {vdd} 151.55n 0 251.45n 0 251.55n {vdd} 351.45n {vdd} 351.55n 0 386.45n 0 386.55n {vdd})
 rt8 t8_s t8 100
-vt8b t8b_s 0 pwl(0n 0 51.45n 0 51.55n {vdd} 86.45n {vdd} 86.55n 0 151.45n 0 151.55n {vdd} 251.45n {vdd} 251.55n 0 351.45n 0 351.55n {vdd} 386.45n {vdd} 386.55n 0)
-rt8b t8b_s t8b 100
 vt9 t9_s 0 pwl(0n {vdd} 51.45n {vdd} 51.55n 0 86.45n 0 86.55n {vdd} 151.45n {vdd} 151.55n 0 251.45n 0 251.55n {vdd} 351.45n {vdd} 351.55n 0 451.45n 0 451.55n {vdd})
 rt9 t9_s t9 100
-vt9b t9b_s 0 pwl(0n 0 51.45n 0 51.55n {vdd} 86.45n {vdd} 86.55n 0 151.45n 0 151.55n {vdd} 251.45n {vdd} 251.55n 0 351.45n 0 351.55n {vdd} 451.45n {vdd} 451.55n 0)
-rt9b t9b_s t9b 100
 vt10 t10_s 0 pwl(0n 0 251.45n 0 251.55n {vdd} 286.45n {vdd} 286.55n 0 451.45n 0 451.55n {vdd})
 rt10 t10_s t10 100
-vt10b t10b_s 0 pwl(0n {vdd} 251.45n {vdd} 251.55n 0 286.45n 0 286.55n {vdd} 451.45n {vdd} 451.55n 0)
-rt10b t10b_s t10b 100
 vt11 t11_s 0 pwl(0n 0 451.45n 0 451.55n {vdd})
 rt11 t11_s t11 100
-vt11b t11b_s 0 pwl(0n {vdd} 451.45n {vdd} 451.55n 0)
-rt11b t11b_s t11b 100
 vt12 t12_s 0 pwl(0n 0 451.45n 0 451.55n {vdd})
 rt12 t12_s t12 100
-vt12b t12b_s 0 pwl(0n {vdd} 451.45n {vdd} 451.55n 0)
-rt12b t12b_s t12b 100
 vt13 t13_s 0 pwl(0n 0 451.45n 0 451.55n {vdd})
 rt13 t13_s t13 100
-vt13b t13b_s 0 pwl(0n {vdd} 451.45n {vdd} 451.55n 0)
-rt13b t13b_s t13b 100
 vt14 t14_s 0 pwl(0n 0 451.45n 0 451.55n {vdd} 486.45n {vdd} 486.55n 0)
 rt14 t14_s t14 100
-vt14b t14b_s 0 pwl(0n {vdd} 451.45n {vdd} 451.55n 0 486.45n 0 486.55n {vdd})
-rt14b t14b_s t14b 100
 vovr ovr 0 0
 vovrb ovrb 0 {vdd}
 vovp ovp 0 0
-vovn ovn 0 0
+vovnb ovnb 0 {vdd}
 
 xsha vdd 0 vinp vinn rop ron vop von dacp dacn vcm vcmo ib sap san a_smp a_smpb a_top a_topb az azb
 + a_hold a_holdb a_rst a_rstb b_smp b_smpb b_tie b_tieb b_hold b_holdb b_rst b_rstb ck1 ck1b ck2 ck2b sha
-xdac vdd 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t1b t2b t3b t4b t5b t6b t7b t8b t9b t10b t11b t12b t13b t14b ovr ovrb ovp ovn tap2 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30 dacp dacn sha_dac
+xdac vdd 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 ovr ovrb ovp ovnb tap2 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30 dacp dacn sha_dac
 
 * sub-adc input through its selection switch, residue amplifier gates
 xselp sap a_smp subp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

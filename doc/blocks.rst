@@ -59,10 +59,11 @@ sha_bank
    ===== ===================================================================
 
 sha_dac
-   ``vdd vss t1 ... t14 t1b ... t14b ovr ovrb ovp ovn tap2 tap4 ... tap30 dacp dacn``.
-   ``t1`` to ``t14`` are the comparator outputs in rising threshold order (``tk`` high when the input lies above threshold k) and ``tkb`` their complements.
-   The decision is D = (t1 + ... + t14) - 7, and the outputs are dacp = tap(16 + 2D), dacn = tap(16 - 2D).
-   While ``ovr`` is high the comparators are ignored: D = +1 with ``ovp`` high, -1 with ``ovn`` high, else 0.
+   ``vdd vss t1 ... t14 ovr ovrb ovp ovnb tap2 tap4 ... tap30 dacp dacn``.
+   ``t1`` to ``t14`` are the comparator outputs in rising threshold order (``tk`` high when the input lies above threshold k).
+   Each passes a gate that forces it while ``ovr`` is high, and the gated line and its complement drive the tap tree.
+   Tap 2k + 2 of dacp is reached through two switches, on when t(k) is high and t(k + 1) is low, so for a clean code the outputs are dacp = tap(16 + 2D) and dacn = tap(16 - 2D) with D = (t1 + ... + t14) - 7.
+   While ``ovr`` is high the gates force t1 to t6 high, t9 to t14 low, t7 high unless ``ovn`` and t8 high with ``ovp``, which is the code of D = +1, 0 or -1 on the same tree.
 
 ref_string
    ``vrefp vrefn vss tap1 ... tap31``.
@@ -125,7 +126,8 @@ cmp     R(t) to F(t)      comparators fire at t = 0, 8, 15, delayed by about 0.4
 ======= ================= ==========================================================
 
 In a calibration frame a_smp and b_smp stay low and b_hold is not used.
-The DAC is overridden for the whole frame (ovr), with ovp (first frame) or ovn (second frame) high from R(0) to F(8).
+The logic captures D1 at R(15), D2 at R(0) and D3 at R(1), the last rising edges before the comparators fire again, so a decision that resolves late moves the DAC and the code together.
+The DAC is overridden from F(0) of the first calibration frame to F(0) of the next converting frame (ovr), with ovp (first frame) or ovn (second frame) high from F(0) to F(8).
 
 ======= ============================== ================================================
 Phase   High                           Function

@@ -60,7 +60,7 @@ module adc_ctrl (
   logic [4:0] t;
   logic       convert_next, first_next, second_next;
   logic       r_az, r_bridge, r_hold_a, r_rst_a, r_rst_b, r_tie_b, r_hold_b, r_cmp;
-  logic       r_eaz, r_ev, r_upd, r_ovr, r_ov, r_first, r_second;
+  logic       r_eaz, r_ev, r_upd;
 
   assign t            = tick_next;
   assign convert_next = (mode_next == CONVERT);
@@ -70,7 +70,7 @@ module adc_ctrl (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       {r_az, r_bridge, r_hold_a, r_rst_a, r_rst_b, r_tie_b, r_hold_b, r_cmp} <= '0;
-      {r_eaz, r_ev, r_upd, r_ovr, r_ov, r_first, r_second} <= '0;
+      {r_eaz, r_ev, r_upd} <= '0;
     end else begin
       r_az     <= (t <= 5'd7);
       r_bridge <= (t == 5'd15);
@@ -84,19 +84,15 @@ module adc_ctrl (
       r_eaz    <= first_next || (second_next && t <= 5'd15);
       r_ev     <= second_next && (t >= 5'd16);
       r_upd    <= second_next && (t >= 5'd17);
-      r_ovr    <= !convert_next;
-      r_ov     <= !convert_next && (t <= 5'd8);
-      r_first  <= first_next;
-      r_second <= second_next;
     end
 
   logic f_smp, f_top, f_az, f_bridge, f_hold_a, f_smp_b, f_hold_b, f_cmp;
-  logic f_cs, f_c1, f_c2, f_eaz, f_ev, f_upd, f_ov;
+  logic f_cs, f_c1, f_c2, f_eaz, f_ev, f_upd, f_ovr, f_ovp, f_ovn;
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       {f_smp, f_top, f_az, f_bridge, f_hold_a, f_smp_b, f_hold_b, f_cmp} <= '0;
-      {f_cs, f_c1, f_c2, f_eaz, f_ev, f_upd, f_ov} <= '0;
+      {f_cs, f_c1, f_c2, f_eaz, f_ev, f_upd, f_ovr, f_ovp, f_ovn} <= '0;
     end else begin
       f_smp    <= (tick <= 5'd7) && (mode == CONVERT);
       f_top    <= (tick <= 5'd14);
@@ -112,7 +108,9 @@ module adc_ctrl (
       f_eaz    <= (mode != CONVERT);
       f_ev     <= (tick >= 5'd16) && (mode == SECOND);
       f_upd    <= (tick >= 5'd16) && (tick <= 5'd18) && (mode == SECOND);
-      f_ov     <= (tick == LAST) || (tick <= 5'd7);
+      f_ovr    <= (mode != CONVERT);
+      f_ovp    <= (tick <= 5'd7) && (mode == FIRST);
+      f_ovn    <= (tick <= 5'd7) && (mode == SECOND);
     end
 
   assign a_smp  = f_smp;
@@ -133,8 +131,10 @@ module adc_ctrl (
   assign eaz    = f_eaz & r_eaz;
   assign ev     = f_ev & r_ev;
   assign upd    = f_upd & r_upd;
-  assign ovr    = r_ovr;
-  assign ovp    = r_ov & f_ov & r_first;
-  assign ovn    = r_ov & f_ov & r_second;
+  // The override moves on F(0), not R(0): after a conversion frame bank B
+  // holds D2 on the DAC until F(0), while the last D3 is still being decided.
+  assign ovr    = f_ovr;
+  assign ovp    = f_ovp;
+  assign ovn    = f_ovn;
 
 endmodule

@@ -18,6 +18,8 @@ module adc_decode (
     return $signed({1'b0, ones}) - 5'sd7;
   endfunction
 
+  localparam logic [4:0] LAST = 5'd19;
+
   logic signed [4:0]  d1, d2, d3;
   logic               d1_conv;
   logic signed [11:0] sum;
@@ -29,11 +31,12 @@ module adc_decode (
       d3 <= '0;
       d1_conv <= 1'b0;
     end else begin
-      if (tick == 5'd8) begin
+      // each decision is taken on the last rising edge before the comparators fire again
+      if (tick == 5'd14) begin
         d1 <= decision(therm);
         d1_conv <= conv_frame;
       end
-      if (tick == 5'd15) d2 <= decision(therm);
+      if (tick == LAST) d2 <= decision(therm);
       if (tick == 5'd0)  d3 <= decision(therm);
     end
 

@@ -18,8 +18,7 @@ xsha vdd vss vinp vinn rop ron vop von dacp dacn vcm vcmo ib_ota sap san
 + b_smp b_smpb b_tie b_tieb b_hold b_holdb b_rst b_rstb ck1 ck1b ck2 ck2b sha
 
 xdac vdd vss t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 
-+ t1b t2b t3b t4b t5b t6b t7b t8b t9b t10b t11b t12b t13b t14b 
-+ ovr ovrb ovp ovn tap2 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30  dacp dacn sha_dac
++ ovr ovrb ovp ovnb tap2 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30  dacp dacn sha_dac
 
 xsub vdd vss vrefp vrefn sap san rop ron sel selb trk trkb cmpd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 
 + t1b t2b t3b t4b t5b t6b t7b t8b t9b t10b t11b t12b t13b t14b 
