@@ -6,6 +6,11 @@ Each design failure met while building the converter, with its cause and fix.
 Logic and benches
 -----------------
 
+Two threads a run
+   ngspice starts two OpenMP threads for the device loads unless the deck sets num_threads, and it does not read OMP_NUM_THREADS; the second thread spins while it waits.
+   A two-frame converter run (cal's warm-up deck at tt, timed by /usr/bin/time) took 76 CPU-s on two threads against 51 CPU-s on one, and eight runs side by side kept sixteen threads busy on eight cores.
+   Every deck sets num_threads=1.
+
 d_cosim time reversal
    With a 1 ps Verilog precision, ngspice's rejected time steps sent Icarus back in time, and the shim printed an error on each.
    The d_cosim model cannot abandon a step.
@@ -226,5 +231,11 @@ Sub-range DAC
 
 Tap decoder too costly for the servo's runs
    A decoder that reads the thermometer code as a binary tree and drives one switch a tap selected one tap a side for every code, bubbles included, and took the calibration override through the conversion's switches (dac_tran, bubble_taps = 1 at every corner).
-   Its 266 extra devices took the servo's runs from about 27 to 59 CPU-s a frame, and CI's estimate past its time limit, so sha_dac is still the first cut's tree with its own override switches.
+   Its 266 extra devices took the servo's runs from about 27 to 59 CPU-s a frame, and CI's estimate past its time limit, so it was taken out again.
    The decoder also showed that the 0.1 LSB settling budget at 10 ns is missed at tt and ss (0.64 and 6.4 LSB at 0 C), set by bank B's top-plate and hold switches and the string more than by the DAC.
+
+Override through its own switches
+   The override passed the +-1 levels through NMOS switches of its own, 8% short at ss, 0 C, and calibration never saw the conversion's DAC path; with the short step the servo's settling point at ss lay outside both side runs.
+   Each thermometer line now passes a NOR, NAND or AOI gate that forces the code of D = +1, 0 or -1 while ovr is high, and the gated line and an inverter's complement drive the first cut's tree (92 devices in place of 16; a two-frame side run at ss, 0 C took 135 CPU-s against 114 with the old cell).
+   At ss, 0 C the sampled step reads 99.79 and -100.03 mV against 99.68 mV between the taps (0.22%), and the settling point (1.114 V) lies between the side runs (cal at ss, 0 C, `signoff sim`, commit 236440d).
+   A bubbled code still joins two taps (tap_tree).
