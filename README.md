@@ -106,7 +106,6 @@ In the CI rehearsal the first eight calibration runs ended after 33 to 35 minute
 | loops_ac | deck | bias_loop_db, erramp_az_pm_deg | The bias cell's loop and the error amplifier's auto-zero loop, each broken at a gate |
 | erramp_ac | deck | gain_min_db | Error amplifier gain through its input capacitors over vctrl |
 | startup | deck | settle_ns, levels_out | Supply ramp with the bias, OTA, residue amplifier and error amplifier, and their final levels |
-| dac_tran | deck | level_err_lsb, bubble_taps | sha_dac with the string and the bank's Cd, every code, bubbled codes and the forced calibration levels |
 | trim | command | trim_code | The trim of cal alone (`make trim`) |
 | drv_tran, sha_tran, gain_tran, bias_dc | deck | block figures | Development benches of the blocks |
 
