@@ -135,18 +135,18 @@ C {ipin.sym} -200 1360 0 0 {name=p10 lab=trim1}
 C {ipin.sym} -200 1400 0 0 {name=p11 lab=trim0}
 C {ipin.sym} -200 920 0 0 {name=p12 lab=ib}
 C {ipin.sym} -200 1440 0 0 {name=p13 lab=vcm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=M1 W=400 L=0.25 nf=80 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 0 0 1 {name=M2 W=400 L=0.25 nf=80 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -250 0 0 {name=M13 W=40 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 520 -250 0 1 {name=M11 W=100 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -250 0 0 {name=M12 W=100 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1020 -250 0 1 {name=M14 W=40 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=M1 W=500 L=0.25 nf=100 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 0 0 1 {name=M2 W=500 L=0.25 nf=100 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -250 0 0 {name=M13 W=120 L=0.5 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -250 0 1 {name=M11 W=300 L=0.5 nf=30 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -250 0 0 {name=M12 W=300 L=0.5 nf=30 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -250 0 1 {name=M14 W=120 L=0.5 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 0 0 1 {name=l4 lab=vin}
 C {lab_wire.sym} 660 -250 0 0 {name=l5 lab=pf}
 C {lab_pin.sym} 280 -250 0 0 {name=l6 lab=pb}
 C {lab_pin.sym} 1040 -250 0 1 {name=l7 lab=pb}
-C {sky130_fd_pr/res_high_po.sym} 590 -120 1 0 {name=R7 W=2.85 L=15.1 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 730 -120 1 0 {name=R6 W=2.85 L=15.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 590 -120 1 0 {name=R7 W=2.85 L=14.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 730 -120 1 0 {name=R6 W=2.85 L=14.0 model=res_high_po spiceprefix=X mult=1}
 C {vsource.sym} 660 -90 0 0 {name=V1 value=0 savecurrent=false}
 C {lab_pin.sym} 590 -140 1 0 {name=l10 lab=vss}
 C {lab_pin.sym} 730 -140 1 0 {name=l11 lab=vss}
@@ -155,27 +155,27 @@ C {capa.sym} 300 -130 0 0 {name=CW2 m=1 value=20f}
 C {capa.sym} 1100 -130 0 0 {name=CW1 m=1 value=20f}
 C {lab_pin.sym} 300 -100 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 1100 -100 0 1 {name=l14 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 660 120 3 0 {name=M6 W=24 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 660 120 3 0 {name=M6 W=28.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 140 3 0 {name=l15 lab=vctrl}
 C {lab_pin.sym} 660 100 1 0 {name=l16 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 660 240 3 0 {name=R1 W=5.73 L=9.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 660 240 3 0 {name=R1 W=5.73 L=8.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 660 260 3 0 {name=l17 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 580 380 3 0 {name=R2 W=2.85 L=7.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 580 380 3 0 {name=R2 W=2.85 L=6.19 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 740 400 3 0 {name=M7 W=16 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 400 3 0 {name=l18 lab=vss}
 C {lab_pin.sym} 740 420 3 0 {name=l19 lab=trim3}
 C {lab_pin.sym} 740 380 1 0 {name=l20 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 580 540 3 0 {name=R3 W=1.41 L=7.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 580 540 3 0 {name=R3 W=1.41 L=6.19 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 740 560 3 0 {name=M8 W=8.0 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 560 3 0 {name=l21 lab=vss}
 C {lab_pin.sym} 740 580 3 0 {name=l22 lab=trim2}
 C {lab_pin.sym} 740 540 1 0 {name=l23 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 580 700 3 0 {name=R4 W=0.69 L=7.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 580 700 3 0 {name=R4 W=0.69 L=6.19 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 740 720 3 0 {name=M9 W=4.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 720 3 0 {name=l24 lab=vss}
 C {lab_pin.sym} 740 740 3 0 {name=l25 lab=trim1}
 C {lab_pin.sym} 740 700 1 0 {name=l26 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 580 860 3 0 {name=R5 W=0.35 L=7.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 580 860 3 0 {name=R5 W=0.35 L=6.19 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 740 880 3 0 {name=M10 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 880 3 0 {name=l27 lab=vss}
 C {lab_pin.sym} 740 900 3 0 {name=l28 lab=trim0}
@@ -184,16 +184,16 @@ C {capa.sym} 420 340 0 0 {name=CW3 m=1 value=5f}
 C {capa.sym} 900 340 0 0 {name=CW4 m=1 value=5f}
 C {lab_pin.sym} 420 370 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 900 370 0 1 {name=l31 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1000 0 0 {name=M3 W=1000 L=0.5 nf=100 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1000 0 1 {name=M4 W=1000 L=0.5 nf=100 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1000 0 0 {name=M5 W=22.2 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1000 0 0 {name=M3 W=3000 L=0.5 nf=300 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1000 0 1 {name=M4 W=3000 L=0.5 nf=300 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1000 0 0 {name=M5 W=66.6 L=0.5 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 1000 0 1 {name=l33 lab=ib}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -80 0 0 {name=M15 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=M16 W=55.5 L=0.5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 -80 0 0 {name=M19 W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 300 0 0 {name=M18 W=20 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 1 {name=M17 W=20 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 560 0 0 {name=M20 W=111 L=0.5 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -80 0 0 {name=M15 W=24 L=0.5 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=M16 W=166.5 L=0.5 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -80 0 0 {name=M19 W=24 L=0.5 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 300 0 0 {name=M18 W=20 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 1 {name=M17 W=20 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 560 0 0 {name=M20 W=333 L=0.5 nf=30 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_wire.sym} 1220 400 1 0 {name=l34 lab=pf}
 C {lab_pin.sym} 1180 1000 0 0 {name=l35 lab=ib}
 C {lab_wire.sym} 1380 120 1 0 {name=l36 lab=pb}
