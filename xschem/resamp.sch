@@ -202,15 +202,15 @@ C {lab_pin.sym} 1620 300 0 1 {name=l38 lab=cmg}
 C {lab_pin.sym} 1400 560 0 0 {name=l39 lab=ib}
 C {lab_pin.sym} 1380 300 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 1580 300 0 0 {name=l41 lab=vss}
-T {l=0.25: ro off the gain, less process; w=400 for a small vgs over the tails} 100 50 0 0 0.2 0.2 {}
-T {split tail, 45 times the 20 ua diode, wide for a low vdsat} 520 1050 0 0 0.2 0.2 {}
+T {l=0.25: ro off the gain, less process; w=500 for a small vgs over the tails} 100 50 0 0 0.2 0.2 {}
+T {split tail, 45 times the diode, w=3000 for a low vdsat} 520 1050 0 0 0.2 0.2 {}
 T {triode degeneration} 840 140 0 0 0.2 0.2 {}
 T {fixed degeneration} 840 260 0 0 0.2 0.2 {}
 T {trim legs, binary, step under 1%} 840 440 0 0 0.2 0.2 {}
-T {fixed share of the load} 440 -330 0 0 0.2 0.2 {}
+T {fixed share of the load, wide: saturated at the top of the swing at 1.71 v} 440 -330 0 0 0.2 0.2 {}
 T {cmfb share of the load} 200 -300 0 0 0.2 0.2 {}
 T {load sets the gain, centre tap senses cm} 840 -110 0 0 0.2 0.2 {}
-T {cmfb pair, twice as wide: lower vgs over its tail, wider cuts the cm margin} 1460 450 0 0 0.2 0.2 {}
+T {cmfb pair, lvt for a low vgs over its tail; wider cuts the cm margin} 1460 450 0 0 0.2 0.2 {}
 T {cm loop break for resamp_ac} 560 -210 0 0 0.2 0.2 {}
 T {wire load estimate} 930 380 0 0 0.2 0.2 {}
 T {wire load estimate} 280 380 0 0 0.2 0.2 {}
