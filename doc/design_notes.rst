@@ -134,9 +134,18 @@ Residue amplifier headroom
    The split tails kept 10 to 24 mV above saturation at +-VR output, and the CMFB tail 8 mV (-11 mV at ff, 85 C), against the 100 mV that the plan asks (resamp_dc).
    The tails and every mirror of the 20 uA diode are five times as wide for a lower overdrive, and the input pair is 400 um wide for a smaller gate-source voltage, which brings the tails to 86 mV at ss, 0 C and 117 mV at ff.
    A CMFB pair three times as wide gave its tail 102 mV but left the common-mode loop 42 degrees of margin at ss, 0 C, because the loop's gain rises against the pole at the load mirror's gate; a capacitor across the sense resistors did not help (44 degrees).
-   The pair is twice as wide (84 mV, 49 degrees).
-   Neither margin reaches 100 mV at ss, 0 C, and the transfer still departs 1.04 to 1.53% of VR from its secant, so both stay open.
-   Moving degeneration from the triode device into the fixed res_high_po made the secant deviation worse at the same vctrl (1.49% against 1.41% at ff), because the gain rose, so it was not kept.
+   The CMFB pair is lvt at its former size instead, which keeps its tail 198 to 239 mV above saturation with the loop at 55 to 63 degrees.
+   The input pair is 500 um wide and the tails and their mirrors 3000 um at the same ratios, which brings the tails to 112 mV at ss, 0 C and 155 mV at ff, 85 C (resamp_dc, commit 065198b).
+   At ss, 0 C and -VR output the input sits at 0.746 V, the pair's gate-source voltage is 0.587 V in weak inversion, and the tail is at 0.159 V against a saturation voltage of 47 mV.
+
+Residue amplifier linearity
+   The transfer departed 1.04 to 1.53% of VR from its +-VR secant.
+   The PMOS loads had about 0.39 V across them at the top of the swing at 1.71 V and added about 0.7% at ss, 85 C.
+   They are three times as wide, and the load resistors and the degeneration are 7% and 14% lower to hold the bandwidth and the gain, which brings the deviation to 0.99 to 1.22% (resamp_dc, commit 065198b).
+   With the pair's drains held at 0.9 V in a diagnostic run, the deviation at ss, 85 C fell from 1.22 to 0.73%, so the pair's drain, which comes within about 0.25 V of its source at -VR, is now the largest term.
+   13% more tail current gave about 1.17% for 2.15 mA, over the budget, and a pair of L = 0.4 or 0.5 um made the deviation worse and the bandwidth 48 to 49 MHz.
+   Moving degeneration from the triode device into the fixed res_high_po made the deviation worse at the same vctrl (1.49% against 1.41% at ff), because the gain rose.
+   The row stays open; a folded load that holds the pair's drains is the remaining route.
 
 Gain spread over process
    The L = 0.15 um input pair's output resistance was part of the gain, and the gain at fixed vctrl spread +-10.5% over the process corners.
