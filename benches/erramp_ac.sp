@@ -12,11 +12,13 @@ vhi hi 0 {vdd}
 
 xbias vdd 0 vrefp vrefn ib_ota ib_res ib_err vcmo bias
 
-* switches open; the dc state that auto-zero leaves is set through 1 MH paths, open at every
-* frequency that counts: the non-inverting gate at vctrl, the inverting gate at the output
+* switches open; the dc state that auto-zero leaves is set through inductors: the non-inverting
+* gate at vctrl, the inverting gate at the output. Keep them at 1 TH. With 1 MH the inverting
+* gate's 1.3 pF resonated at 140 Hz, and at 1 kHz the path fed 2% of the output back onto that
+* gate in positive phase, which held any reading near 34 dB and peaked where the gain crossed it.
 vvc vctrl 0 {vc}
-lgp vctrl xerr.gp 1e6
-lgn xerr.out xerr.gz 1e6
+lgp vctrl xerr.gp 1e12
+lgn xerr.out xerr.gz 1e12
 vsum vsum 0 dc 0.9 ac 0.5
 vsumn vsumn 0 dc 0.9 ac 0.5 180
 xerr vdd 0 vsum vsumn vctrl ib_err lo hi lo hi erramp

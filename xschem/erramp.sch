@@ -4,11 +4,10 @@ K {}
 V {}
 S {}
 E {}
-N 420 -110 420 -90 {lab=dio}
-N 420 -90 420 -30 {lab=dio}
-N 420 -90 490 -90 {lab=dio}
+N 420 -110 420 -100 {lab=dio}
+N 420 -110 490 -110 {lab=dio}
 N 460 -140 490 -140 {lab=dio}
-N 490 -140 490 -90 {lab=dio}
+N 490 -140 490 -110 {lab=dio}
 N 490 -140 520 -140 {lab=dio}
 N -100 200 560 200 {lab=ein}
 N 560 200 560 230 {lab=ein}
@@ -45,9 +44,9 @@ N 320 80 320 100 {lab=ib}
 N 320 80 430 80 {lab=ib}
 N 430 80 430 130 {lab=ib}
 N 430 130 450 130 {lab=ib}
-N 560 -110 560 -70 {lab=out}
-N 560 -70 560 -30 {lab=out}
-N 560 -70 720 -70 {lab=out}
+N 560 -110 560 -100 {lab=out}
+N 560 -110 720 -110 {lab=out}
+N 720 -110 720 -70 {lab=out}
 N 720 -70 720 70 {lab=out}
 N 720 -70 760 -70 {lab=out}
 N 720 70 720 90 {lab=out}
@@ -57,6 +56,8 @@ N 820 70 820 90 {lab=out}
 N 920 -70 920 -50 {lab=out}
 N 920 -70 1020 -70 {lab=out}
 N 1020 -70 1020 -50 {lab=out}
+N 420 -40 420 -30 {lab=d3}
+N 560 -40 560 -30 {lab=d4}
 N 420 30 420 60 {lab=tail}
 N 420 60 490 60 {lab=tail}
 N 490 60 490 100 {lab=tail}
@@ -67,6 +68,9 @@ N 160 -160 210 -160 {lab=vctrl}
 N 210 -190 210 -160 {lab=vctrl}
 N 210 -160 260 -160 {lab=vctrl}
 N 260 -160 260 -130 {lab=vctrl}
+N 260 -160 340 -160 {lab=vctrl}
+N 340 -160 340 -70 {lab=vctrl}
+N 340 -70 380 -70 {lab=vctrl}
 N 1140 110 1140 140 {lab=vctrl}
 N 1140 140 1240 140 {lab=vctrl}
 N 1240 140 1340 140 {lab=vctrl}
@@ -99,12 +103,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -30 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=
 C {capa.sym} 360 30 0 0 {name=CW2 m=1 value=3f}
 C {sky130_fd_pr/nfet_01v8.sym} 140 -100 2 1 {name=M9 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 280 -100 0 1 {name=M10 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 300 130 0 0 {name=M1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 470 130 0 0 {name=M2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M3 W=8 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 0 0 1 {name=M4 W=8 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -140 0 1 {name=M5 W=8 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -140 0 0 {name=M6 W=8 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 130 0 0 {name=M1 W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 470 130 0 0 {name=M2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 W=10 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 0 0 1 {name=M4 W=10 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -70 0 0 {name=M13 W=20 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -70 0 1 {name=M14 W=20 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -140 0 1 {name=M5 W=40 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -140 0 0 {name=M6 W=40 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 260 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {capa.sym} 760 -40 0 0 {name=CW1 m=1 value=5f}
 C {sky130_fd_pr/nfet_01v8.sym} 700 120 2 1 {name=M7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -122,6 +128,9 @@ C {lab_pin.sym} 420 0 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 720 120 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 920 -20 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 560 0 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} 420 -70 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 560 -70 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} 600 -70 0 1 {name=l30 lab=vctrl}
 C {lab_pin.sym} 160 -100 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 360 60 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 760 -10 0 1 {name=l11 lab=vss}
@@ -138,8 +147,13 @@ C {lab_pin.sym} 680 120 0 0 {name=l23 lab=eaz}
 C {lab_pin.sym} 860 120 0 1 {name=l24 lab=eazb}
 C {lab_pin.sym} 880 -20 0 0 {name=l26 lab=upd}
 C {lab_pin.sym} 1060 -20 0 1 {name=l27 lab=updb}
-T {lvt: tail headroom at low vctrl} 180 15 0 0 0.2 0.2 {}
-T {long channel for gain} 430 -220 0 0 0.2 0.2 {}
+T {M3, M4 regular vt: they drop more than} -20 105 0 0 0.2 0.2 {}
+T {the cascodes and keep 0.15 V of drain-source} -20 117 0 0 0.2 0.2 {}
+T {M13, M14 lvt cascodes on vctrl: they follow the input} 640 -200 0 0 0.2 0.2 {}
+T {common mode and keep out off the floating gn} 640 -186 0 0 0.2 0.2 {}
+T {2:1, low overdrive:} 335 166 0 0 0.2 0.2 {}
+T {tail saturated at 0.9 V} 335 178 0 0 0.2 0.2 {}
+T {M5, M6 long and wide: saturated with out at 1.3 V on 1.71 V} 640 -225 0 0 0.2 0.2 {}
 T {input cap, holds the offset} 20 20 0 0 0.2 0.2 {}
 T {small: its charge lands on out} 870 200 0 0 0.2 0.2 {}
 T {zeroes at vctrl, matches m7} 40 -210 0 0 0.2 0.2 {}
@@ -151,10 +165,12 @@ T {wire load estimate} 770 10 0 0 0.2 0.2 {}
 T {wire load estimate} 230 45 0 0 0.2 0.2 {}
 T {wire load estimate} 700 360 0 0 0.2 0.2 {}
 T {auto-zero loop break for loops_ac} 800 260 0 0 0.2 0.2 {}
-C {lab_wire.sym} 450 -90 0 0 {name=lw1 lab=dio}
+C {lab_wire.sym} 450 -110 0 0 {name=lw1 lab=dio}
 C {lab_wire.sym} 1080 40 0 0 {name=lw2 lab=fm}
 C {lab_wire.sym} 620 140 1 0 {name=lw3 lab=gn}
 C {lab_wire.sym} 130 0 0 0 {name=lw4 lab=gp}
 C {lab_wire.sym} 740 180 0 0 {name=lw5 lab=gz}
-C {lab_wire.sym} 640 -70 0 0 {name=lw6 lab=out}
+C {lab_wire.sym} 640 -110 0 0 {name=lw6 lab=out}
 C {lab_wire.sym} 450 60 0 0 {name=lw7 lab=tail}
+C {lab_wire.sym} 420 -35 3 0 {name=lw8 lab=d3}
+C {lab_wire.sym} 560 -35 3 0 {name=lw9 lab=d4}
