@@ -23,7 +23,8 @@ N 620 0 620 290 {lab=gn}
 N 620 290 680 290 {lab=gn}
 N 680 290 770 290 {lab=gn}
 N 770 270 770 290 {lab=gn}
-N 60 0 210 0 {lab=gp}
+N 60 0 150 0 {lab=gp}
+N 150 0 210 0 {lab=gp}
 N 160 -70 160 -40 {lab=gp}
 N 160 -40 210 -40 {lab=gp}
 N 210 -40 210 0 {lab=gp}
@@ -58,7 +59,8 @@ N 920 -70 1020 -70 {lab=out}
 N 1020 -70 1020 -50 {lab=out}
 N 420 -40 420 -30 {lab=d3}
 N 560 -40 560 -30 {lab=d4}
-N 420 30 420 60 {lab=tail}
+N 420 30 420 45 {lab=tail}
+N 420 45 420 60 {lab=tail}
 N 420 60 490 60 {lab=tail}
 N 490 60 490 100 {lab=tail}
 N 490 60 560 60 {lab=tail}
@@ -68,14 +70,20 @@ N 160 -160 210 -160 {lab=vctrl}
 N 210 -190 210 -160 {lab=vctrl}
 N 210 -160 260 -160 {lab=vctrl}
 N 260 -160 260 -130 {lab=vctrl}
-N 260 -160 340 -160 {lab=vctrl}
-N 340 -160 340 -70 {lab=vctrl}
-N 340 -70 380 -70 {lab=vctrl}
+N 340 -240 340 -170 {lab=vdd}
+N 340 -110 340 -70 {lab=cg}
+N 340 -70 380 -70 {lab=cg}
+N 380 -70 380 -40 {lab=cg}
+N 380 -140 380 -110 {lab=dio}
+N 380 -110 420 -110 {lab=dio}
+N 340 -10 340 45 {lab=tail}
+N 340 45 420 45 {lab=tail}
 N 1140 110 1140 140 {lab=vctrl}
 N 1140 140 1240 140 {lab=vctrl}
 N 1240 140 1340 140 {lab=vctrl}
 N 1340 140 1440 140 {lab=vctrl}
-N -100 -240 420 -240 {lab=vdd}
+N -100 -240 340 -240 {lab=vdd}
+N 340 -240 420 -240 {lab=vdd}
 N 420 -240 420 -170 {lab=vdd}
 N 420 -240 560 -240 {lab=vdd}
 N 560 -240 560 -170 {lab=vdd}
@@ -100,7 +108,7 @@ C {ipin.sym} -100 520 0 0 {name=p8 lab=eazb}
 C {ipin.sym} -100 560 0 0 {name=p9 lab=upd}
 C {ipin.sym} -100 600 0 0 {name=p10 lab=updb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -30 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {capa.sym} 360 30 0 0 {name=CW2 m=1 value=3f}
+C {capa.sym} 150 30 0 0 {name=CW2 m=1 value=3f}
 C {sky130_fd_pr/nfet_01v8.sym} 140 -100 2 1 {name=M9 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 280 -100 0 1 {name=M10 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 130 0 0 {name=M1 W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -130,9 +138,14 @@ C {lab_pin.sym} 920 -20 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 560 0 0 0 {name=l8 lab=vss}
 C {lab_pin.sym} 420 -70 0 1 {name=l28 lab=vss}
 C {lab_pin.sym} 560 -70 0 0 {name=l29 lab=vss}
-C {lab_pin.sym} 600 -70 0 1 {name=l30 lab=vctrl}
+C {lab_pin.sym} 600 -70 0 1 {name=l30 lab=cg}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -140 0 1 {name=M17 W=10 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -40 0 1 {name=M18 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -140 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 340 -40 0 0 {name=l32 lab=vss}
+C {lab_wire.sym} 360 -70 0 0 {name=lw10 lab=cg}
 C {lab_pin.sym} 160 -100 0 1 {name=l9 lab=vss}
-C {lab_pin.sym} 360 60 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 150 60 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 760 -10 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1120 80 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} 420 -140 0 0 {name=l13 lab=vdd}
@@ -147,10 +160,12 @@ C {lab_pin.sym} 680 120 0 0 {name=l23 lab=eaz}
 C {lab_pin.sym} 860 120 0 1 {name=l24 lab=eazb}
 C {lab_pin.sym} 880 -20 0 0 {name=l26 lab=upd}
 C {lab_pin.sym} 1060 -20 0 1 {name=l27 lab=updb}
-T {M3, M4 regular vt: they drop more than} -20 105 0 0 0.2 0.2 {}
-T {the cascodes and keep 0.15 V of drain-source} -20 117 0 0 0.2 0.2 {}
-T {M13, M14 lvt cascodes on vctrl: they follow the input} 640 -200 0 0 0.2 0.2 {}
-T {common mode and keep out off the floating gn} 640 -186 0 0 0.2 0.2 {}
+T {M3, M4 small gate area: little load on the} -20 105 0 0 0.2 0.2 {}
+T {input capacitors, 0.23 V or more of drain-source} -20 117 0 0 0.2 0.2 {}
+T {M13, M14 lvt cascodes: keep out off the floating gn} 640 -200 0 0 0.2 0.2 {}
+T {M17, M18 quarter-current leg: cg sits one narrow gate-source} 640 -186 0 0 0.2 0.2 {}
+T {drop above the tail and follows the input common mode,} 640 -172 0 0 0.2 0.2 {}
+T {so the output never couples onto vctrl} 640 -158 0 0 0.2 0.2 {}
 T {2:1, low overdrive:} 335 166 0 0 0.2 0.2 {}
 T {tail saturated at 0.9 V} 335 178 0 0 0.2 0.2 {}
 T {M5, M6 long and wide: saturated with out at 1.3 V on 1.71 V} 640 -225 0 0 0.2 0.2 {}
@@ -162,7 +177,7 @@ T {low: the pair charges the cap} 1160 100 0 0 0.2 0.2 {}
 T {filter cap, sets the loop factor} 1260 200 0 0 0.2 0.2 {}
 T {wire load estimate} 1290 250 0 0 0.2 0.2 {}
 T {wire load estimate} 770 10 0 0 0.2 0.2 {}
-T {wire load estimate} 230 45 0 0 0.2 0.2 {}
+T {wire load estimate} 20 45 0 0 0.2 0.2 {}
 T {wire load estimate} 700 360 0 0 0.2 0.2 {}
 T {auto-zero loop break for loops_ac} 800 260 0 0 0.2 0.2 {}
 C {lab_wire.sym} 450 -110 0 0 {name=lw1 lab=dio}
