@@ -98,7 +98,8 @@ cal_sw
 
 erramp
    ``vdd vss eip ein vctrl ib eaz eazb upd updb``.
-   Five-transistor error amplifier, auto-zeroed while ``eaz`` is high, with its non-inverting gate at vctrl so that its output starts each update at vctrl.
+   Error amplifier with an NMOS input pair under lvt cascodes and a PMOS mirror load, auto-zeroed while ``eaz`` is high, with its non-inverting gate at vctrl so that its output starts each update at vctrl.
+   The cascode gates sit on a quarter-current mirror leg into a diode above the tail, so they follow the input common mode without a connection to vctrl.
    During ``upd`` it works as a transconductor that charges the MIM filter capacitor on ``vctrl`` through the filter resistor, so an update moves vctrl by gm times the input error times the window over the capacitance.
 
 phase_drv

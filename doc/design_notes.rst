@@ -105,6 +105,20 @@ Bootstrap flatness
 Gain core
 ---------
 
+Error amplifier gain read through a resonance
+   erramp_ac set the DC state through 1 MH inductors, and the one to the inverting gate resonated with that gate's 1.3 pF at 140 Hz.
+   At the 1 kHz reading it fed 2% of the output back in phase, so the readings sat near 34 dB and peaked at 52 to 55 dB.
+   The inductors are 1 TH, and the first cut reads 23.4 to 40.3 dB.
+
+Error amplifier gain over vctrl
+   The first cut's 8/4 loads had 0.35 to 0.39 V of saturation voltage and left saturation with the output at 1.3 V on 1.71 V.
+   A long-channel five-transistor stage in weak inversion reached only 35.6 to 38.1 dB, because the pair's gate-drain capacitance feeds the output onto the floating inverting gate.
+   The pair now sits under lvt cascodes, with 40/8 loads and half the tail current: 51.5 to 59.1 dB, and 61.0 to 66.2 degrees in auto-zero (erramp_ac and loops_ac, commit 8d987a9).
+
+Cascode gates on vctrl
+   With the cascode gates tied to vctrl, the open-loop output's swing after a pair coupled onto the filter, and cal at tt, 85 C fitted -106 uV a converting frame (gain_held 7.618).
+   A quarter-current mirror leg into a narrow diode above the tail now biases the cascodes, and vctrl moves 0.006 and -0.09 uV a converting frame at tt, 0 and 85 C (cal, commit 8d987a9).
+
 Summing nodes wandered
    The hold switches on the calibration summing nodes were 0.42 um wide, about 25 kohm, with a 70 ns time constant, and the nodes moved about 100 mV.
    Widened to 4/8 um, and the ev switches likewise.

@@ -7,7 +7,7 @@ A 14-comparator sub-ADC resolves 3.5 bits per pass with redundancy, the residue 
 The residue amplifier is a source-degenerated NMOS pair whose gain is held at 8 by a servo.
 During line blanking (cal high) the converter runs calibration pairs in place of conversions.
 Each pair amplifies the sub-range DAC's +VR/8 and -VR/8 steps through the converter's own S/H, DAC and amplifier, subtracts the two outputs on capacitors, which cancels the amplifier's offset, and compares the difference with 2 VR.
-A five-transistor error amplifier then moves vctrl, the gate of the triode MOS in the degeneration, through an RC filter.
+A cascoded error amplifier then moves vctrl, the gate of the triode MOS in the degeneration, through an RC filter.
 Because the servo uses the DAC's own step and timing, it also corrects tap mismatch and linear incomplete settling.
 A 4-bit res_high_po trim, set from pins, centres the servo's range at room temperature.
 
