@@ -4,6 +4,7 @@ from two side runs, and the hold, as the command benches run them."""
 import dataclasses
 import functools
 import math
+import re
 import resource
 
 import numpy as np
@@ -97,6 +98,7 @@ class Servo:
         self.ledger = Ledger()
         self.runs = 0
         self.warmups = {}
+        self.spans = {}
         self._load = None
 
     def label(self, name):
@@ -305,12 +307,15 @@ def turn_on(vctrl, gain):
 
 @dataclasses.dataclass
 class Range:
-    """The servo's range: from the degeneration's turn-on to the error amplifier's top."""
+    """The servo's range: from the degeneration's turn-on to the error amplifier's top, within
+    the span where its gain through the input capacitors holds GAIN_FLOOR_DB."""
 
     vctrl: np.ndarray
     gain: np.ndarray
     low: float
     high: float
+    output_top: float = math.nan
+    gain_span: tuple = (math.nan, math.nan)
 
     @property
     def middle(self):
@@ -372,6 +377,44 @@ wrdata top.txt v(vtop) i(vtop)
 .endc
 .end
 """
+
+GAIN_DECK = """* error amplifier's gain through its input capacitors against vctrl, switches open, at the
+* common mode that auto-zero leaves: the inductors hold its gates at vctrl and at its output
+.include {header}
+{conditions}
+.include {netlist}
+vsup vdd 0 {vdd}
+vrp vrefp 0 1.3
+vrn vrefn 0 0.5
+xbias vdd 0 vrefp vrefn nc_ota nc_res ib_err nc_cmo bias
+vlo lo 0 0
+vhi hi 0 {vdd}
+vgc vgc 0 0.9
+lgp vgc xerr.gp 1e12
+lgn xerr.out xerr.gz 1e12
+vsum sum 0 dc 0.9 ac 0.5
+vsumn sumn 0 dc 0.9 ac 0.5 180
+xerr vdd 0 sum sumn vgc ib_err lo hi lo hi erramp
+.option klu
+.control
+set num_threads=1
+let gains = vector({count})
+let index = 0
+foreach level {levels}
+  alter vgc dc = $level
+  ac lin 1 1e3 1e3
+  let gain = db(v(xerr.out) / (v(sum) - v(sumn)))
+  let gains[index] = gain
+  let index = index + 1
+end
+echo aalpha_db $&gains
+.endc
+.end
+"""
+
+# the range ends where the error amplifier's gain through its input capacitors falls below this
+GAIN_FLOOR_DB = 45.0
+GAIN_LEVELS = np.round(np.arange(0.60, 1.801, 0.02), 2)
 
 
 def _top(waves):
@@ -480,4 +523,71 @@ def servo_range(bench, trim=8, room=False):
     folder = conditions.folder / bench.label(f"range{trim}_room" if room else f"range{trim}")
     bench.ledger.add(ngspice.run(text, folder, "range"))
     vctrl, gain = sweep_gain(Waves(folder / "gain.txt"))
-    return Range(vctrl, gain, turn_on(vctrl, gain), _top(Waves(folder / "top.txt")))
+    top = _top(Waves(folder / "top.txt"))
+    span = erramp_span(bench, room)
+    low, high = max(turn_on(vctrl, gain), span[0]), min(top, span[1])
+    if not high > low:
+        raise MeasurementError(f"the servo range is empty: turn-on and gain floor give {low:.3f} V, "
+                               f"the output top and gain floor {high:.3f} V")
+    return Range(vctrl, gain, low, high, top, span)
+
+
+def erramp_span(bench, room):
+    """The span of vctrl over which the error amplifier holds GAIN_FLOOR_DB, one run for each
+    condition: it does not depend on the trim code."""
+    key = "room" if room and not bench.at_room else "here"
+    if key not in bench.spans:
+        conditions = bench.conditions
+        vdd = ROOM["vdd"] if key == "room" else conditions.vdd
+        extra = f".temp {ROOM['temp']}\n.param vdd={vdd}" if key == "room" else f".param vdd={vdd}"
+        levels = GAIN_LEVELS[GAIN_LEVELS <= vdd + 1e-9]
+        text = GAIN_DECK.format(header=conditions.header, netlist=conditions.netlist, conditions=extra, vdd=vdd,
+                                count=levels.size, levels=" ".join(f"{level:.2f}" for level in levels))
+        folder = conditions.folder / bench.label(f"erramp_{key}")
+        job = ngspice.run(text, folder, "gain")
+        bench.ledger.add(job)
+        bench.spans[key] = gain_span(levels, aalpha_readings(job.log, levels.size))
+    return bench.spans[key]
+
+
+AALPHA = re.compile(r"^aalpha_db((?:[ \t]+\S+)+)[ \t]*$", re.M)
+
+
+def aalpha_readings(log, count):
+    """The error amplifier's gains in dB, as the gain deck echoes them on one line."""
+    found = AALPHA.findall(log)
+    if len(found) != 1:
+        raise MeasurementError(f"the gain run printed {len(found)} lines of error amplifier gains, not one")
+    try:
+        gains = np.array([float(value) for value in found[0].split()])
+    except ValueError as error:
+        raise MeasurementError(f"an error amplifier gain could not be read: {error}") from None
+    if gains.size != count:
+        raise MeasurementError(f"the gain run printed {gains.size} error amplifier gains, not {count}")
+    return gains
+
+
+def gain_span(levels, gains_db, floor=GAIN_FLOOR_DB):
+    """The span of vctrl around the largest gain over which the gain holds the floor, its ends
+    interpolated between readings; a reading at the sweep's end holds it to that end."""
+    levels, gains_db = np.asarray(levels, float), np.asarray(gains_db, float)
+    if levels.size < 3 or np.any(np.diff(levels) <= 0) or not np.all(np.isfinite(gains_db)):
+        raise MeasurementError("the error amplifier's gain needs at least 3 finite readings at rising vctrl")
+    peak = int(np.argmax(gains_db))
+    if gains_db[peak] < floor:
+        raise MeasurementError(f"the error amplifier's gain peaks at {gains_db[peak]:.1f} dB, under {floor:.0f} dB")
+
+    def crossing(inside, outside):
+        g0, g1 = gains_db[inside], gains_db[outside]
+        return float(levels[inside] + (levels[outside] - levels[inside]) * (g0 - floor) / (g0 - g1))
+
+    low, high = float(levels[0]), float(levels[-1])
+    for k in range(peak, 0, -1):
+        if gains_db[k - 1] < floor:
+            low = crossing(k, k - 1)
+            break
+    for k in range(peak, levels.size - 1):
+        if gains_db[k + 1] < floor:
+            high = crossing(k, k + 1)
+            break
+    return low, high

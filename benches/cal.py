@@ -55,6 +55,8 @@ def main():
     print(f"vctrl_settled = {point.vctrl:.5f}")
     print(f"range_low = {here.low:.4f}")
     print(f"range_high = {here.high:.4f}")
+    print(f"erramp_top = {here.output_top:.4f}")
+    print(f"erramp_gain_top = {here.gain_span[1]:.4f}")
     print(f"dgain_dvctrl = {point.gain_slope:.4f}")
     print(f"dgain_dvctrl_dc = {here.slope(point.vctrl):.4f}")
     if hold:
