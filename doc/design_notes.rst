@@ -6,10 +6,10 @@ Each design failure met while building the converter, with its cause and fix.
 Logic and benches
 -----------------
 
-Two threads a run
-   ngspice starts two OpenMP threads for the device loads unless the deck sets num_threads, and it does not read OMP_NUM_THREADS; the second thread spins while it waits.
-   A two-frame converter run (cal's warm-up deck at tt, timed by /usr/bin/time) took 76 CPU-s on two threads against 51 CPU-s on one, and eight runs side by side kept sixteen threads busy on eight cores.
-   Every deck sets num_threads=1.
+Two threads a run outside the sign-off command
+   ngspice starts two OpenMP threads for the device loads unless num_threads is set, and it does not read OMP_NUM_THREADS; the second thread spins while it waits.
+   A two-frame converter run started by hand (cal's warm-up deck at tt, timed by /usr/bin/time) took 76 CPU-s on two threads against 51 CPU-s on one.
+   The sign-off command's own start-up file already sets one thread, so its runs were not affected; every deck now sets num_threads=1 itself, so that a run by hand is timed as the sign-off command's.
 
 d_cosim time reversal
    With a 1 ps Verilog precision, ngspice's rejected time steps sent Icarus back in time, and the shim printed an error on each.
