@@ -259,6 +259,6 @@ Tap decoder too costly for the servo's runs
 
 Override through its own switches
    The override passed the +-1 levels through NMOS switches of its own, 8% short at ss, 0 C, and calibration never saw the conversion's DAC path; with the short step the servo's settling point at ss lay outside both side runs.
-   Each thermometer line now passes a NOR, NAND or AOI gate that forces the code of D = +1, 0 or -1 while ovr is high, and the gated line and an inverter's complement drive the first cut's tree (92 devices in place of 16; a two-frame side run at ss, 0 C took 135 CPU-s against 114 with the old cell).
+   Each thermometer line now passes a NOR, NAND or AOI gate that forces the code of D = +1, 0 or -1 while ovr is high, and the gated line and an inverter's complement drive the first cut's tree (92 devices in place of 16; a two-frame side run at ss, 0 C, started by hand on two threads, took 135 CPU-s against 114 with the old cell).
    At ss, 0 C the sampled step reads 99.79 and -100.03 mV against 99.68 mV between the taps (0.22%), and the settling point (1.114 V) lies between the side runs (cal at ss, 0 C, `signoff sim`, commit 236440d).
    A bubbled code still joins two taps (tap_tree).
