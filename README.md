@@ -61,20 +61,20 @@ The model rows wait for the real-number model and the logic rows for its testben
 | vctrl_window | 0.2 to 0.8 | 0.342 (ff 0 C) to 0.762 (tt 85 C); ss gives no figure | 0 and 85 C | cal, CI rehearsal |
 | servo_stability | 0.01 to 1 | 0.076 (tt 85 C) to 0.169 (ff 0 C); ss gives no figure | 0 and 85 C | cal, CI rehearsal |
 | loop_factor_noise (own) | <= 0.1 | 0.076 to 0.169, over 0.1 at tt 0 C, ff 0 C and the samples | 0 and 85 C | cal, CI rehearsal |
-| resamp_bandwidth | >= 50 MHz | 50.1 (ss 85 C) to 80.6 (ff 0 C) | all six | resamp_ac, CI rehearsal |
-| resamp_cmfb_stability | >= 45 deg | 62.6 (ff 0 C) to 72.7 | all six | resamp_ac, CI rehearsal |
+| resamp_bandwidth | >= 50 MHz | 51.2 (ss 85 C) to 82.0 (ff 0 C) | all six | resamp_ac, signoff sim on commit 065198b |
+| resamp_cmfb_stability | >= 45 deg | 54.8 (ff 0 C) to 63.2 | all six | resamp_ac, signoff sim on commit 065198b |
 | sha_phase_margin | >= 60 deg | 88.3 (ss 85 C) to 105.6 | all six | sha_stb, CI rehearsal |
 | sha_cm_stability | >= 45 deg | 89.5 to 91.6 | all six | sha_stb, CI rehearsal |
 | sha_az_stability (own) | >= 45 deg | 78.6 (ss 0 C) to 94.0 | all six | sha_stb, CI rehearsal |
 | sha_headroom (own) | >= 50 mV | 73.1 (ss 0 C) to 198.2 | all six | sha_stb, CI rehearsal |
 | startup | <= 2000 ns | 424 (tt) to 544 (ss) | tt, ss, ff | startup, signoff sim on commit 88f8cc9 |
 | startup_levels (own) | 0 levels out of band | 0 | tt, ss, ff | startup, signoff sim on commit 88f8cc9 |
-| resamp_headroom (own) | >= 100 mV | 85.8 (ss 0 C) to 117.0, not met | all six | resamp_dc, signoff sim on commit 88f8cc9 |
-| resamp_cmfb_headroom (own) | >= 100 mV | 83.8 (ss 0 C) to 97.3, not met | all six | resamp_dc, signoff sim on commit 88f8cc9 |
-| resamp_linearity (own) | <= 1% of VR | 1.04 to 1.53, not met | all six | resamp_dc, signoff sim on commit 88f8cc9 |
+| resamp_headroom (own) | >= 100 mV | 111.9 (ss 0 C) to 155.1 | all six | resamp_dc, signoff sim on commit 065198b |
+| resamp_cmfb_headroom (own) | >= 100 mV | 197.6 (ss 0 C) to 238.6 | all six | resamp_dc, signoff sim on commit 065198b |
+| resamp_linearity (own) | <= 1% of VR | 0.99 to 1.22 (ss 85 C), not met | all six | resamp_dc, signoff sim on commit 065198b |
 | bias_loop (own) | <= -3 dB | -5.12 to -4.81 | all six | loops_ac, signoff sim on commit fa095fe |
-| erramp_az_stability (own) | >= 45 deg | 69.5 to 74.2 | all six | loops_ac, signoff sim on commit fa095fe |
-| erramp_gain (own) | >= 45 dB | 27.4 (ss 85 C) to 37.4, not met | all six | erramp_ac, signoff sim on commit a02de06 |
+| erramp_az_stability (own) | >= 45 deg | 61.0 (ss 0 C) to 66.2 | all six | loops_ac, signoff sim on commit 8d987a9 |
+| erramp_gain (own) | >= 45 dB | 51.5 (ss 85 C, vctrl 1.3 V) to 59.1 | all six | erramp_ac, signoff sim on commit 8d987a9 |
 | subadc_thresholds (own) | <= 8 mV | 6.98 (tt), 5.06 (ss), 8.06 (ff), not met at ff | tt, ss, ff | subadc_tran, signoff sim on commit 948ce00 |
 | subadc_aperture (own) | <= 10 mV | 6.63 (tt), 19.05 (ss), 4.66 (ff), not met at ss | tt, ss, ff | subadc_tran, signoff sim on commit 948ce00 |
 | comparator_decision (own) | <= 1.5 ns | 1.12 (tt), 1.43 (ss), 0.94 (ff) | tt, ss, ff | subadc_tran, signoff sim on commit 948ce00 |
