@@ -119,6 +119,10 @@ Cascode gates on vctrl
    With the cascode gates tied to vctrl, the open-loop output's swing after a pair coupled onto the filter, and cal at tt, 85 C fitted -106 uV a converting frame (gain_held 7.618).
    A quarter-current mirror leg into a narrow diode above the tail now biases the cascodes, and vctrl moves 0.006 and -0.09 uV a converting frame at tt, 0 and 85 C (cal, commit 8d987a9).
 
+Loop factor at ff
+   With the cascoded error amplifier the loop factor read 0.0978 at ff, 0 C (cal, `signoff sim`, commit b36988c), against the 0.1 that keeps the update noise in the gain budget, and 0.0795 and 0.0424 at tt.
+   The update is a current from the pair into the filter for a fixed window, so the loop factor falls with the filter capacitance, which is 30 um square (1.8 pF) in place of 27 um (1.46 pF).
+
 Summing nodes wandered
    The hold switches on the calibration summing nodes were 0.42 um wide, about 25 kohm, with a 70 ns time constant, and the nodes moved about 100 mV.
    Widened to 4/8 um, and the ev switches likewise.

@@ -128,7 +128,7 @@ C {capa.sym} 680 320 0 0 {name=CW3 m=1 value=3f}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -20 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -20 2 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1140 80 0 0 {name=R1 W=0.35 L=20.0 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 170 0 0 {name=C3 model=cap_mim_m3_1 W=27.0 L=27.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 170 0 0 {name=C3 model=cap_mim_m3_1 W=30.0 L=30.0 MF=1 spiceprefix=X}
 C {capa.sym} 1340 170 0 0 {name=CW4 m=1 value=10f}
 C {lab_pin.sym} 320 130 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 490 130 0 1 {name=l4 lab=vss}
@@ -174,7 +174,7 @@ T {small: its charge lands on out} 870 200 0 0 0.2 0.2 {}
 T {zeroes at vctrl, matches m7} 40 -210 0 0 0.2 0.2 {}
 T {update switch} 900 -120 0 0 0.2 0.2 {}
 T {low: the pair charges the cap} 1160 100 0 0 0.2 0.2 {}
-T {filter cap, sets the loop factor} 1260 200 0 0 0.2 0.2 {}
+T {filter cap, loop factor under 0.1 at ff} 1260 200 0 0 0.2 0.2 {}
 T {wire load estimate} 1290 250 0 0 0.2 0.2 {}
 T {wire load estimate} 770 10 0 0 0.2 0.2 {}
 T {wire load estimate} 20 45 0 0 0.2 0.2 {}
