@@ -10,49 +10,34 @@ xstring vrefp vrefn vss tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11
 * input selection
 xmux vdd vss sp sn rp rn sel selb op on sub_mux
 
-* comparator k at (2k - 15) VR/16, each behind its own track-and-hold; comparators k and 15 - k
-* share their four input nodes, and each boosts the hold gates of two of them for both
-xth1 vdd vss trk trkb op tap3 on tap29 boost_on14 boost_tap29 heldp1 heldrefp1 heldn1 heldrefn1
-+ boost_op1 boost_tap3 cmp_th
+* comparator k at (2k - 15) VR/16, each behind its own track-and-hold
+xth1 vdd vss op on tap3 tap29 trk trkb heldp1 heldn1 heldrefp1 heldrefn1 cmp_th
 xcmp1 vdd vss heldp1 heldn1 heldrefp1 heldrefn1 clk t1 t1b comparator
-xth2 vdd vss trk trkb op tap5 on tap27 boost_on13 boost_tap27 heldp2 heldrefp2 heldn2 heldrefn2
-+ boost_op2 boost_tap5 cmp_th
+xth2 vdd vss op on tap5 tap27 trk trkb heldp2 heldn2 heldrefp2 heldrefn2 cmp_th
 xcmp2 vdd vss heldp2 heldn2 heldrefp2 heldrefn2 clk t2 t2b comparator
-xth3 vdd vss trk trkb op tap7 on tap25 boost_on12 boost_tap25 heldp3 heldrefp3 heldn3 heldrefn3
-+ boost_op3 boost_tap7 cmp_th
+xth3 vdd vss op on tap7 tap25 trk trkb heldp3 heldn3 heldrefp3 heldrefn3 cmp_th
 xcmp3 vdd vss heldp3 heldn3 heldrefp3 heldrefn3 clk t3 t3b comparator
-xth4 vdd vss trk trkb op tap9 on tap23 boost_on11 boost_tap23 heldp4 heldrefp4 heldn4 heldrefn4
-+ boost_op4 boost_tap9 cmp_th
+xth4 vdd vss op on tap9 tap23 trk trkb heldp4 heldn4 heldrefp4 heldrefn4 cmp_th
 xcmp4 vdd vss heldp4 heldn4 heldrefp4 heldrefn4 clk t4 t4b comparator
-xth5 vdd vss trk trkb op tap11 on tap21 boost_on10 boost_tap21 heldp5 heldrefp5 heldn5 heldrefn5
-+ boost_op5 boost_tap11 cmp_th
+xth5 vdd vss op on tap11 tap21 trk trkb heldp5 heldn5 heldrefp5 heldrefn5 cmp_th
 xcmp5 vdd vss heldp5 heldn5 heldrefp5 heldrefn5 clk t5 t5b comparator
-xth6 vdd vss trk trkb op tap13 on tap19 boost_on9 boost_tap19 heldp6 heldrefp6 heldn6 heldrefn6
-+ boost_op6 boost_tap13 cmp_th
+xth6 vdd vss op on tap13 tap19 trk trkb heldp6 heldn6 heldrefp6 heldrefn6 cmp_th
 xcmp6 vdd vss heldp6 heldn6 heldrefp6 heldrefn6 clk t6 t6b comparator
-xth7 vdd vss trk trkb op tap15 on tap17 boost_on8 boost_tap17 heldp7 heldrefp7 heldn7 heldrefn7
-+ boost_op7 boost_tap15 cmp_th
+xth7 vdd vss op on tap15 tap17 trk trkb heldp7 heldn7 heldrefp7 heldrefn7 cmp_th
 xcmp7 vdd vss heldp7 heldn7 heldrefp7 heldrefn7 clk t7 t7b comparator
-xth8 vdd vss trk trkb on tap17 op tap15 boost_op7 boost_tap15 heldn8 heldrefp8 heldp8 heldrefn8
-+ boost_on8 boost_tap17 cmp_th
+xth8 vdd vss op on tap17 tap15 trk trkb heldp8 heldn8 heldrefp8 heldrefn8 cmp_th
 xcmp8 vdd vss heldp8 heldn8 heldrefp8 heldrefn8 clk t8 t8b comparator
-xth9 vdd vss trk trkb on tap19 op tap13 boost_op6 boost_tap13 heldn9 heldrefp9 heldp9 heldrefn9
-+ boost_on9 boost_tap19 cmp_th
+xth9 vdd vss op on tap19 tap13 trk trkb heldp9 heldn9 heldrefp9 heldrefn9 cmp_th
 xcmp9 vdd vss heldp9 heldn9 heldrefp9 heldrefn9 clk t9 t9b comparator
-xth10 vdd vss trk trkb on tap21 op tap11 boost_op5 boost_tap11 heldn10 heldrefp10 heldp10 heldrefn10
-+ boost_on10 boost_tap21 cmp_th
+xth10 vdd vss op on tap21 tap11 trk trkb heldp10 heldn10 heldrefp10 heldrefn10 cmp_th
 xcmp10 vdd vss heldp10 heldn10 heldrefp10 heldrefn10 clk t10 t10b comparator
-xth11 vdd vss trk trkb on tap23 op tap9 boost_op4 boost_tap9 heldn11 heldrefp11 heldp11 heldrefn11
-+ boost_on11 boost_tap23 cmp_th
+xth11 vdd vss op on tap23 tap9 trk trkb heldp11 heldn11 heldrefp11 heldrefn11 cmp_th
 xcmp11 vdd vss heldp11 heldn11 heldrefp11 heldrefn11 clk t11 t11b comparator
-xth12 vdd vss trk trkb on tap25 op tap7 boost_op3 boost_tap7 heldn12 heldrefp12 heldp12 heldrefn12
-+ boost_on12 boost_tap25 cmp_th
+xth12 vdd vss op on tap25 tap7 trk trkb heldp12 heldn12 heldrefp12 heldrefn12 cmp_th
 xcmp12 vdd vss heldp12 heldn12 heldrefp12 heldrefn12 clk t12 t12b comparator
-xth13 vdd vss trk trkb on tap27 op tap5 boost_op2 boost_tap5 heldn13 heldrefp13 heldp13 heldrefn13
-+ boost_on13 boost_tap27 cmp_th
+xth13 vdd vss op on tap27 tap5 trk trkb heldp13 heldn13 heldrefp13 heldrefn13 cmp_th
 xcmp13 vdd vss heldp13 heldn13 heldrefp13 heldrefn13 clk t13 t13b comparator
-xth14 vdd vss trk trkb on tap29 op tap3 boost_op1 boost_tap3 heldn14 heldrefp14 heldp14 heldrefn14
-+ boost_on14 boost_tap29 cmp_th
+xth14 vdd vss op on tap29 tap3 trk trkb heldp14 heldn14 heldrefp14 heldrefn14 cmp_th
 xcmp14 vdd vss heldp14 heldn14 heldrefp14 heldrefn14 clk t14 t14b comparator
 
 * wire load estimates
@@ -60,35 +45,6 @@ xcmp14 vdd vss heldp14 heldn14 heldrefp14 heldrefn14 clk t14 t14b comparator
 cop op vss 40f
 con on vss 40f
 cclk clk vss 20f
-* boosted gate lines, each across the array to the twin comparator
-cboost_op1 boost_op1 vss 5f
-cboost_op2 boost_op2 vss 5f
-cboost_op3 boost_op3 vss 5f
-cboost_op4 boost_op4 vss 5f
-cboost_op5 boost_op5 vss 5f
-cboost_op6 boost_op6 vss 5f
-cboost_op7 boost_op7 vss 5f
-cboost_on8 boost_on8 vss 5f
-cboost_on9 boost_on9 vss 5f
-cboost_on10 boost_on10 vss 5f
-cboost_on11 boost_on11 vss 5f
-cboost_on12 boost_on12 vss 5f
-cboost_on13 boost_on13 vss 5f
-cboost_on14 boost_on14 vss 5f
-cboost_tap3 boost_tap3 vss 5f
-cboost_tap5 boost_tap5 vss 5f
-cboost_tap7 boost_tap7 vss 5f
-cboost_tap9 boost_tap9 vss 5f
-cboost_tap11 boost_tap11 vss 5f
-cboost_tap13 boost_tap13 vss 5f
-cboost_tap15 boost_tap15 vss 5f
-cboost_tap17 boost_tap17 vss 5f
-cboost_tap19 boost_tap19 vss 5f
-cboost_tap21 boost_tap21 vss 5f
-cboost_tap23 boost_tap23 vss 5f
-cboost_tap25 boost_tap25 vss 5f
-cboost_tap27 boost_tap27 vss 5f
-cboost_tap29 boost_tap29 vss 5f
 ctap3 tap3 vss 5f
 ctap5 tap5 vss 5f
 ctap7 tap7 vss 5f
