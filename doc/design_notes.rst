@@ -222,6 +222,8 @@ Aperture at mid-range at ss (open)
    Widening the gates raises the pedestal at tt and ff.
    A trial bench with l_cmp 0.4 ns later at tick 8 gave 7.5 mV at ss, 0 C.
    In phase_drv, a shared long-channel stage that put both trk and cmpd 0.3 ns later brought the aperture to 1.2 (tt), 13.0 (ss, 0 C) and 1.2 mV (ff, 85 C), but the held nodes then took in the kick of bank A's top plates opening, and the outer thresholds moved to 11.0 mV at ff, 85 C (8.1 mV before), so the change was not kept (subadc_tran, both runs).
+   Bootstrapped lvt nmos hold switches (0.42/0.15 um, gates about 1.4 V above their input, one booster for each comparator's input and tap, shared with the comparator of mirrored threshold) met both rows: thresholds 2.74, 0.61 and 3.93 mV and aperture 0.66, 4.30 and 0.74 mV at tt, ss and ff, decision 1.41 ns at ss (subadc_tran, commit bd33705).
+   Their 224 devices and gate lines took the residue amplifier's bandwidth at ss, 85 C to 46.4 MHz against 50 (resamp_ac), doubled subadc_tran's CPU, and their gates have no DC solution above vdd, so the AC benches see the hold switches barely on. The cell was taken out again (commit 1c369f5) until its load is paid for.
 
 The held-input estimate is not a threshold
    At ff, decisions 1 mV past the threshold estimated from the held inputs were wrong for 8 of 14 comparators, so subadc_tran bisects the real decisions.
