@@ -147,13 +147,13 @@ Severity: *blocks* means the converter or a row fails outright; *margin* means a
    * - R6
      - The error amplifier's gates auto-zero to vctrl, so its input common mode follows vctrl and its gain falls from 34.6 dB at 1.2 V to 3 dB at 1.4 V (ss, 0 C); A times alpha of 45 dB held nowhere.
      - margin
-     - An input stage whose gain holds over the range, and the range's top where A times alpha falls below 45 dB.
-     - Open: the error amplifier is not redesigned yet (signoff/pending, erramp_gain).
+     - An NMOS pair under lvt cascodes with long PMOS loads, whose gain through the input capacitors holds 51.5 to 59.1 dB from 0.9 to 1.3 V; the servo's range ends where that gain falls below 45 dB, or at the output top if lower.
+     - erramp_ac (erramp_gain), loops_ac (erramp_az_stability), cal (range_high, erramp_gain_top)
    * - R7
      - The residue amplifier's split tails kept 7 to 32 mV above saturation at +-VR output, its CMFB tail was in triode at ff, 85 C, and its transfer departed 1.07 to 1.5% of VR from the +-VR secant.
      - margin
-     - Wider tails, mirrors, input pair and CMFB pair; rows of the project's own for the margins and the secant deviation.
-     - resamp_dc (resamp_headroom, resamp_cmfb_headroom and resamp_linearity, all three still open)
+     - Wider tails, mirrors and input pair, an lvt CMFB pair, loads three times as wide; rows of the project's own for the margins and the secant deviation.
+     - resamp_dc (resamp_headroom and resamp_cmfb_headroom met; resamp_linearity still open at 0.99 to 1.22%)
    * - R8
      - sha_stb ran on an ideal bias, an ideal string, forced CMFB and an 80 fF stand-in for the residue amplifier, never in bank B's hold or in auto-zero; the OTA's tail was in triode at ss, 0 C in bank B's hold.
      - margin
