@@ -91,5 +91,19 @@ Measured load       8.0010         0.007       45                      19
 Transistors         8.0008         0.003       80                      36
 ==================  =============  ==========  ======================  ========================
 
-The load reads 0.003% above the transistors, with a standard error of 0.004%, so the stand-in is kept.
-The check was made on the comparators without their track-and-hold, and must be repeated when that cell changes their load.
+The load read 0.003% above the transistors, with a standard error of 0.004%, so the stand-in was kept.
+That check was made on the comparators without their track-and-hold.
+
+With each comparator behind its track-and-hold (cmp_th) the same command, at trim code 8 and vctrl 1.1203 V (commit fecc330, with the error amplifier's 1.46 pF filter of commit b36988c), gave:
+
+==================  =============  ==========  ======================  ========================
+Comparators         Gain at        Spread (%)  CPU s a frame, pairs    CPU s a frame, warm-up
+                    1.1203 V                   (chgtol 1e-15)          (defaults)
+==================  =============  ==========  ======================  ========================
+Measured load       8.0072         0.076       67                      not printed
+Transistors         8.0215         0.101       127                     63
+==================  =============  ==========  ======================  ========================
+
+The load now reads 0.177% below the transistors, with a standard error of 0.063%, against the 0.02% that the stand-in needs.
+The hold capacitors are charged from their last held level at every track edge, which a fixed capacitance does not draw from the residue amplifier.
+The servo's runs still use the stand-in, so cal's gain figures carry this difference; the stand-in is open (signoff/pending, servo_load) until a stand-in that keeps the track-and-holds and replaces only the comparators behind them passes the check, or the servo's runs take the transistors at about twice the CPU a frame.
