@@ -55,29 +55,29 @@ The model rows wait for the real-number model and the logic rows for its testben
 | conversion_typical | SNDR >= 52 dB | 53.64 dB (32 conversions of a 0.94 MHz sine at -1 dBFS, trim 8, vctrl 1.137 V) | tt | conv_sine, signoff sim |
 | power | <= 12 mW | 6.45 mW: vdd 5.74, vrefp 0.34, vcm 0.003 (vrefn takes 0.13 back and is not counted), logic 0.36 as an estimate from its budget | tt | conv_sine, signoff sim |
 | conversion_corners | <= 2 LSB after a line fit | not met: at ss the servo's settling point lies outside its side runs, as in cal; the runs at tt and ff were stopped before their conversions to give conv_sine the cores, so they gave no figure | tt, ss, ff | conv_dc, signoff sim |
-| gain_trimmed | 7.96 to 8.04 | 7.981 (ff 85 C) to 7.989 (tt 0 C); not met at ss, where the sampled +-1 step through the override's own switches is short and the settling point lies outside the side runs (1.209 V against starts of 1.076 and 1.136 V at 0 C) | 0 and 85 C | cal, CI rehearsal |
-| gain_trimmed_mismatch | 7.96 to 8.04 | 7.986 (sample 6) to 7.994 (sample 5) | tt, 6 samples | cal, CI rehearsal |
-| gain_after_hold | 7.96 to 8.04 | 7.984 (tt 85 C), 7.980 (ff 85 C); ss 85 C gives no figure | 85 C | cal, CI rehearsal |
-| vctrl_window | 0.2 to 0.8 | 0.342 (ff 0 C) to 0.762 (tt 85 C); ss gives no figure | 0 and 85 C | cal, CI rehearsal |
-| servo_stability | 0.01 to 1 | 0.076 (tt 85 C) to 0.169 (ff 0 C); ss gives no figure | 0 and 85 C | cal, CI rehearsal |
-| loop_factor_noise (own) | <= 0.1 | 0.076 to 0.169, over 0.1 at tt 0 C, ff 0 C and the samples | 0 and 85 C | cal, CI rehearsal |
-| resamp_bandwidth | >= 50 MHz | 51.2 (ss 85 C) to 82.0 (ff 0 C) | all six | resamp_ac, signoff sim on commit 065198b |
-| resamp_cmfb_stability | >= 45 deg | 54.8 (ff 0 C) to 63.2 | all six | resamp_ac, signoff sim on commit 065198b |
-| sha_phase_margin | >= 60 deg | 88.3 (ss 85 C) to 105.6 | all six | sha_stb, CI rehearsal |
-| sha_cm_stability | >= 45 deg | 89.5 to 91.6 | all six | sha_stb, CI rehearsal |
-| sha_az_stability (own) | >= 45 deg | 78.6 (ss 0 C) to 94.0 | all six | sha_stb, CI rehearsal |
-| sha_headroom (own) | >= 50 mV | 73.1 (ss 0 C) to 198.2 | all six | sha_stb, CI rehearsal |
-| startup | <= 2000 ns | 424 (tt) to 544 (ss) | tt, ss, ff | startup, signoff sim on commit 88f8cc9 |
-| startup_levels (own) | 0 levels out of band | 0 | tt, ss, ff | startup, signoff sim on commit 88f8cc9 |
-| resamp_headroom (own) | >= 100 mV | 111.9 (ss 0 C) to 155.1 | all six | resamp_dc, signoff sim on commit 065198b |
-| resamp_cmfb_headroom (own) | >= 100 mV | 197.6 (ss 0 C) to 238.6 | all six | resamp_dc, signoff sim on commit 065198b |
-| resamp_linearity (own) | <= 1% of VR | 0.99 to 1.22 (ss 85 C), not met | all six | resamp_dc, signoff sim on commit 065198b |
-| bias_loop (own) | <= -3 dB | -5.12 to -4.81 | all six | loops_ac, signoff sim on commit fa095fe |
-| erramp_az_stability (own) | >= 45 deg | 61.0 (ss 0 C) to 66.2 | all six | loops_ac, signoff sim on commit 8d987a9 |
-| erramp_gain (own) | >= 45 dB | 51.5 (ss 85 C, vctrl 1.3 V) to 59.1 | all six | erramp_ac, signoff sim on commit 8d987a9 |
-| subadc_thresholds (own) | <= 8 mV | 6.98 (tt), 5.06 (ss), 8.06 (ff), not met at ff | tt, ss, ff | subadc_tran, signoff sim on commit 948ce00 |
-| subadc_aperture (own) | <= 10 mV | 6.63 (tt), 19.05 (ss), 4.66 (ff), not met at ss | tt, ss, ff | subadc_tran, signoff sim on commit 948ce00 |
-| comparator_decision (own) | <= 1.5 ns | 1.12 (tt), 1.43 (ss), 0.94 (ff) | tt, ss, ff | subadc_tran, signoff sim on commit 948ce00 |
+| gain_trimmed | 7.96 to 8.04 | 7.996 (ff 0 C), 7.998 (tt 0 C), 8.006 (tt 85 C), 8.030 (ss 0 C), 8.003 (ss 85 C); ff 85 C gives no figure, its settling point (1.266 V) lying 6 mV above the upper side run | 0 and 85 C | cal, CI rehearsal of commit fecc330 |
+| gain_trimmed_mismatch | 7.96 to 8.04 | 7.998 (sample 2) to 8.008 (sample 1) | tt, 6 samples | cal, CI rehearsal of commit fecc330 |
+| gain_after_hold | 7.96 to 8.04 | 8.006 (tt 85 C), 8.003 (ss 85 C); ff 85 C gives no figure | 85 C | cal, CI rehearsal of commit fecc330 |
+| vctrl_window | 0.2 to 0.8 | 0.368 (ff 0 C) to 0.736 (tt 85 C); 0.836 at ss 85 C, not met (trim code 0, the end of the trim), ff 85 C gives no figure | 0 and 85 C | cal, CI rehearsal of commit fecc330 |
+| servo_stability | 0.01 to 1 | 0.035 (ss 85 C) to 0.087 (ff 0 C); ff 85 C gives no figure | 0 and 85 C | cal, CI rehearsal of commit fecc330 |
+| loop_factor_noise (own) | <= 0.1 | 0.035 to 0.087, and 0.056 to 0.072 in the samples; ff 85 C gives no figure | 0 and 85 C | cal, CI rehearsal of commit fecc330 |
+| resamp_bandwidth | >= 50 MHz | 51.2 (ss 85 C) to 82.0 (ff 0 C) | all six | resamp_ac, CI rehearsal of commit fecc330 |
+| resamp_cmfb_stability | >= 45 deg | 54.8 (ff 0 C) to 63.2 | all six | resamp_ac, CI rehearsal of commit fecc330 |
+| sha_phase_margin | >= 60 deg | 90.4 (ss 85 C) to 104.9 | all six | sha_stb, CI rehearsal of commit fecc330 |
+| sha_cm_stability | >= 45 deg | 83.6 to 87.1 | all six | sha_stb, CI rehearsal of commit fecc330 |
+| sha_az_stability (own) | >= 45 deg | 81.4 (ss 0 C) to 91.1 | all six | sha_stb, CI rehearsal of commit fecc330 |
+| sha_headroom (own) | >= 50 mV | 73.1 (ss 0 C) to 198.2 | all six | sha_stb, CI rehearsal of commit fecc330 |
+| startup | <= 2000 ns | 565 (tt, ff) to 699 (ss) | tt, ss, ff | startup, CI rehearsal of commit fecc330 |
+| startup_levels (own) | 0 levels out of band | 0 | tt, ss, ff | startup, CI rehearsal of commit fecc330 |
+| resamp_headroom (own) | >= 100 mV | 111.9 (ss 0 C) to 155.1 | all six | resamp_dc, CI rehearsal of commit fecc330 |
+| resamp_cmfb_headroom (own) | >= 100 mV | 197.6 (ss 0 C) to 238.6 | all six | resamp_dc, CI rehearsal of commit fecc330 |
+| resamp_linearity (own) | <= 1% of VR | 0.99 (ff 0 C) to 1.22 (ss 85 C), not met | all six | resamp_dc, CI rehearsal of commit fecc330 |
+| bias_loop (own) | <= -3 dB | -5.12 to -4.81 | all six | loops_ac, CI rehearsal of commit fecc330 |
+| erramp_az_stability (own) | >= 45 deg | 61.0 (ss 0 C) to 66.1 | all six | loops_ac, CI rehearsal of commit fecc330 |
+| erramp_gain (own) | >= 45 dB | 51.5 (ss 85 C) to 57.6 | all six | erramp_ac, CI rehearsal of commit fecc330 |
+| subadc_thresholds (own) | <= 8 mV | 6.98 (tt), 5.06 (ss), 8.06 (ff), not met at ff | tt, ss, ff | subadc_tran, CI rehearsal of commit fecc330 |
+| subadc_aperture (own) | <= 10 mV | 6.63 (tt), 19.05 (ss), 4.66 (ff), not met at ss | tt, ss, ff | subadc_tran, CI rehearsal of commit fecc330 |
+| comparator_decision (own) | <= 1.5 ns | 1.12 (tt), 1.48 (ss), 0.94 (ff) | tt, ss, ff | subadc_tran, CI rehearsal of commit fecc330 |
 | sndr_1mhz, sndr_4p9mhz, inl, inl_mismatch, model_agreement | | not built (model) | | |
 | logic_bench, logic_reset, logic_routed, slacks | | not built | | |
 
@@ -105,7 +105,7 @@ In the CI rehearsal the first eight calibration runs ended after 33 to 35 minute
 | subadc_tran | deck | th_err_worst_mv, aperture_mv, tdec_ns | The sub-ADC at the converter's cadence through the bootstrapped switch, bank A, sub_mux and the 14 track-and-holds |
 | loops_ac | deck | bias_loop_db, erramp_az_pm_deg | The bias cell's loop and the error amplifier's auto-zero loop, each broken at a gate |
 | erramp_ac | deck | gain_min_db | Error amplifier gain through its input capacitors over vctrl |
-| startup | deck | settle_ns, levels_out | Supply ramp with the bias, OTA, residue amplifier and error amplifier, and their final levels |
+| startup | <= 2000 ns | 565 (tt, ff) to 699 (ss) | tt, ss, ff | startup, CI rehearsal of commit fecc330 |
 | trim | command | trim_code | The trim of cal alone (`make trim`) |
 | drv_tran, sha_tran, gain_tran, bias_dc | deck | block figures | Development benches of the blocks |
 
