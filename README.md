@@ -52,9 +52,9 @@ The model rows wait for the real-number model and the logic rows for its testben
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
-| conversion_typical | SNDR >= 52 dB | 53.64 dB (32 conversions of a 0.94 MHz sine at -1 dBFS, trim 8, vctrl 1.137 V) | tt | conv_sine, signoff sim |
-| power | <= 12 mW | 6.45 mW: vdd 5.74, vrefp 0.34, vcm 0.003 (vrefn takes 0.13 back and is not counted), logic 0.36 as an estimate from its budget | tt | conv_sine, signoff sim |
-| conversion_corners | <= 2 LSB after a line fit | not met: at ss the servo's settling point lies outside its side runs, as in cal; the runs at tt and ff were stopped before their conversions to give conv_sine the cores, so they gave no figure | tt, ss, ff | conv_dc, signoff sim |
+| conversion_typical | SNDR >= 52 dB | 53.64 dB (32 conversions of a 0.94 MHz sine at -1 dBFS) | tt | conv_sine, CI rehearsal of commit fecc330 |
+| power | <= 12 mW | 6.46 mW, logic 0.36 of it as an estimate from its budget | tt | conv_sine, CI rehearsal of commit fecc330 |
+| conversion_corners | <= 2 LSB after a line fit | 1.32 (tt), 3.69 (ss), not met; ff gives no figure, its servo settling 6 mV above the upper side run as in cal | tt, ss, ff | conv_dc, CI rehearsal of commit fecc330 |
 | gain_trimmed | 7.96 to 8.04 | 7.996 (ff 0 C), 7.998 (tt 0 C), 8.006 (tt 85 C), 8.030 (ss 0 C), 8.003 (ss 85 C); ff 85 C gives no figure, its settling point (1.266 V) lying 6 mV above the upper side run | 0 and 85 C | cal, CI rehearsal of commit fecc330 |
 | gain_trimmed_mismatch | 7.96 to 8.04 | 7.998 (sample 2) to 8.008 (sample 1) | tt, 6 samples | cal, CI rehearsal of commit fecc330 |
 | gain_after_hold | 7.96 to 8.04 | 8.006 (tt 85 C), 8.003 (ss 85 C); ff 85 C gives no figure | 85 C | cal, CI rehearsal of commit fecc330 |
@@ -81,16 +81,20 @@ The model rows wait for the real-number model and the logic rows for its testben
 | sndr_1mhz, sndr_4p9mhz, inl, inl_mismatch, model_agreement | | not built (model) | | |
 | logic_bench, logic_reset, logic_routed, slacks | | not built | | |
 
-In every calibrated run of the CI rehearsal the sampled +-1 step and the taps it comes from agree within 0.23% (cal, step_error_pct), vctrl moves 0.004 to 0.06 uV a converting frame, and the stopped-clock droop over 100 us is 0.03 to 0.09 mV.
+In every calibrated run of the CI rehearsal of commit fecc330 the sampled +-1 step, which now takes the conversion's tap switches, and the taps it comes from agree within 0.25% (cal, step_error_pct).
 
-CPU time from the operating system, in the CI rehearsal with eight bench runs side by side:
+CPU time from the operating system, in the CI rehearsal of commit fecc330 with eight bench runs side by side:
 
 | Run | CPU minutes | CPU-s a frame |
 |---|---|---|
-| cal, tt mismatch sample (41 frames) | 28.7 to 29.1 | 40.5 to 41.2 |
-| cal, 0 and 85 C points (51 frames) | 32.0 to 33.1 | 35.8 to 37.6 |
-| conv_sine, tt (70 frames, the last 40 on the whole converter) | 53.8 | 44.6 |
-In the CI rehearsal the first eight calibration runs ended after 33 to 35 minutes and the last two after 74, slowed by the conversion runs beside them. The whole of CI was not timed end to end on the final commit; its estimate is about 640 CPU-minutes and 95 to 100 minutes on 8 cores, over the 60 minutes asked for, because the conversions (conv_sine 53.8 CPU-minutes) start only after the first eight calibration runs.
+| cal, tt mismatch sample (34 frames) | 34.7 to 37.1 | 46.3 to 50.1 |
+| cal, 0 C points (44 frames) | 37.5 to 43.4 | 46.6 to 47.8 |
+| cal, 85 C points (51 frames, with the hold) | 47.6 to 49.2 | 47.0 to 47.9 |
+| conv_dc, tt and ss (54 and 64 frames) | 55.7 and 63.4 | 52.4 and 51.6 |
+| conv_sine, tt (70 frames) | 72.8 | 54.8 |
+
+The whole of CI took 111.5 minutes on 8 cores and 791 CPU-minutes (`.ci/run` on a fresh clone, empty HOME), against the 60 minutes asked for and close to CI's 120-minute limit.
+The servo's side runs at chgtol 1e-15 take about 60 CPU-s a frame, the conversions start only after the first eight calibration runs, and the gated tap tree added about a fifth to every frame's CPU.
 
 ## Benches
 
