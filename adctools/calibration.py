@@ -335,14 +335,17 @@ class Range:
         return float(np.interp(vctrl, self.vctrl, np.gradient(self.gain, self.vctrl)))
 
 
-RANGE_DECK = """* servo range: residue amplifier gain against vctrl, error amplifier top
-.include {header}
+# supplies and references of the gain core's own decks, at room or at the bench's conditions
+DECK_HEAD = """.include {header}
 {conditions}
 .include {netlist}
 vsup vdd 0 {vdd}
 vrp vrefp 0 1.3
 vrn vrefn 0 0.5
-vcm vcm 0 0.9
+"""
+
+RANGE_DECK = """* servo range: residue amplifier gain against vctrl, error amplifier top
+""" + DECK_HEAD + """vcm vcm 0 0.9
 vvc vctrl 0 0.9
 {trim}
 xbias1 vdd 0 vrefp vrefn nc_ota1 ib1 nc_err1 nc_cmo1 bias
@@ -380,13 +383,7 @@ wrdata top.txt v(vtop) i(vtop)
 
 GAIN_DECK = """* error amplifier's gain through its input capacitors against vctrl, switches open, at the
 * common mode that auto-zero leaves: the inductors hold its gates at vctrl and at its output
-.include {header}
-{conditions}
-.include {netlist}
-vsup vdd 0 {vdd}
-vrp vrefp 0 1.3
-vrn vrefn 0 0.5
-xbias vdd 0 vrefp vrefn nc_ota nc_res ib_err nc_cmo bias
+""" + DECK_HEAD + """xbias vdd 0 vrefp vrefn nc_ota nc_res ib_err nc_cmo bias
 vlo lo 0 0
 vhi hi 0 {vdd}
 vgc vgc 0 0.9
@@ -509,13 +506,19 @@ def sweep_gain(waves):
     return waves.time, ((waves["v(op1)"] - waves["v(on1)"]) - (waves["v(op2)"] - waves["v(on2)"])) / (VR / 4)
 
 
+def deck_conditions(conditions, room):
+    """Supply and the deck lines that set the temperature and supply: 27 C and 1.8 V at room."""
+    if room:
+        return ROOM["vdd"], f".temp {ROOM['temp']}\n.param vdd={ROOM['vdd']}"
+    return conditions.vdd, f".param vdd={conditions.vdd}"
+
+
 def servo_range(bench, trim=8, room=False):
     """Gain against vctrl (DC, both DAC steps) and the error amplifier's upper output limit, in one run."""
     conditions = bench.conditions
     if not 0 <= trim <= 15:
         raise MeasurementError(f"trim code {trim} is outside 0 to 15")
-    vdd = ROOM["vdd"] if room else conditions.vdd
-    extra = f".temp {ROOM['temp']}\n.param vdd={vdd}" if room else f".param vdd={vdd}"
+    vdd, extra = deck_conditions(conditions, room)
     step = VR / 8 / 2
     text = RANGE_DECK.format(header=conditions.header, netlist=conditions.netlist, conditions=extra, vdd=vdd,
                              above=0.8 + step, below=0.8 - step,
@@ -538,8 +541,7 @@ def erramp_span(bench, room):
     key = "room" if room and not bench.at_room else "here"
     if key not in bench.spans:
         conditions = bench.conditions
-        vdd = ROOM["vdd"] if key == "room" else conditions.vdd
-        extra = f".temp {ROOM['temp']}\n.param vdd={vdd}" if key == "room" else f".param vdd={vdd}"
+        vdd, extra = deck_conditions(conditions, key == "room")
         levels = GAIN_LEVELS[GAIN_LEVELS <= vdd + 1e-9]
         text = GAIN_DECK.format(header=conditions.header, netlist=conditions.netlist, conditions=extra, vdd=vdd,
                                 count=levels.size, levels=" ".join(f"{level:.2f}" for level in levels))

@@ -6,6 +6,8 @@ edit the tables here and run it again (make phase_drv_sch).
 """
 import sys
 
+from xsheet import CAP, Rail, Sheet as BaseSheet
+
 # phase and the drive of its two inverters, in units of a 1/2 um pair
 PHASES = [
     ("a_smp", 1.5), ("sel", 1.0), ("a_top", 1.5), ("az", 1.5), ("a_hold", 2.5), ("a_rst", 1.5),
@@ -16,15 +18,8 @@ PHASES = [
 # the sub-ADC's select follows bank A's sampling phase
 SOURCE = {"sel": "a_smp"}
 
-HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 NFET = "C {{sky130_fd_pr/nfet_01v8.sym}} {x} {y} 0 0 {{name={name} W={w} L={l} nf=1 mult=1 model=nfet_01v8 spiceprefix=X}}"
 PFET = "C {{sky130_fd_pr/pfet_01v8.sym}} {x} {y} 0 0 {{name={name} W={w} L={l} nf=1 mult=1 model=pfet_01v8 spiceprefix=X}}"
-CAP = "C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}"
-LABEL = "C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{n} lab={net}}}"
-NAME = "C {{lab_wire.sym}} {x} {y} 0 0 {{name=l{n} lab={net}}}"
-PIN = "C {{{kind}.sym}} {x} {y} 0 0 {{name=p{n} lab={net}}}"
-WIRE = "N {x1} {y1} {x2} {y2} {{}}"
-TEXT = "T {{{text}}} {x} {y} 0 0 0.2 0.2 {{}}"
 
 # columns: input pins, input fan-out, output pins
 LEFT = -300
@@ -33,44 +28,10 @@ RIGHT = 1200
 ROW = 300
 
 
-class Rail:
-    """a supply line across one row, tapped by each device; its left end carries a label or a port"""
-
-    def __init__(self, net, y, left, port=False):
-        self.net, self.y, self.taps, self.port = net, y, {left}, port
-        self.left = left
-
-    def tap(self, *xs):
-        self.taps.update(xs)
-
-
-class Sheet:
+class Sheet(BaseSheet):
     def __init__(self):
-        self.lines, self.wires, self.points, self.rails = [], [], [], []
-        self.pins, self.labels, self.devices = {}, 0, 0
-
-    def wire(self, *points):
-        for (x1, y1), (x2, y2) in zip(points, points[1:]):
-            assert x1 == x2 or y1 == y2
-            self.wires.append((x1, y1, x2, y2))
-            self.points += [(x1, y1), (x2, y2)]
-
-    def label(self, x, y, net, flip=0):
-        self.labels += 1
-        self.lines.append(LABEL.format(x=x, y=y, flip=flip, n=self.labels, net=net))
-        self.points.append((x, y))
-
-    def name(self, x, y, net):
-        self.labels += 1
-        self.lines.append(NAME.format(x=x, y=y, n=self.labels, net=net))
-        self.points.append((x, y))
-
-    def pin(self, kind, x, y, net):
-        self.pins[net] = (kind, x, y)
-        self.points.append((x, y))
-
-    def text(self, x, y, text):
-        self.lines.append(TEXT.format(text=text, x=x, y=y))
+        super().__init__()
+        self.devices = 0
 
     def supply(self, y, low=90, left=None, port=None):
         top = Rail("vdd", y - 90, LEFT if port == "vdd" else left, port == "vdd")
@@ -130,29 +91,6 @@ class Sheet:
         self.points += [(x, bottom.y - 60), (x, bottom.y)]
         self.wire((x, y), (x, bottom.y - 60))
         bottom.tap(x)
-
-    def finish(self, order):
-        for rail in self.rails:
-            xs = sorted(rail.taps)
-            self.wire(*[(x, rail.y) for x in xs])
-            if rail.port:
-                self.pin("iopin", rail.left, rail.y, rail.net)
-            else:
-                self.label(rail.left, rail.y, rail.net)
-
-        # xschem joins wires only at their ends, so no point may sit inside a wire
-        ends = set(self.points)
-        for x1, y1, x2, y2 in self.wires:
-            for x, y in ends:
-                inside_x = x1 == x2 == x and min(y1, y2) < y < max(y1, y2)
-                inside_y = y1 == y2 == y and min(x1, x2) < x < max(x1, x2)
-                assert not (inside_x or inside_y), f"({x}, {y}) inside wire {x1} {y1} {x2} {y2}"
-
-        pins = [PIN.format(kind=self.pins[net][0], x=self.pins[net][1], y=self.pins[net][2], n=i + 1, net=net)
-                for i, net in enumerate(order)]
-        assert len(pins) == len(self.pins)
-        wires = [WIRE.format(x1=x1, y1=y1, x2=x2, y2=y2) for x1, y1, x2, y2 in self.wires]
-        return HEADER + "\n".join(pins + wires + self.lines) + "\n"
 
 
 def draw():
