@@ -334,6 +334,10 @@ class Range:
     def slope(self, vctrl):
         return float(np.interp(vctrl, self.vctrl, np.gradient(self.gain, self.vctrl)))
 
+    def at(self, vctrl):
+        """DC gain at vctrl, interpolated on the sweep."""
+        return np.interp(vctrl, self.vctrl, self.gain)
+
 
 # supplies and references of the gain core's own decks, at room or at the bench's conditions
 DECK_HEAD = """.include {header}

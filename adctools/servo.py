@@ -92,12 +92,14 @@ class SettlingPoint:
         return self.vctrl_se * abs(gain_slope) / gain * 100
 
 
-def settling_point(sides):
+def settling_point(sides, shape=None):
     """The line through every update of the runs; its zero is the settling point.
 
     The runs' starts must lie on both sides of the point, and each run must
     move vctrl towards it: the runs started below it rise on average and
-    those above fall.
+    those above fall. The pair gains are fitted against vctrl, or against
+    shape(vctrl) where the gain's own curve over vctrl is given (the DC sweep),
+    so that its bend between the runs does not bias the gain at the point.
     """
     updates = [update for side in sides for update in side.updates]
     at = np.array([value for value, _ in updates])
@@ -128,8 +130,15 @@ def settling_point(sides):
     found = SettlingPoint(point, spread, -fitted.slope, fitted.slope_se if len(updates) > 2 else math.nan, updates)
     pairs = [pair for side in sides for pair in side.pairs]
     if len(pairs) > 2:
-        gains = line([value for value, _ in pairs], [gain for _, gain in pairs])
+        levels = np.array([value for value, _ in pairs])
+        gains = line(levels, [gain for _, gain in pairs])
         found.gain, found.gain_se, found.gain_slope = gains(point), gains.se_at(point), gains.slope
+        if shape is not None:
+            # gain = a + b shape(v); its slope at the point by a central difference of the shape
+            curved = line(shape(levels), [gain for _, gain in pairs])
+            step = 1e-3
+            found.gain, found.gain_se = curved(shape(point)), curved.se_at(shape(point))
+            found.gain_slope = curved.slope * (shape(point + step) - shape(point - step)) / (2 * step)
     return found
 
 

@@ -42,11 +42,11 @@ class Reading:
         return float(np.std(self.gains, ddof=1) / self.mean * 100)
 
 
-def fixed_gains(waves, start, vctrl, sweep):
-    """Each pair's gain moved to one vctrl with the DC slope, from the level held through it."""
+def fixed_gains(waves, start, vctrl, sweep, first=0):
+    """Each pair's gain from the first-th on, moved to one vctrl with the DC slope, from the level held through it."""
     pairs = residue_gains(waves)
     levels = held_levels(start, update_windows(waves), pairs)
-    return np.array([pair.gain + sweep.slope(level) * (vctrl - level) for level, pair in zip(levels, pairs)])
+    return np.array([pair.gain + sweep.slope(level) * (vctrl - level) for level, pair in zip(levels, pairs)][first:])
 
 
 def anchor(bench):
@@ -62,10 +62,10 @@ def anchor(bench):
     return point, sweep, warm
 
 
-def read(bench, runs, vctrl, sweep):
+def read(bench, runs, vctrl, sweep, first=0):
     """Run the named settings two at a time and read their fixed-vctrl gains."""
     waves = bench.together([(stimulus, re.sub(r"\W+", "_", name)) for name, stimulus in runs])
-    return [Reading(name, fixed_gains(run, stimulus.vctrl, vctrl, sweep), job.cpu_seconds / stimulus.frames)
+    return [Reading(name, fixed_gains(run, stimulus.vctrl, vctrl, sweep, first), job.cpu_seconds / stimulus.frames)
             for (name, stimulus), run, job in zip(runs, waves, bench.last_jobs)]
 
 
@@ -90,7 +90,8 @@ def comparators(bench):
     stimuli = [("load", bench.closed(STUDY_CODE, vctrl, STUDY_PAIRS, state=warm.state, numerics=bench.numerics)),
                ("transistors", transistors.closed(STUDY_CODE, vctrl, STUDY_PAIRS, state=state,
                                                   numerics=bench.numerics))]
-    readings = read(bench, stimuli, vctrl, sweep)
+    # the side runs leave out each run's first pair, which follows frames with cal low
+    readings = read(bench, stimuli, vctrl, sweep, first=1)
     report(bench, readings, vctrl)
     load, transistor = readings
     difference = (load.mean - transistor.mean) / transistor.mean * 100

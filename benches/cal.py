@@ -2,6 +2,7 @@
 """cal: the gain servo on the transistor converter. Trim at 27 C and 1.8 V,
 settling point at this corner from two side runs, and the 100 us hold."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -11,28 +12,35 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from adctools import MeasurementError, servo, study  # noqa: E402
-from adctools.calibration import (ACCEPT_PCT, CONVERTING, DRIFT_LIMIT, HOLD_CONVERSIONS, Servo,  # noqa: E402
-                                  cpu_minutes, hold_fit, predict, vctrl_position)
+from adctools.calibration import (ACCEPT_PCT, COMPARATORS, CONVERTING, DRIFT_LIMIT, HOLD_CONVERSIONS,  # noqa: E402
+                                  Servo, cpu_minutes, hold_fit, predict, vctrl_position)
 from adctools.converter import Conditions, step_error_pct  # noqa: E402
 
 HOLD_TEMP = 85.0
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--comparators", choices=("load", "transistors"), default=COMPARATORS,
+                        help="the comparators of the servo's runs: their measured load, or the transistors")
+    options = parser.parse_args()
     conditions = Conditions.from_environment()
     if os.environ.get("SERVO_STUDY"):
         study.main(conditions, Path.cwd(), os.environ["SERVO_STUDY"])
         return
-    bench = Servo(conditions, Path.cwd())
+    bench = Servo(conditions, Path.cwd(), comparators=options.comparators)
 
     # the hold is read hot only, where leakage is worst and its row applies
     hold = conditions.temp > HOLD_TEMP - 1
 
-    # trim at room, then the settling point here from two side runs
-    prediction = predict(bench)
+    # trim at room, then the settling point here from two side runs; the trim keeps the
+    # comparators' load, since a code is all it gives
+    trimmer = bench if options.comparators == COMPARATORS else Servo(conditions, Path.cwd())
+    prediction = predict(trimmer)
+    bench.runs, bench.spans, bench.ledger = trimmer.runs, trimmer.spans, trimmer.ledger
     code, here = prediction.code, prediction.here
     sides = bench.sides(code, prediction.vctrl, converting=CONVERTING if hold else 0)
-    point = servo.settling_point([side for side, _, _ in sides])
+    point = servo.settling_point([side for side, _, _ in sides], shape=here.at)
     spread_pct = point.se_pct(point.gain_slope, point.gain)
 
     # hold: converting frames after the pairs against the stopped clock

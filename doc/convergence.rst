@@ -74,36 +74,29 @@ Comparators in the servo's runs
 -------------------------------
 
 The servo's runs see the 14 comparators as their measured input and clock capacitance (benches/servo/sub_adc_load.spice, sized by ``comparator_load`` in the same bench), and the conversions run every comparator as transistors.
-``COMPARATORS`` in adctools/calibration.py selects ``"load"`` or ``"transistors"`` for the servo's runs.
-The stand-in is kept only while the calibrated gain at a fixed vctrl agrees with the transistors within 0.02%.
+``benches/cal.py --comparators transistors`` runs the servo's runs at the corner on the comparators themselves, at about twice the CPU a frame; the bench cal_transistors does so at ss, 0 C, where the trimmed gain has the least room.
+The stand-in is meant to agree with the transistors within 0.02% of the calibrated gain at a fixed vctrl.
 
-The check runs each choice from its own warm-up (cal low from the operating point) and then four pairs at the chosen tolerances, at tt, 27 C, trim code 8, vctrl 1.1283 V:
+The check runs each choice from its own warm-up (cal low from the operating point) and then four pairs at the chosen tolerances, at trim code 8 near that code's settling point.
+The first pair of each run follows frames with cal low and reads about 0.2% lower than the next, so it is left out, as in the side runs:
 
 .. code-block:: sh
 
-   SERVO_STUDY=comparators signoff sim signoff/adc.toml cal --corner tt --samples 0 --at temp=27 -j 1 --out build/signoff/study-comparators
+   SERVO_STUDY=comparators signoff sim signoff/adc.toml cal --corner ss --samples 0 --at temp=0 -j 1 --out build/signoff/study-comparators
 
-==================  =============  ==========  ======================  ========================
-Comparators         Gain at        Spread (%)  CPU s a frame, pairs    CPU s a frame, warm-up
-                    1.1283 V                   (chgtol 1e-15)          (defaults)
-==================  =============  ==========  ======================  ========================
-Measured load       8.0010         0.007       45                      19
-Transistors         8.0008         0.003       80                      36
-==================  =============  ==========  ======================  ========================
+==============================================  ===========  ========  ===================  ===========  ===================
+Stand-in                                        Corner       vctrl     Load - transistors   Std. error   CPU s a frame,
+                                                                       (% of gain)          (%)          load / transistors
+==============================================  ===========  ========  ===================  ===========  ===================
+Load, comparators without track-and-hold        tt, 27 C     1.1283    +0.003               0.004        45 / 80
+Load, comparators behind track-and-holds (1)    tt, 27 C     1.1203    -0.177               0.063        67 / 127
+Track-and-holds kept, comparators as load (2)   tt, 27 C     1.1187    -0.144               0.003        44 / 87
+Track-and-holds kept, comparators as load (2)   ss, 0 C      1.0514    -0.084               0.003        55 / 88
+==============================================  ===========  ========  ===================  ===========  ===================
 
-The load read 0.003% above the transistors, with a standard error of 0.004%, so the stand-in was kept.
-That check was made on the comparators without their track-and-hold.
+(1) Commit fecc330, with the first pair of each run included.
+(2) Each comparator replaced by 3.4 fF on each of its four inputs and 3.0 fF on its clock, behind the real track-and-holds; in the side runs at ss, 0 C it took 61 CPU seconds a frame against 46 with the load, so it was not kept.
 
-With each comparator behind its track-and-hold (cmp_th) the same command, at trim code 8 and vctrl 1.1203 V (commit fecc330, with the error amplifier's 1.46 pF filter of commit b36988c), gave:
-
-==================  =============  ==========  ======================  ========================
-Comparators         Gain at        Spread (%)  CPU s a frame, pairs    CPU s a frame, warm-up
-                    1.1203 V                   (chgtol 1e-15)          (defaults)
-==================  =============  ==========  ======================  ========================
-Measured load       8.0072         0.076       67                      not printed
-Transistors         8.0215         0.101       127                     63
-==================  =============  ==========  ======================  ========================
-
-The load now reads 0.177% below the transistors, with a standard error of 0.063%, against the 0.02% that the stand-in needs.
-The hold capacitors are charged from their last held level at every track edge, which a fixed capacitance does not draw from the residue amplifier.
-The servo's runs still use the stand-in, so cal's gain figures carry this difference; the stand-in is open (signoff/pending, servo_load) until a stand-in that keeps the track-and-holds and replaces only the comparators behind them passes the check, or the servo's runs take the transistors at about twice the CPU a frame.
+Neither stand-in passes.
+The difference is what the comparators themselves add; the likeliest path, which was not isolated, is their kickback into the held nodes, which reaches rop when the track-and-holds track again.
+cal's gain figures therefore carry the load's difference (signoff/pending, servo_load), and cal_transistors gives the figure at ss, 0 C on the comparators themselves.

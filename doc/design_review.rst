@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, each looking for one class of fault: ordinary operation (O), limits, errors and mode changes (L), and budgets (B).
 A second reading of the plan and the specification added the cases C1 to C5.
-The first transistor cut was then read netlist by netlist and run, which gave the findings R1 to R12, and a reading of the revised plan added V1 to V4.
+The first transistor cut was then read netlist by netlist and run, which gave the findings R1 to R12, a reading of the revised plan added V1 to V4, and a closed-loop run of the converter on transistors added T1.
 Each row gives the failing case, its severity, the fix and the test or run that covers it.
 A row whose test needs a part that is not built yet is listed in ``signoff/pending``.
 
@@ -199,3 +199,8 @@ Severity: *blocks* means the converter or a row fails outright; *margin* means a
      - blocks
      - The study bounds the mean gain's bias only and measures CPU time at the chosen setting.
      - doc/convergence.rst, CI's printed CPU minutes
+   * - T1
+     - ss, 0 C: the comparators' stand-in and a straight gain fit read the settled gain 0.1% and 0.07% low.
+     - margin
+     - Gain fitted along the DC curve; the servo's runs on transistors at ss, 0 C.
+     - cal_transistors (gain_trimmed_transistors)

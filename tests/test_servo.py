@@ -87,6 +87,34 @@ def test_curved_gain_leaves_the_gain_at_the_point_unbiased():
     assert point.vctrl == pytest.approx(1.109, abs=3e-3)
 
 
+def dc_curve(v):
+    """a DC gain sweep that bends over the side runs, 8.04 at 1.109 V"""
+    return 8.04 + 4.5 * (v - 1.109) - 17.0 * (v - 1.109) ** 2
+
+
+def bent_runs(settle=1.109, factor=0.06, starts=(1.079, 1.139), pairs=4):
+    """updates linear in vctrl, as the converter's, and pair gains 0.98 of the DC curve plus 0.16"""
+    sides = []
+    for start in starts:
+        value, windows, gains = start, [], []
+        for _ in range(pairs):
+            gains.append((value, 0.98 * dc_curve(value) + 0.16))
+            value += -factor * (value - settle)
+            windows.append(value)
+        sides.append(Side(start, windows, gains[1:]))
+    return sides
+
+
+def test_gain_along_the_dc_curve_is_exact_where_the_line_reads_low():
+    expected = 0.98 * 8.04 + 0.16
+    straight = settling_point(bent_runs())
+    curved = settling_point(bent_runs(), shape=dc_curve)
+    assert curved.vctrl == straight.vctrl == pytest.approx(1.109, abs=1e-9)
+    assert curved.gain == pytest.approx(expected, abs=1e-9)
+    assert straight.gain < expected - 1e-3
+    assert curved.gain_slope == pytest.approx(0.98 * 4.5, rel=1e-4)
+
+
 def test_two_updates_give_the_secant():
     point = settling_point(side_runs(1.2, 0.1, (1.17, 1.23), pairs=2))
     assert point.vctrl == pytest.approx(1.2, abs=1e-9)

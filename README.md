@@ -101,6 +101,7 @@ The servo's side runs at chgtol 1e-15 take about 60 CPU-s a frame, the conversio
 | Bench | Kind | Figures | What it runs |
 |---|---|---|---|
 | cal | command | gain, gain_held, vctrl_pos, loop_factor | Trim at 27 C and 1.8 V, two side runs at the corner, the hold fit and the 100 us stopped clock |
+| cal_transistors | command | gain | cal at ss, 0 C with the servo's runs on the 14 comparators themselves (`benches/cal.py --comparators transistors`) |
 | conv_sine | command | sndr_db, power_mw | Its own trim, one pair of side runs, then 32 conversions of a 0.94 MHz sine at -1 dBFS on the whole converter |
 | conv_dc | command | max_error_lsb | Its own trim, one pair of side runs, then 16 DC levels from -0.94 VR to +0.94 VR on the whole converter |
 | resamp_ac | deck | bw_mhz, cmfb_pm_deg | Residue amplifier into bank B, the calibration switches and the tracking sub-ADC at three vctrl points; its common-mode loop broken at the CMFB gate |
@@ -109,14 +110,15 @@ The servo's side runs at chgtol 1e-15 take about 60 CPU-s a frame, the conversio
 | subadc_tran | deck | th_err_worst_mv, aperture_mv, tdec_ns | The sub-ADC at the converter's cadence through the bootstrapped switch, bank A, sub_mux and the 14 track-and-holds |
 | loops_ac | deck | bias_loop_db, erramp_az_pm_deg | The bias cell's loop and the error amplifier's auto-zero loop, each broken at a gate |
 | erramp_ac | deck | gain_min_db | Error amplifier gain through its input capacitors over vctrl |
-| startup | <= 2000 ns | 565 (tt, ff) to 699 (ss) | tt, ss, ff | startup, CI rehearsal of commit fecc330 |
+| startup | deck | settle_ns, levels_out | Supply ramp into the bias cell and every common-mode loop, from zero |
 | trim | command | trim_code | The trim of cal alone (`make trim`) |
 | drv_tran, sha_tran, gain_tran, bias_dc | deck | block figures | Development benches of the blocks |
 
 The command benches share their code in `adctools/`.
 The settling point comes from two closed-loop runs started 30 mV either side of a predicted point, three pairs each, run side by side.
 A line through every update gives the settling point, the loop factor and their standard errors, and the point is accepted when the standard error is worth less than 0.05% of gain.
-doc/convergence.rst gives the tolerances of these runs and the check of the comparators' capacitive stand-in in them; the conversions run every comparator as transistors.
+The gain at the point is fitted to the pair gains along the DC sweep's gain curve, because a straight line between runs 60 mV apart reads it 0.07% low where the gain bends (ss, 0 C).
+doc/convergence.rst gives the tolerances of these runs and the check of the comparators' capacitive stand-in in them; the conversions run every comparator as transistors, and so does cal_transistors.
 
 ## Tools
 
