@@ -95,7 +95,7 @@ Track-and-holds kept, comparators as load (2)   ss, 0 C      1.0514    -0.084   
 ==============================================  ===========  ========  ===================  ===========  ===================
 
 (1) Commit fecc330, with the first pair of each run included.
-(2) Each comparator replaced by 3.4 fF on each of its four inputs and 3.0 fF on its clock, behind the real track-and-holds; in the side runs at ss, 0 C it took 61 CPU seconds a frame against 46 with the load, so it was not kept.
+(2) Each comparator replaced by 3.4 fF on each of its four inputs and 3.0 fF on its clock, behind the real track-and-holds, in a version of the bench that was not committed; in the side runs at ss, 0 C it took 61 CPU seconds a frame against 46 with the load, so it was not kept.
 
 Neither stand-in passes.
 The difference is what the comparators themselves add; the likeliest path, which was not isolated, is their kickback into the held nodes, which reaches rop when the track-and-holds track again.

@@ -212,6 +212,7 @@ Settled gain at ss, 0 C read low by the stand-in and the fit
    cal now fits the pair gains along the DC sweep's gain curve; at ss, 0 C this agreed within 0.005% with the pairs of runs started at the settling point.
    The bench cal_transistors runs cal's servo runs on the comparators themselves at ss, 0 C (row gain_trimmed_transistors).
    Side runs on transistors with that fit, and a run started at their point, put the settled gain at 8.035 and 8.034 (runs of the bench's own code at trim code 0, started by hand); the loop was not settled at 8.049.
+   In the CI rehearsal of commit 010a8f5, with the trim's code 3 at ss, cal reads 8.0367 there and cal_transistors 8.0359, 0.004 under the limit.
    At R(15) the storage capacitors' top plates open through cal_sw's frame gates about 0.22 ns after bank B's tie, while the comparators' track-and-holds go to hold about 0.1 ns after it and kick rop - ron up by 19 mV, so the storage capacitors take part of a pedestal that bank B's sample escapes.
    Attempts at the circuit, each measured at ss, 0 C with the netlists patched by hand:
 
