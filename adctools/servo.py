@@ -131,14 +131,15 @@ def settling_point(sides, shape=None):
     pairs = [pair for side in sides for pair in side.pairs]
     if len(pairs) > 2:
         levels = np.array([value for value, _ in pairs])
-        gains = line(levels, [gain for _, gain in pairs])
-        found.gain, found.gain_se, found.gain_slope = gains(point), gains.se_at(point), gains.slope
-        if shape is not None:
+        if shape is None:
+            x, at, per_volt = levels, point, 1.0
+        else:
             # gain = a + b shape(v); its slope at the point by a central difference of the shape
-            curved = line(shape(levels), [gain for _, gain in pairs])
             step = 1e-3
-            found.gain, found.gain_se = curved(shape(point)), curved.se_at(shape(point))
-            found.gain_slope = curved.slope * (shape(point + step) - shape(point - step)) / (2 * step)
+            x, at = shape(levels), shape(point)
+            per_volt = (shape(point + step) - shape(point - step)) / (2 * step)
+        gains = line(x, [gain for _, gain in pairs])
+        found.gain, found.gain_se, found.gain_slope = gains(at), gains.se_at(at), gains.slope * per_volt
     return found
 
 

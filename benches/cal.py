@@ -35,7 +35,7 @@ def main():
 
     # trim at room, then the settling point here from two side runs; the trim keeps the
     # comparators' load, since a code is all it gives
-    trimmer = bench if options.comparators == COMPARATORS else Servo(conditions, Path.cwd())
+    trimmer = bench if options.comparators == "load" else Servo(conditions, Path.cwd(), comparators="load")
     prediction = predict(trimmer)
     bench.runs, bench.spans, bench.ledger = trimmer.runs, trimmer.spans, trimmer.ledger
     code, here = prediction.code, prediction.here
