@@ -251,19 +251,25 @@ class Pair:
     taps: tuple = None
 
 
-def residue_gains(waves):
+# Bank B's tie gates hold its top plates at vcm through an lvt transmission gate; on
+# b_tie's fall they stop conducting within a threshold of the rails, before b_tie's
+# mid-point, where the comparators' track-and-holds already kick rop - ron.
+TIE_OPEN = 0.9
+
+
+def residue_gains(waves, tie_open=TIE_OPEN):
     """Gain of every whole calibration pair: residue difference over DAC step difference.
 
     The DAC levels are read where bank A samples them (az opening in S) and
-    the residues where the storage capacitors are sampled, at the summing
-    nodes' opening (bank B's b_tie falling at R(15)) in the frames whose
+    the residues where bank B samples them, as its tie gates open (b_tie
+    falling through tie_open of the supply at R(15)) in the frames whose
     c1 or c2 is high. Where the run saved tap18 and tap14, their difference
-    is read at the same sampling instants.
+    is read at the DAC's sampling instants.
     """
     high = np.max(waves["v(xadc.c1)"])
     firsts = waves.crossings("v(xadc.c1)", high / 2, rising=False)
     seconds = waves.crossings("v(xadc.c2)", high / 2, rising=False)
-    ties = waves.crossings("v(xadc.b_tie)", high / 2, rising=False)
+    ties = waves.crossings("v(xadc.b_tie)", high * tie_open, rising=False)
     az = waves.crossings("v(xadc.az)", high / 2, rising=False)
     pairs = []
     for second in seconds:

@@ -7,7 +7,7 @@ import pytest
 from adctools import MeasurementError
 from adctools.calibration import hold_fit
 from adctools.converter import (FRAME, TICK, VCM, Pair, cal_source, frame_means, frame_start, input_steps,
-                                servo_node, servo_start, step_error_pct)
+                                residue_gains, servo_node, servo_start, step_error_pct)
 from adctools.wave import Waves
 
 CASES = Path(__file__).parent / "cases"
@@ -123,6 +123,37 @@ def test_step_error_against_the_taps():
 def test_step_error_needs_the_taps():
     with pytest.raises(MeasurementError, match="tap18"):
         step_error_pct([Pair(8.0, (0.4, -0.4), (0.1, -0.1), 1.1)])
+
+
+def calibration_pair(path, kick):
+    """One calibration pair written as a waveform file: the DAC at +0.2 V, then -0.2 V, as az opens at R(8);
+    residues of +-1.6 V (gain 8) that grow by the fraction kick as b_tie falls from 85% to 15% of the supply,
+    after bank B's tie gates have opened, as the comparators' track-and-holds go to hold."""
+    high, edge = 1.8, 0.1e-9
+    time = np.arange(0.0, 2 * FRAME, 5e-12)
+    phase = time % FRAME
+    second = time >= FRAME
+    tie = high * np.clip((15 * TICK + edge - phase) / edge, 0, 1)
+    grown = np.clip((0.85 * high - tie) / (0.7 * high), 0, 1) * (phase >= 15 * TICK)
+    residue = np.where(second, -1.6, 1.6) * (1 + kick * grown)
+    step = np.where(second, -0.2, 0.2)
+    columns = {"time": time, "v(xadc.c1)": high * (~second & (phase < 19.8 * TICK)),
+               "v(xadc.c2)": high * (second & (phase < 19.8 * TICK)), "v(xadc.b_tie)": tie,
+               "v(xadc.az)": high * (phase < 8 * TICK), "v(xadc.rop)": VCM + residue / 2,
+               "v(xadc.ron)": VCM - residue / 2, "v(xadc.dacp)": VCM + step / 2, "v(xadc.dacn)": VCM - step / 2,
+               "v(xadc.vctrl)": np.full(time.size, 1.1)}
+    rows = np.column_stack(list(columns.values()))
+    path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{value:.9g}" for value in row) for row in rows))
+    return Waves(path)
+
+
+def test_residues_read_as_bank_b_samples_them(tmp_path):
+    waves = calibration_pair(tmp_path / "pair.txt", kick=0.002)
+    [pair] = residue_gains(waves)
+    assert pair.gain == pytest.approx(8.0, abs=1e-9)
+    assert pair.steps == pytest.approx((0.2, -0.2), abs=1e-9)
+    # read at b_tie's mid-point, the same pair takes in part of the growth
+    assert residue_gains(waves, tie_open=0.5)[0].gain > 8.005
 
 
 def test_every_run_starts_the_servo_nodes():
