@@ -92,7 +92,7 @@ cal_sw
    ``c1`` and ``c2`` sample the residue amplifier's outputs (rop, ron) onto the first and second frame's storage capacitors, each through a switch equal to bank B's input switch.
    The c1 and c2 switches are the same transmission gates as bank B's input switch (nfet_01v8_lvt W=4 L=0.15, pfet_01v8_lvt W=8 L=0.35), so that the residue amplifier sees its conversion load and timing.
    ``tie`` is bank B's b_tie.
-   Each frame's storage capacitors have top plates of their own, tied to vcm while tie and their c1 or c2 are both high, so that they are sampled, like bank B, when tie falls at R(15), before c1 or c2 opens.
+   Each frame's storage capacitors have top plates of their own, tied to vcm while tie and their c1 or c2 are both high, so that they are sampled when tie falls at R(15), through the frame gates about 0.22 ns after bank B's own tie gates open, and before c1 or c2 opens.
    eip/ein are held at vcm while tie is high.
    ``ev`` joins the tops onto eip/ein and connects the storage and 2 VR reference capacitors so that v(eip) - v(ein) moves by -alpha ((rop1 - ron1) - (rop2 - ron2) - 2 VR).
 

@@ -88,15 +88,19 @@ The first pair of each run follows frames with cal low and reads about 0.2% lowe
 Stand-in                                        Corner       vctrl     Load - transistors   Std. error   CPU s a frame,
                                                                        (% of gain)          (%)          load / transistors
 ==============================================  ===========  ========  ===================  ===========  ===================
-Load, comparators without track-and-hold        tt, 27 C     1.1283    +0.003               0.004        45 / 80
-Load, comparators behind track-and-holds (1)    tt, 27 C     1.1203    -0.177               0.063        67 / 127
-Track-and-holds kept, comparators as load (2)   tt, 27 C     1.1187    -0.144               0.003        44 / 87
-Track-and-holds kept, comparators as load (2)   ss, 0 C      1.0514    -0.084               0.003        55 / 88
+Load, comparators behind track-and-holds (1)    tt, 27 C     1.1205    -0.052               0.003        32 / 72
+Load, comparators without track-and-hold (2)    tt, 27 C     1.1283    +0.003               0.004        45 / 80
+Load, comparators behind track-and-holds (3)    tt, 27 C     1.1203    -0.177               0.063        67 / 127
+Track-and-holds kept, comparators as load (4)   tt, 27 C     1.1187    -0.144               0.003        44 / 87
+Track-and-holds kept, comparators as load (4)   ss, 0 C      1.0514    -0.084               0.003        55 / 88
 ==============================================  ===========  ========  ===================  ===========  ===================
 
-(1) Commit fecc330, with the first pair of each run included.
-(2) Each comparator replaced by 3.4 fF on each of its four inputs and 3.0 fF on its clock, behind the real track-and-holds, in a version of the bench that was not committed; in the side runs at ss, 0 C it took 61 CPU seconds a frame against 46 with the load, so it was not kept.
+(1) The committed stand-in, with the residues read where bank B's tie gates open (90% of b_tie's fall), ``signoff sim`` on commit 2d6b68e; the rows below read them at b_tie's mid-point, where the track-and-holds' pedestal had begun.
+(2) The first cut, whose comparators had no track-and-hold.
+(3) Commit fecc330, with the first pair of each run included.
+(4) Each comparator replaced by 3.4 fF on each of its four inputs and 3.0 fF on its clock, behind the real track-and-holds, in a version of the bench that was not committed; in the side runs at ss, 0 C it took 61 CPU seconds a frame against 46 with the load, so it was not kept.
 
-Neither stand-in passes.
-The difference is what the comparators themselves add; the likeliest path, which was not isolated, is their kickback into the held nodes, which reaches rop when the track-and-holds track again.
+No stand-in passes.
+At a fixed vctrl the committed load reads the gain 0.052% below the transistors.
+In closed loop the difference has the other sign, because the storage capacitors open about 0.22 ns after bank B's tie gates and take the start of the track-and-holds' pedestal, which the load leaves out, and the servo balances what they hold: at ss, 0 C cal on the load settles at 8.0359 and cal_transistors at 8.0286, 0.09% apart (``signoff sim`` on commit 2d6b68e).
 cal's gain figures therefore carry the load's difference (signoff/pending, servo_load), and cal_transistors gives the figure at ss, 0 C on the comparators themselves.

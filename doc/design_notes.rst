@@ -205,24 +205,26 @@ Simulator behaviour
    The sign-off tool runs ngspice with ``ngbehavior=hsa``; the same deck in plain ngspice gave a gain of 7.72 where the sign-off run gave 8.39.
    Every figure is taken through the sign-off tool, and hand runs use its start-up file.
 
-Settled gain at ss, 0 C read low by the stand-in and the fit
+Settled gain at ss, 0 C read after bank B's sample
    A closed-loop run on transistors at ss, 0 C and trim code 0, started at 1.1755 V, read 8.049 after two pairs, with vctrl still falling 0.09 mV a pair; cal on the comparators' capacitive stand-in reported 8.030 there (CI rehearsal of commit fecc330).
-   Two things read the gain low.
-   The stand-in read it about 0.1% below the transistors, and cal's straight line through the side runs' pairs, 60 mV apart, read it 0.07% below the gain at the settling point, because the gain bends over vctrl (-17 /V squared in the DC sweep).
-   cal now fits the pair gains along the DC sweep's gain curve; at ss, 0 C this agreed within 0.005% with the pairs of runs started at the settling point.
+   cal read each residue where b_tie crossed half the supply.
+   Bank B's tie gates, lvt transmission gates at vcm, stop conducting before that, and from there on the comparators' track-and-holds, going to hold, kick rop - ron.
+   Read again on the side runs of cal_transistors at ss, 0 C (`signoff sim` on commit d6d8b6c), each pair's gain is flat within 0.001% with b_tie between 97% and 90% of the supply, and rises by 0.003% at 85% and by 0.09% to 0.1% at the mid-point.
+   The mid-point reading also moved with the phase drivers' edges, without a change in what bank B holds.
+   cal now reads the residues where b_tie has fallen through 90% of the supply: at ss, 0 C cal_transistors gives 8.0286 where it gave 8.0359, and cal on the stand-in, which has no track-and-hold to kick, 8.0359 where it gave 8.0367 (`signoff sim` on commit 2d6b68e).
+   A straight line through the side runs' pairs, 60 mV apart, also read the gain at the settling point 0.07% low at ss, 0 C, because the gain bends over vctrl (-17 /V squared in the DC sweep); cal fits the pair gains along the DC sweep's gain curve, which agreed within 0.005% with the pairs of runs started at the settling point.
    The bench cal_transistors runs cal's servo runs on the comparators themselves at ss, 0 C (row gain_trimmed_transistors).
-   Side runs on transistors with that fit, and a run started at their point, put the settled gain at 8.035 and 8.034 (runs of the bench's own code at trim code 0, started by hand); the loop was not settled at 8.049.
-   In the CI rehearsal of commit 010a8f5, with the trim's code 3 at ss, cal reads 8.0367 there and cal_transistors 8.0359, 0.004 under the limit.
-   At R(15) the storage capacitors' top plates open through cal_sw's frame gates about 0.22 ns after bank B's tie, while the comparators' track-and-holds go to hold about 0.1 ns after it and kick rop - ron up by 19 mV, so the storage capacitors take part of a pedestal that bank B's sample escapes.
-   Attempts at the circuit, each measured at ss, 0 C with the netlists patched by hand:
+   At R(15) the storage capacitors' top plates open through cal_sw's frame gates about 0.22 ns after bank B's tie, while the comparators' track-and-holds go to hold about 0.1 ns after it and kick rop - ron up by 19 mV, so the storage capacitors take part of a pedestal that bank B's sample escapes, and the servo balances what they hold.
+   The stand-in has no pedestal, so at ss, 0 C it settles 0.09% above the transistors (signoff/pending, servo_load).
+   Before the reading was moved, these changes to the circuit were tried at ss, 0 C, each with the netlists patched by hand and the gain read at b_tie's mid-point:
 
    * Storage tops tied through bank B's own tie gates, in series with the frame gates, and the track-and-holds held at R(15) until bank B's tie had opened (a gate on a_hold and b_tie ahead of trk): 8.022 on transistors, but the gate slowed trk at R(8) as well and subadc_thresholds at ff rose from 8.06 to 11.38 mV (subadc_tran), so it was left out.
    * The same storage tops without the gate: the extra load slowed b_tie behind the pedestal and the pairs read 2.2% higher.
-   * With b_tie's driver twice as wide as well: the storage capacitors sampled before the pedestal, but it began at b_tie's mid-point, where the gain is read, and the pairs read 8.064.
+   * With b_tie's driver twice as wide as well: the storage capacitors sampled before the pedestal, but it began at b_tie's mid-point, where the gain was then read, and the pairs read 8.064.
    * The OTA auto-zeroed through C2 of calibration frames (-0.02%, on the stand-in); bank A holding through C2 of calibration frames (+0.15%, the sampled step 0.25% shorter without bank A's reset); a 7.2 pF filter behind a five times smaller resistor (+0.08%, loop factor 0.023); a stand-in that keeps the track-and-holds (doc/convergence.rst).
 
-   None was kept.
-   On the stand-in the servo balances the stored difference about 0.5% above 2 VR at ss, 0 C, which none of these touched: vctrl rises about 1 mV between the error amplifier's auto-zero at R(16) and the update, as the OTA's output common mode recovers from F(15) through the degeneration device's gate, and the error amplifier starts the update that far below it.
+   None was kept, and read where bank B samples, the gain meets its row at ss, 0 C on the comparators themselves without them.
+   Most of the gain's offset at ss, 0 C is the servo's own: on the stand-in it balances the stored difference about 0.5% above 2 VR there, as vctrl rises about 1 mV between the error amplifier's auto-zero at R(16) and the update, with the OTA's output common mode recovering from F(15) through the degeneration device's gate, and the error amplifier starts the update that far below it.
 
 Sub-ADC
 -------

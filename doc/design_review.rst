@@ -200,7 +200,7 @@ Severity: *blocks* means the converter or a row fails outright; *margin* means a
      - The study bounds the mean gain's bias only and measures CPU time at the chosen setting.
      - doc/convergence.rst, CI's printed CPU minutes
    * - T1
-     - ss, 0 C: the comparators' stand-in and a straight gain fit read the settled gain 0.1% and 0.07% low.
+     - ss, 0 C: residues read at b_tie's mid-point took the comparators' pedestal (+0.1%); a straight fit read 0.07% low.
      - margin
-     - Gain fitted along the DC curve; the servo's runs on transistors at ss, 0 C.
-     - cal_transistors (gain_trimmed_transistors)
+     - Residues read as bank B's tie opens; gain fitted along the DC curve.
+     - cal_transistors, tests/test_converter.py

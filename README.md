@@ -83,7 +83,7 @@ The model rows wait for the real-number model and the logic rows for its testben
 | logic_bench, logic_reset, logic_routed, slacks | | not built | | |
 
 In every calibrated run of the CI rehearsal of commit 010a8f5 the sampled +-1 step, which takes the conversion's tap switches, and the taps it comes from agree within 0.25% (cal, step_error_pct).
-At ss, 0 C the gain after trim sits 0.004 below the upper limit, less than the spread of the six tt samples; doc/design_notes.rst gives what moves it there (signoff/pending, gain_room_ss).
+At ss, 0 C the gain after trim is 8.0286 on the comparators themselves, 0.011 under the upper limit, and on the comparators' stand-in six mismatch samples there lie 0.006 below to 0.004 above its nominal 8.0359 (8.0301 to 8.0395) (`signoff sim` cal_transistors and cal at ss, 0 C on commit 2d6b68e).
 
 CPU time from the operating system, in the CI rehearsal of commit 010a8f5 with eight bench runs side by side:
 
@@ -120,6 +120,7 @@ The servo's side runs at chgtol 1e-15 take most of it, and the conversions start
 The command benches share their code in `adctools/`.
 The settling point comes from two closed-loop runs started 30 mV either side of a predicted point, three pairs each, run side by side.
 A line through every update gives the settling point, the loop factor and their standard errors, and the point is accepted when the standard error is worth less than 0.05% of gain.
+Each pair's residues are read where bank B's tie gates open (b_tie at 90% of the supply), before the comparators' track-and-holds kick the residue amplifier's output.
 The gain at the point is fitted to the pair gains along the DC sweep's gain curve, because a straight line between runs 60 mV apart reads it 0.07% low where the gain bends (ss, 0 C).
 doc/convergence.rst gives the tolerances of these runs and the check of the comparators' capacitive stand-in in them; the conversions run every comparator as transistors, and so does cal_transistors.
 
