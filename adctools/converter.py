@@ -251,9 +251,10 @@ class Pair:
     taps: tuple = None
 
 
-# Bank B's tie gates hold its top plates at vcm through an lvt transmission gate; on
-# b_tie's fall they stop conducting within a threshold of the rails, before b_tie's
-# mid-point, where the comparators' track-and-holds already kick rop - ron.
+# Bank B's tie gates hold its top plates at vcm through lvt transmission gates, which
+# stop conducting early in b_tie's fall. On the side runs at ss, 0 C the pair gains are
+# flat within 0.001% with b_tie between 97% and 90% of the supply and grow from about
+# 85% on, as the comparators' track-and-holds go to hold and kick rop - ron.
 TIE_OPEN = 0.9
 
 
