@@ -210,7 +210,6 @@ Settled gain at ss, 0 C read after bank B's sample
    cal read each residue where b_tie crossed half the supply.
    Bank B's tie gates, lvt transmission gates at vcm, stop conducting before that, and from there on the comparators' track-and-holds, going to hold, kick rop - ron.
    Read again on the side runs of cal_transistors at ss, 0 C (`signoff sim` on commit d6d8b6c), each pair's gain is flat within 0.001% with b_tie between 97% and 90% of the supply, and rises by 0.003% at 85% and by 0.09% to 0.1% at the mid-point.
-   The mid-point reading also moved with the phase drivers' edges, without a change in what bank B holds.
    cal now reads the residues where b_tie has fallen through 90% of the supply: at ss, 0 C cal_transistors gives 8.0286 where it gave 8.0359, and cal on the stand-in, which has no track-and-hold to kick, 8.0359 where it gave 8.0367 (`signoff sim` on commit 2d6b68e).
    A straight line through the side runs' pairs, 60 mV apart, also read the gain at the settling point 0.07% low at ss, 0 C, because the gain bends over vctrl (-17 /V squared in the DC sweep); cal fits the pair gains along the DC sweep's gain curve, which agreed within 0.005% with the pairs of runs started at the settling point.
    The bench cal_transistors runs cal's servo runs on the comparators themselves at ss, 0 C (row gain_trimmed_transistors).
@@ -223,7 +222,7 @@ Settled gain at ss, 0 C read after bank B's sample
    * With b_tie's driver twice as wide as well: the storage capacitors sampled before the pedestal, but it began at b_tie's mid-point, where the gain was then read, and the pairs read 8.064.
    * The OTA auto-zeroed through C2 of calibration frames (-0.02%, on the stand-in); bank A holding through C2 of calibration frames (+0.15%, the sampled step 0.25% shorter without bank A's reset); a 7.2 pF filter behind a five times smaller resistor (+0.08%, loop factor 0.023); a stand-in that keeps the track-and-holds (doc/convergence.rst).
 
-   None was kept, and read where bank B samples, the gain meets its row at ss, 0 C on the comparators themselves without them.
+   None was kept; read where bank B samples, the gain meets its row at ss, 0 C on the comparators themselves without them.
    Most of the gain's offset at ss, 0 C is the servo's own: on the stand-in it balances the stored difference about 0.5% above 2 VR there, as vctrl rises about 1 mV between the error amplifier's auto-zero at R(16) and the update, with the OTA's output common mode recovering from F(15) through the degeneration device's gate, and the error amplifier starts the update that far below it.
 
 Sub-ADC
