@@ -100,6 +100,7 @@ class Servo:
         self.warmups = {}
         self.spans = {}
         self._load = None
+        self.restarted = None       # the zero about which the side runs were made again, if they were
 
     def label(self, name):
         """The next run's folder name, numbered in the order of the runs."""
@@ -202,6 +203,19 @@ class Servo:
             side = servo.Side(value, windows, [(level, pair.gain) for level, pair in zip(levels[1:], gains[1:])])
             found.append((side, gains, waves))
         return found
+
+    def settle(self, trim, predicted, pairs=SIDE_PAIRS, converting=CONVERTING, shape=None):
+        """The settling point from the two side runs about the prediction. Where the line
+        through their updates crosses zero outside them, the prediction was off by more than
+        SIDE_OFFSET: the two runs are made once more about that zero, and the point is theirs."""
+        sides = self.sides(trim, predicted, pairs, converting)
+        first = [side for side, _, _ in sides]
+        _, _, zero = servo.update_line(first)
+        self.restarted = None
+        if not servo.bracketed(first, zero):
+            self.restarted = zero
+            sides = self.sides(trim, zero, pairs, converting)
+        return sides, servo.settling_point([side for side, _, _ in sides], shape=shape)
 
     def droop(self, trim, vctrl):
         """vctrl's change over a 100 us stopped clock, on the gain core and bias alone,

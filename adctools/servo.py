@@ -92,15 +92,8 @@ class SettlingPoint:
         return self.vctrl_se * abs(gain_slope) / gain * 100
 
 
-def settling_point(sides, shape=None):
-    """The line through every update of the runs; its zero is the settling point.
-
-    The runs' starts must lie on both sides of the point, and each run must
-    move vctrl towards it: the runs started below it rise on average and
-    those above fall. The pair gains are fitted against vctrl, or against
-    shape(vctrl) where the gain's own curve over vctrl is given (the DC sweep),
-    so that its bend between the runs does not bias the gain at the point.
-    """
+def update_line(sides):
+    """The line through every update of the runs, and its zero, where vctrl stops moving."""
     updates = [update for side in sides for update in side.updates]
     at = np.array([value for value, _ in updates])
     change = np.array([step for _, step in updates])
@@ -114,14 +107,30 @@ def settling_point(sides, shape=None):
     if not fitted.slope < 0:
         raise MeasurementError(f"the update grows with vctrl ({fitted.slope:+.4f} a pair): the loop does not settle "
                                "between " + ", ".join(f"{side.start:.4f} V" for side in sides))
-    point = -fitted.intercept / fitted.slope
+    return fitted, updates, -fitted.intercept / fitted.slope
+
+
+def bracketed(sides, point):
+    starts = [side.start for side in sides]
+    return min(starts) < point < max(starts)
+
+
+def settling_point(sides, shape=None):
+    """The line through every update of the runs; its zero is the settling point.
+
+    The runs' starts must lie on both sides of the point, and each run must
+    move vctrl towards it: the runs started below it rise on average and
+    those above fall. The pair gains are fitted against vctrl, or against
+    shape(vctrl) where the gain's own curve over vctrl is given (the DC sweep),
+    so that its bend between the runs does not bias the gain at the point.
+    """
+    fitted, updates, point = update_line(sides)
     # delta method on v* = -a / b
     gradient = np.array([-1 / fitted.slope, fitted.intercept / fitted.slope ** 2])
     spread = math.sqrt(gradient @ fitted.covariance @ gradient) if len(updates) > 2 else math.nan
-    starts = [side.start for side in sides]
-    if not min(starts) < point < max(starts):
+    if not bracketed(sides, point):
         raise MeasurementError(f"the settling point {point:.4f} V lies outside the starts "
-                               + ", ".join(f"{value:.4f} V" for value in starts) + ", so one side was never run")
+                               + ", ".join(f"{side.start:.4f} V" for side in sides) + ", so one side was never run")
     for side in sides:
         mean = float(np.mean([step for _, step in side.updates]))
         if (side.start - point) * mean >= 0:

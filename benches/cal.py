@@ -33,14 +33,14 @@ def main():
     # the hold is read hot only, where leakage is worst and its row applies
     hold = conditions.temp > HOLD_TEMP - 1
 
-    # trim at room, then the settling point here from two side runs; the trim keeps the
+    # trim at room, then the settling point here from two side runs (made again once about
+    # their zero where it falls outside them); the trim keeps the
     # comparators' load, since a code is all it gives
     trimmer = bench if options.comparators == "load" else Servo(conditions, Path.cwd(), comparators="load")
     prediction = predict(trimmer)
     bench.runs, bench.spans, bench.ledger = trimmer.runs, trimmer.spans, trimmer.ledger
     code, here = prediction.code, prediction.here
-    sides = bench.sides(code, prediction.vctrl, converting=CONVERTING if hold else 0)
-    point = servo.settling_point([side for side, _, _ in sides], shape=here.at)
+    sides, point = bench.settle(code, prediction.vctrl, converting=CONVERTING if hold else 0, shape=here.at)
     spread_pct = point.se_pct(point.gain_slope, point.gain)
 
     # hold: converting frames after the pairs against the stopped clock
@@ -60,6 +60,8 @@ def main():
     print(f"gain_se_pct = {point.gain_se / point.gain * 100:.4f}")
     print(f"trim_code = {code}")
     print(f"vctrl_predicted = {prediction.vctrl:.5f}")
+    if bench.restarted is not None:
+        print(f"vctrl_restarted = {bench.restarted:.5f}")
     print(f"vctrl_settled = {point.vctrl:.5f}")
     print(f"range_low = {here.low:.4f}")
     print(f"range_high = {here.high:.4f}")

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from adctools import MeasurementError, servo  # noqa: E402
+from adctools import MeasurementError  # noqa: E402
 from adctools.calibration import SHORT_WARMUP, Servo, cpu_minutes, predict  # noqa: E402
 from adctools.converter import (FRAME, LSB, TICK, VR, Conditions, Stimulus, frame_start, input_sine,  # noqa: E402
                                 input_steps)
@@ -23,10 +23,11 @@ CODE_VECTORS = ("v(valid)",) + tuple(f"v(code{bit})" for bit in range(10))
 
 
 def settled(bench):
-    """Trim at 27 C and 1.8 V, the predicted point here, and one pair of side runs of two pairs each."""
+    """Trim at 27 C and 1.8 V, the predicted point here, and a pair of side runs of two pairs each
+    (made again once about their zero where it falls outside them)."""
     prediction = predict(bench)
-    sides = bench.sides(prediction.code, prediction.vctrl, pairs=2, converting=0)
-    return prediction, servo.settling_point([side for side, _, _ in sides])
+    _, point = bench.settle(prediction.code, prediction.vctrl, pairs=2, converting=0)
+    return prediction, point
 
 
 def convert(bench, code, vctrl, chunks, name):
@@ -125,6 +126,8 @@ def main():
 
     print(f"trim_code = {code}")
     print(f"vctrl_predicted = {prediction.vctrl:.5f}")
+    if bench.restarted is not None:
+        print(f"vctrl_restarted = {bench.restarted:.5f}")
     print(f"vctrl_settled = {point.vctrl:.5f}")
     print(f"loop_factor = {point.loop_factor:.4f}")
     print(f"warmup_drift_mv = {bench.warmups['here'].drift.per_frame * 1e3:.4f}")

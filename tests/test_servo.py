@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from adctools import MeasurementError
+from adctools.calibration import CONVERTING, SIDE_OFFSET, SIDE_PAIRS, Servo
 from adctools.servo import Side, drift, fit, hold_rate, larger_shift, line, settling_point, worst_drift
 
 
@@ -196,3 +197,52 @@ def test_hold_rate_needs_six_frames():
 def test_larger_shift_either_order():
     assert larger_shift(-2e-3, 1e-4) == -2e-3
     assert larger_shift(1e-4, -2e-3) == -2e-3
+
+
+class ModelServo(Servo):
+    """A Servo whose side runs come from the servo model of side_runs, settling at settle."""
+
+    def __init__(self, settle):
+        super().__init__(conditions=None, root=None)
+        self.settle_at, self.made = settle, []
+
+    def sides(self, trim, predicted, pairs=SIDE_PAIRS, converting=CONVERTING):
+        starts = (predicted - SIDE_OFFSET, predicted + SIDE_OFFSET)
+        self.made.append(starts)
+        return [(side, None, None) for side in side_runs(self.settle_at, 0.08, starts, pairs=pairs)]
+
+
+def test_settle_keeps_a_prediction_that_brackets_the_point():
+    bench = ModelServo(1.2294 + 0.01)
+    _, point = bench.settle(3, 1.2294)
+    assert bench.made == [(1.2294 - SIDE_OFFSET, 1.2294 + SIDE_OFFSET)]
+    assert bench.restarted is None
+    assert point.vctrl == pytest.approx(1.2394, abs=1e-9)
+
+
+@pytest.mark.parametrize("miss", [0.0363, -0.0363])
+def test_settle_runs_the_pair_again_about_the_zero_it_found(miss):
+    # the point lies 6 mV past the upper (or lower) run, as at ff 85 C
+    bench = ModelServo(1.2294 + miss)
+    sides, point = bench.settle(3, 1.2294)
+    assert len(bench.made) == 2
+    assert bench.restarted == pytest.approx(1.2294 + miss, abs=1e-9)
+    assert [side.start for side, _, _ in sides] == pytest.approx(list(bench.made[1]))
+    assert point.vctrl == pytest.approx(1.2294 + miss, abs=1e-9)
+
+
+def test_settle_runs_again_once_only():
+    # a point that moves on between the pairs (as if the first runs had misled) is
+    # missed by the second pair too: that is a failure, not a third pair
+    bench = ModelServo(1.2294 + 0.0363)
+    made = bench.sides
+
+    def moving(trim, predicted, pairs=SIDE_PAIRS, converting=CONVERTING):
+        if bench.made:
+            bench.settle_at += 0.05
+        return made(trim, predicted, pairs, converting)
+
+    bench.sides = moving
+    with pytest.raises(MeasurementError, match="outside the starts"):
+        bench.settle(3, 1.2294)
+    assert len(bench.made) == 2
