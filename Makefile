@@ -5,7 +5,7 @@ PYTHON ?= python3
 # one bench run a core
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all netlists rtl test trim sine phase_drv_sch sha_dac_sch clean
+.PHONY: all netlists rtl test trim sine crossed phase_drv_sch sha_dac_sch clean
 
 all: netlists rtl
 
@@ -26,6 +26,14 @@ rtl: build/rtl/adc_cosim.vvp
 build/rtl/adc_cosim.vvp: $(RTL) benches/cosim/adc_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s adc_cosim $^
+
+# every block bench once at the crossed corners, outside CI (doc/crossed_corners.rst)
+CROSSED_CORNERS := ss_hot,ss_hv,ff_lv,ss_rc_low,ff_rc_high,sf,fs
+BLOCK_BENCHES := bias_dc startup drv_tran loops_ac erramp_ac resamp_dc resamp_ac sha_stb sha_tran gain_tran subadc_tran
+
+crossed: all
+	signoff sim benches/crossed.toml $(BLOCK_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 \
+	  -j $(SIGNOFF_JOBS) --out build/crossed > build/crossed.log 2>&1; status=$$?; cat build/crossed.log; exit $$status
 
 phase_drv_sch:
 	$(PYTHON) tools/draw_phase_drv.py xschem/phase_drv.sch
