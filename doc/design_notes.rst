@@ -94,6 +94,11 @@ OTA tail in bank B's hold
    At ss, 0 C and 1.71 V the tail's margin above saturation was -9 mV there (sha_stb), with the real bias cell, string and residue amplifier around the OTA.
    The tail's mirror set (reference diode, tail, output sources) is twice as wide for a lower overdrive, and the input pair is 160 um wide for a smaller source-gate voltage; the least margin is now 73 mV at ss, 0 C.
 
+OTA cascodes with low passives
+   At ss with the resistors and capacitors low the bias cell gives 23.8 uA where ss with them high gives 16 to 19.5 uA, and the 0.6/1.5 um diode that sets the NMOS cascodes' gate rose with the current faster than the cascodes' gate-source voltage.
+   At 85 C the cascodes sat 6.6 mV inside triode (sha_stb, headroom_mv -6.56) while the sinks under them kept 308 mV (`make crossed`, circuits of commit 945fba0).
+   The diode is 0.8 um wide, which moves about 100 mV from the sinks to the cascodes there: cascodes 111 mV and sinks 201 mV above saturation, and the sinks' least margin anywhere 90 mV (ff, passives high, 0 C); at the locked corners the least margin stays the tail's 73 mV at ss, 0 C (`signoff sim` sha_stb at tt, ss and ff and at the crossed corners, with the change).
+
 OTA open between the banks
    Both bank A switches open at F(15) and bank B connects at R(16); in between the OTA ran open loop, its inputs moved, and their charge was shared with bank B (about 27 mV in one frame).
    The logic closes the auto-zero switches from F(15) to R(16).

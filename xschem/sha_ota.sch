@@ -176,7 +176,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 320 -250 0 0 {name=M4 W=12 L=0.5 nf=2 mult=1 mode
 C {sky130_fd_pr/pfet_01v8.sym} 440 -250 0 0 {name=M7 W=2.0 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 60 250 0 0 {name=M1 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=M2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 320 250 0 0 {name=M5 W=0.6 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 250 0 0 {name=M5 W=0.8 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 440 250 0 0 {name=M6 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=M17 W=120 L=0.5 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -250 0 1 {name=M18 W=120 L=0.5 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -264,7 +264,7 @@ C {capa.sym} 2420 -290 0 0 {name=C5 m=1 value=5f}
 C {capa.sym} 2420 350 0 0 {name=C6 m=1 value=5f}
 C {lab_pin.sym} 2420 -260 0 1 {name=l56 lab=vss}
 T {20 ua reference diode} -60 300 0 0 0.2 0.2 {}
-T {weak diode sets sink vds} 240 300 0 0 0.2 0.2 {}
+T {weak diode sets cascode gate: sink and cascode both saturated, ss to ff, passives high or low} 240 300 0 0 0.2 0.2 {}
 T {weak diode sets source vsd} 380 -320 0 0 0.2 0.2 {}
 T {620 ua tail, 20 ua diode times 31: low vdsat for bank b hold at ss 0 c} 1010 -330 0 0 0.2 0.2 {}
 T {lvt, wide: small vsg keeps the tail saturated at input cm 0.85 v} 900 90 0 0 0.2 0.2 {}
