@@ -59,6 +59,11 @@ Comparator decisions under trapezoidal integration
    With trapezoidal integration at a 0.1 ns step, a comparator 5 mV from its threshold decided wrongly.
    The converter benches integrate with Gear's method.
 
+Settling point outside the side runs at ff, 85 C
+   The point predicted from the room runs and the DC sweep was 1.2295 V at ff, 85 C, and the side runs started 30 mV either side of it; the zero of their updates lay at 1.2657 V, 6 mV above the upper run, so cal and conv_dc gave no figure there (CI rehearsal of commit cc917d7).
+   Where the zero falls outside the runs, the two side runs are made once more about it and the point is theirs alone; a second miss still fails.
+   At ff, 85 C cal then settles at 1.2664 V with a gain of 8.0070 (gain_held 8.0066, vctrl_pos 0.659, loop factor 0.0485), and conv_dc at 1.266 V with 1.324 LSB (`signoff sim` on commit 4c8d75b).
+
 Phase driver
 ------------
 
@@ -123,6 +128,13 @@ Error amplifier gain over vctrl
 Cascode gates on vctrl
    With the cascode gates tied to vctrl, the open-loop output's swing after a pair coupled onto the filter, and cal at tt, 85 C fitted -106 uV a converting frame (gain_held 7.618).
    A quarter-current mirror leg into a narrow diode above the tail now biases the cascodes, and vctrl moves 0.006 and -0.09 uV a converting frame at tt, 0 and 85 C (cal, commit 8d987a9).
+
+Servo range at ss, 85 C
+   At ss, 85 C and 1.71 V the servo settles at 1.2847 V, 0.836 of a range from 0.7906 V to 1.3814 V, where the error amplifier's gain through its input capacitors falls below 45 dB (cal, `signoff sim` on commit 4c8d75b).
+   The trim centres the point at 27 C and 1.8 V (code 3 at ss puts it 1.4 mV below the middle, `make trim CORNER=ss`); from there the DC estimate of the point rises 97 mV to 85 C and 17 mV more to 1.71 V, while the range's top falls 40 mV to 85 C and 90 mV more to 1.71 V (range sweeps at trim code 3, ss, run by hand).
+   The error amplifier's gates auto-zero at vctrl, so its pair's common mode and its output both follow vctrl, and its PMOS mirror load runs out of drain-source voltage near the supply.
+   Attempt 1: the load mirror twice as wide (80/8 um) and the cascode bias leg four times (40/8 um) raised the 45 dB point at ss from 1.38 to 1.42 V at 85 C and 1.71 V, and from 1.51 to 1.54 V at 27 C and 1.8 V (gain sweeps run by hand); the trim then took code 2, the point settled at 1.3088 V, 0.820 of the range, and the loop factor fell from 0.035 to 0.028, so that the point's standard error (0.053% of gain) failed its acceptance (cal at ss, 85 C, `signoff sim` on the circuits of commit 8701bf1 with the change). Not kept.
+   An error amplifier whose gates auto-zero to a fixed common mode, with the offset stored on an output-side capacitor, would keep its gain independent of vctrl; it is not built.
 
 Loop factor at ff
    With the cascoded error amplifier the loop factor read 0.0978 at ff, 0 C (cal, `signoff sim`, commit b36988c), against the 0.1 that keeps the update noise in the gain budget, and 0.0795 and 0.0424 at tt.

@@ -119,6 +119,7 @@ The servo's side runs at chgtol 1e-15 take most of it, and the conversions start
 
 The command benches share their code in `adctools/`.
 The settling point comes from two closed-loop runs started 30 mV either side of a predicted point, three pairs each, run side by side.
+Where the zero of their updates falls outside them, the two runs are made once more about that zero, and the point is theirs.
 A line through every update gives the settling point, the loop factor and their standard errors, and the point is accepted when the standard error is worth less than 0.05% of gain.
 Each pair's residues are read where bank B's tie gates open (b_tie at 90% of the supply), before the comparators' track-and-holds kick the residue amplifier's output.
 The gain at the point is fitted to the pair gains along the DC sweep's gain curve, because a straight line between runs 60 mV apart reads it 0.07% low where the gain bends (ss, 0 C).
@@ -147,6 +148,7 @@ Run the scripts' tests, then `signoff run` on every configuration in `signoff/`,
     make test
 
 `make trim CORNER=ss` prints the trim code found on transistors for a corner.
+`make crossed` runs every block bench once at the crossed corners (ss at 85 C and at 1.89 V, ff at 1.71 V, ss and ff with the opposite passives, sf and fs), outside CI; doc/crossed_corners.rst records the results and what missed.
 `signoff sim signoff/adc.toml BENCH --corner tt` runs one bench at one corner.
 
 ## Layout of the repository
