@@ -53,7 +53,7 @@ erramp_gain           >= 45 dB     47.42 (ff_lv, 85 C)
 What failed, and what was done
 ------------------------------
 
-- sha_headroom at ss with low passives: the bias cell gives 23.8 uA there (16 to 19.5 uA at ss with the passives high), and in the first run, on the circuits of commit 945fba0, the OTA's NMOS cascodes were 6.6 mV inside triode at 85 C (headroom_mv -6.56) while the sinks under them kept 308 mV.
+- sha_headroom at ss with low passives: the bias cell gives 23.8 uA there (16 to 19.5 uA at ss with the passives high), and in the first run, on the circuits of commit 86311e7, the OTA's NMOS cascodes were 6.6 mV inside triode at 85 C (headroom_mv -6.56) while the sinks under them kept 308 mV.
   Mended: the diode that sets the cascodes' gate is 0.8 um wide in place of 0.6 um (doc/design_notes.rst, "OTA cascodes with low passives"); the cascodes now keep 111 mV there and the sinks at least 90 mV at any corner.
   The OTA's PMOS tail keeps 21.6 mV above saturation at 0 C there, in saturation but under the row's 50 mV; it is listed.
 - The other misses are listed in signoff/pending under crossed_corners, unmended: resamp_bandwidth at ss, 1.89 V, 85 C; resamp_headroom and comparator_decision at ss with low passives, resamp_headroom at fs, 0 C; and the rows already open at the locked corners (subadc_thresholds, subadc_aperture, resamp_linearity), which the crossings take further.

@@ -101,7 +101,7 @@ OTA tail in bank B's hold
 
 OTA cascodes with low passives
    At ss with the resistors and capacitors low the bias cell gives 23.8 uA where ss with them high gives 16 to 19.5 uA, and the 0.6/1.5 um diode that sets the NMOS cascodes' gate rose with the current faster than the cascodes' gate-source voltage.
-   At 85 C the cascodes sat 6.6 mV inside triode (sha_stb, headroom_mv -6.56) while the sinks under them kept 308 mV (`make crossed`, circuits of commit 945fba0).
+   At 85 C the cascodes sat 6.6 mV inside triode (sha_stb, headroom_mv -6.56) while the sinks under them kept 308 mV (`make crossed`, circuits of commit 86311e7).
    The diode is 0.8 um wide, which moves about 100 mV from the sinks to the cascodes there: cascodes 111 mV and sinks 201 mV above saturation, and the sinks' least margin anywhere 90 mV (ff, passives high, 0 C); at the locked corners the least margin stays the tail's 73 mV at ss, 0 C (`signoff sim` sha_stb at tt, ss and ff and at the crossed corners, with the change).
 
 OTA open between the banks
