@@ -31,7 +31,7 @@ With cal high the macro runs calibration pairs of two frames and gives no valid.
 In S of each frame bank A samples the DAC's +1 level (first frame) or -1 level (second frame) in place of the input, and in C1 the residue amplifier amplifies it with the DAC at 0.
 The storage capacitors take bank B's place and sample the residue at R(15), about 0.2 ns after bank B's tie gates open.
 In C2 of the second frame the error amplifier compares the difference of the two stored residues with 2 VR and moves vctrl through the filter for three ticks.
-One pair removes a fixed share of the gain error, the loop factor, which is 0.056 to 0.072 in the six tt mismatch samples and 0.035 to 0.087 over the corners (cal, CI rehearsal of commit cc917d7).
+One pair removes a fixed share of the gain error, the loop factor, which is 0.056 to 0.072 in the six tt mismatch samples and 0.035 to 0.087 over the corners (cal, CI rehearsal of commit c781641).
 During a pair the +1, 0 and -1 levels reach bank A through the conversion's own tap switches: gates on the thermometer lines force the code while the override is on, so the calibration step sees the DAC path that conversion uses.
 
 The trim code on trim[3:0] centres the servo's settling point in its range at 27 C and 1.8 V.

@@ -63,6 +63,7 @@ Settling point outside the side runs at ff, 85 C
    The point predicted from the room runs and the DC sweep was 1.2295 V at ff, 85 C, and the side runs started 30 mV either side of it; the zero of their updates lay at 1.2657 V, 6 mV above the upper run, so cal and conv_dc gave no figure there (CI rehearsal of commit cc917d7).
    Where the zero falls outside the runs, the two side runs are made once more about it and the point is theirs alone; a second miss still fails.
    At ff, 85 C cal then settles at 1.2664 V with a gain of 8.0070 (gain_held 8.0066, vctrl_pos 0.659, loop factor 0.0485), and conv_dc at 1.266 V with 1.324 LSB (`signoff sim` on commit 4c8d75b).
+   After the OTA's cascode diode changed (commit 8701bf1) the trim takes code 11 at ff in place of 10, and in the CI rehearsal of commit c781641 the point (1.2332 V, gain 8.0065) lay between the first side runs.
 
 Phase driver
 ------------

@@ -52,51 +52,54 @@ The model rows wait for the real-number model and the logic rows for its testben
 
 | Row | Limit | Figure | Corners | Run |
 |---|---|---|---|---|
-| conversion_typical | SNDR >= 52 dB | 53.64 dB (32 conversions of a 0.94 MHz sine at -1 dBFS) | tt | conv_sine, CI rehearsal of commit cc917d7 |
-| power | <= 12 mW | 6.46 mW, logic 0.36 of it as an estimate from its budget | tt | conv_sine, CI rehearsal of commit cc917d7 |
-| conversion_corners | <= 2 LSB after a line fit | 1.32 (tt), 3.69 (ss), not met; ff gives no figure, its servo settling 6 mV above the upper side run as in cal | tt, ss, ff | conv_dc, CI rehearsal of commit cc917d7 |
-| gain_trimmed | 7.96 to 8.04 | 7.9991 (ff 0 C), 8.0020 (tt 0 C), 8.0074 (tt 85 C), 8.0359 (ss 0 C), 8.0052 (ss 85 C); ff 85 C gives no figure, its settling point (1.266 V) lying 6 mV above the upper side run. With the comparators as transistors ss, 0 C reads 8.0286 (cal_transistors), 0.011 under the upper limit | 0 and 85 C | cal and cal_transistors, CI rehearsal of commit cc917d7 |
-| gain_trimmed_mismatch | 7.96 to 8.04 | 8.0014 (sample 4) to 8.0114 (sample 1) | tt, 6 samples | cal, CI rehearsal of commit cc917d7 |
-| gain_after_hold | 7.96 to 8.04 | 8.0071 (tt 85 C), 8.0049 (ss 85 C); ff 85 C gives no figure | 85 C | cal, CI rehearsal of commit cc917d7 |
-| vctrl_window | 0.2 to 0.8 | 0.368 (ff 0 C) to 0.736 (tt 85 C); 0.836 at ss 85 C, not met, ff 85 C gives no figure | 0 and 85 C | cal, CI rehearsal of commit cc917d7 |
-| servo_stability | 0.01 to 1 | 0.035 (ss 85 C) to 0.087 (ff 0 C); ff 85 C gives no figure | 0 and 85 C | cal, CI rehearsal of commit cc917d7 |
-| loop_factor_noise (own) | <= 0.1 | 0.035 to 0.087, and 0.056 to 0.072 in the samples; ff 85 C gives no figure | 0 and 85 C | cal, CI rehearsal of commit cc917d7 |
-| gain_trimmed_transistors (own) | 7.96 to 8.04 | 8.0286 (trim code 3) | ss, 0 C | cal_transistors, CI rehearsal of commit cc917d7 |
-| resamp_bandwidth | >= 50 MHz | 51.2 (ss 85 C) to 82.0 (ff 0 C) | all six | resamp_ac, CI rehearsal of commit cc917d7 |
-| resamp_cmfb_stability | >= 45 deg | 54.8 (ff 0 C) to 63.2 | all six | resamp_ac, CI rehearsal of commit cc917d7 |
-| sha_phase_margin | >= 60 deg | 90.4 (ss 85 C) to 104.9 | all six | sha_stb, CI rehearsal of commit cc917d7 |
-| sha_cm_stability | >= 45 deg | 83.6 to 87.1 | all six | sha_stb, CI rehearsal of commit cc917d7 |
-| sha_az_stability (own) | >= 45 deg | 81.4 (ss 0 C) to 91.1 | all six | sha_stb, CI rehearsal of commit cc917d7 |
-| sha_headroom (own) | >= 50 mV | 73.1 (ss 0 C) to 198.2 | all six | sha_stb, CI rehearsal of commit cc917d7 |
-| startup | <= 2000 ns | 565 (tt, ff) to 699 (ss) | tt, ss, ff | startup, CI rehearsal of commit cc917d7 |
-| startup_levels (own) | 0 levels out of band | 0 | tt, ss, ff | startup, CI rehearsal of commit cc917d7 |
-| resamp_headroom (own) | >= 100 mV | 111.9 (ss 0 C) to 155.1 | all six | resamp_dc, CI rehearsal of commit cc917d7 |
-| resamp_cmfb_headroom (own) | >= 100 mV | 197.6 (ss 0 C) to 238.6 | all six | resamp_dc, CI rehearsal of commit cc917d7 |
-| resamp_linearity (own) | <= 1% of VR | 0.99 (ff 0 C) to 1.22 (ss 85 C), not met | all six | resamp_dc, CI rehearsal of commit cc917d7 |
-| bias_loop (own) | <= -3 dB | -5.12 to -4.81 | all six | loops_ac, CI rehearsal of commit cc917d7 |
-| erramp_az_stability (own) | >= 45 deg | 61.0 (ss 0 C) to 66.1 | all six | loops_ac, CI rehearsal of commit cc917d7 |
-| erramp_gain (own) | >= 45 dB | 51.5 (ss 85 C) to 57.6 | all six | erramp_ac, CI rehearsal of commit cc917d7 |
-| subadc_thresholds (own) | <= 8 mV | 6.98 (tt), 5.06 (ss), 8.06 (ff), not met at ff | tt, ss, ff | subadc_tran, CI rehearsal of commit cc917d7 |
-| subadc_aperture (own) | <= 10 mV | 6.63 (tt), 19.05 (ss), 4.66 (ff), not met at ss | tt, ss, ff | subadc_tran, CI rehearsal of commit cc917d7 |
-| comparator_decision (own) | <= 1.5 ns | 1.12 (tt), 1.48 (ss), 0.94 (ff) | tt, ss, ff | subadc_tran, CI rehearsal of commit cc917d7 |
+| conversion_typical | SNDR >= 52 dB | 54.65 dB (32 conversions of a 0.94 MHz sine at -1 dBFS) | tt | conv_sine, CI rehearsal of commit c781641 |
+| power | <= 12 mW | 6.47 mW, logic 0.36 of it as an estimate from its budget | tt | conv_sine, CI rehearsal of commit c781641 |
+| conversion_corners | <= 2 LSB after a line fit | 1.32 (tt), 3.69 (ss), not met, 1.32 (ff) | tt, ss, ff | conv_dc, CI rehearsal of commit c781641 |
+| gain_trimmed | 7.96 to 8.04 | 7.9989 (ff 0 C), 8.0022 (tt 0 C), 8.0075 (tt 85 C), 8.0359 (ss 0 C), 8.0051 (ss 85 C), 8.0065 (ff 85 C). With the comparators as transistors ss, 0 C reads 8.0280 (cal_transistors), 0.012 under the upper limit | 0 and 85 C | cal and cal_transistors, CI rehearsal of commit c781641 |
+| gain_trimmed_mismatch | 7.96 to 8.04 | 8.0016 (sample 4) to 8.0114 (sample 1) | tt, 6 samples | cal, CI rehearsal of commit c781641 |
+| gain_after_hold | 7.96 to 8.04 | 8.0072 (tt 85 C), 8.0048 (ss 85 C), 8.0063 (ff 85 C) | 85 C | cal, CI rehearsal of commit c781641 |
+| vctrl_window | 0.2 to 0.8 | 0.349 (ff 0 C) to 0.736 (tt 85 C); 0.840 at ss 85 C, not met | 0 and 85 C | cal, CI rehearsal of commit c781641 |
+| servo_stability | 0.01 to 1 | 0.035 (ss 85 C) to 0.087 (ff 0 C) | 0 and 85 C | cal, CI rehearsal of commit c781641 |
+| loop_factor_noise (own) | <= 0.1 | 0.035 to 0.087, and 0.056 to 0.072 in the samples | 0 and 85 C | cal, CI rehearsal of commit c781641 |
+| gain_trimmed_transistors (own) | 7.96 to 8.04 | 8.0280 (trim code 3) | ss, 0 C | cal_transistors, CI rehearsal of commit c781641 |
+| resamp_bandwidth | >= 50 MHz | 51.2 (ss 85 C) to 82.0 (ff 0 C) | all six | resamp_ac, CI rehearsal of commit c781641 |
+| resamp_cmfb_stability | >= 45 deg | 54.8 (ff 0 C) to 63.2 | all six | resamp_ac, CI rehearsal of commit c781641 |
+| sha_phase_margin | >= 60 deg | 90.3 (ss 85 C) to 105.0 | all six | sha_stb, CI rehearsal of commit c781641 |
+| sha_cm_stability | >= 45 deg | 83.6 to 85.5 | all six | sha_stb, CI rehearsal of commit c781641 |
+| sha_az_stability (own) | >= 45 deg | 81.5 (ss 0 C) to 90.9 | all six | sha_stb, CI rehearsal of commit c781641 |
+| sha_headroom (own) | >= 50 mV | 73.4 (ss 0 C) to 167.2 | all six | sha_stb, CI rehearsal of commit c781641 |
+| startup | <= 2000 ns | 564 (tt) to 698 (ss) | tt, ss, ff | startup, CI rehearsal of commit c781641 |
+| startup_levels (own) | 0 levels out of band | 0 | tt, ss, ff | startup, CI rehearsal of commit c781641 |
+| resamp_headroom (own) | >= 100 mV | 111.9 (ss 0 C) to 155.1 | all six | resamp_dc, CI rehearsal of commit c781641 |
+| resamp_cmfb_headroom (own) | >= 100 mV | 197.6 (ss 0 C) to 238.6 | all six | resamp_dc, CI rehearsal of commit c781641 |
+| resamp_linearity (own) | <= 1% of VR | 0.99 (ff 0 C) to 1.22 (ss 85 C), not met | all six | resamp_dc, CI rehearsal of commit c781641 |
+| bias_loop (own) | <= -3 dB | -5.12 to -4.81 | all six | loops_ac, CI rehearsal of commit c781641 |
+| erramp_az_stability (own) | >= 45 deg | 61.0 (ss 0 C) to 66.1 | all six | loops_ac, CI rehearsal of commit c781641 |
+| erramp_gain (own) | >= 45 dB | 51.5 (ss 85 C) to 57.6 | all six | erramp_ac, CI rehearsal of commit c781641 |
+| subadc_thresholds (own) | <= 8 mV | 6.98 (tt), 5.06 (ss), 8.06 (ff), not met at ff | tt, ss, ff | subadc_tran, CI rehearsal of commit c781641 |
+| subadc_aperture (own) | <= 10 mV | 6.63 (tt), 19.05 (ss), 4.66 (ff), not met at ss | tt, ss, ff | subadc_tran, CI rehearsal of commit c781641 |
+| comparator_decision (own) | <= 1.5 ns | 1.12 (tt), 1.48 (ss), 0.94 (ff) | tt, ss, ff | subadc_tran, CI rehearsal of commit c781641 |
 | sndr_1mhz, sndr_4p9mhz, inl, inl_mismatch, model_agreement | | not built (model) | | |
 | logic_bench, logic_reset, logic_routed, slacks | | not built | | |
 
-In every calibrated run of the CI rehearsal of commit cc917d7 the sampled +-1 step, which takes the conversion's tap switches, and the taps it comes from agree within 0.25% (cal, step_error_pct).
-At ss, 0 C the gain after trim is 8.0286 on the comparators themselves, 0.011 under the upper limit (cal_transistors, CI rehearsal of commit cc917d7); on the comparators' stand-in, six mismatch samples there lie 0.006 below to 0.004 above its nominal 8.0359 (8.0301 to 8.0395; `signoff sim` cal at ss, 0 C on commit 2d6b68e).
+In every calibrated run of the CI rehearsal of commit c781641 the sampled +-1 step, which takes the conversion's tap switches, and the taps it comes from agree within 0.25% (cal, step_error_pct).
+At ss, 0 C the gain after trim is 8.0280 on the comparators themselves, 0.012 under the upper limit (cal_transistors, CI rehearsal of commit c781641); on the comparators' stand-in, six mismatch samples there lie 0.006 below to 0.004 above its nominal 8.0359 (8.0301 to 8.0395; `signoff sim` cal at ss, 0 C on commit 2d6b68e).
 
-CPU time from the operating system, in the CI rehearsal of commit cc917d7 with eight bench runs side by side:
+CPU time from the operating system, in the CI rehearsal of commit c781641 with eight bench runs side by side:
 
 | Run | CPU minutes | CPU-s a frame |
 |---|---|---|
-| cal, tt mismatch sample (34 frames) | 24.9 to 25.3 | 32.9 to 34.0 |
-| cal, 0 C points (44 frames) | 25.2 to 29.6 | 31.4 to 32.0 |
-| cal, 85 C points (51 frames, with the hold) | 32.2 and 33.5 | 31.6 and 32.4 |
-| cal_transistors, ss 0 C (44 frames) | 39.0 | 45.6 |
-| conv_dc, tt and ss (54 and 64 frames) | 40.0 and 43.1 | 37.6 and 34.6 |
-| conv_sine, tt (70 frames) | 50.8 | 38.4 |
+| cal, tt mismatch samples 1 to 5 (34 frames) | 10.6 to 12.4 | 13.4 to 16.3 |
+| cal, tt mismatch sample 6 (48 frames, two more warm-up extensions) | 12.8 | 12.0 |
+| cal, 0 C points (44 frames) | 12.6 to 14.1 | 14.6 to 15.9 |
+| cal, 85 C points (51 frames, with the hold) | 13.3 to 15.4 | 14.2 to 14.7 |
+| cal_transistors, ss 0 C (44 frames) | 21.1 | 24.6 |
+| conv_dc, tt, ss and ff (54, 64 and 64 frames) | 19.2, 21.4 and 18.7 | 17.8, 17.0 and 16.8 |
+| conv_sine, tt (70 frames) | 24.5 | 18.2 |
 
-The whole of CI took 84.2 minutes on 8 cores and 592 CPU-minutes (`.ci/run` on a fresh clone of commit cc917d7, empty HOME), against the 60 minutes asked for.
+The whole of CI took 43.8 minutes on 8 cores and 288 CPU-minutes (`.ci/run` on a fresh clone of commit c781641, empty HOME), within the 60 minutes asked for.
+The benches run as many frames as in the rehearsal of commit cc917d7, which took 84.2 minutes and 592 CPU-minutes; the machine of this rehearsal is faster: cal at ss, 85 C on commit 4c8d75b, whose transients are those of commit cc917d7, took 14.4 CPU-s a frame on it, against 31.6 to 32.4 for the 85 C points of that rehearsal.
+No side run was made again in this rehearsal: at ff, 85 C the trim took code 11 (code 10 before the OTA's cascode diode changed) and the predicted point lay between the side runs.
 The servo's side runs at chgtol 1e-15 take most of it, and the conversions start only after their own trim and side runs.
 
 ## Benches
