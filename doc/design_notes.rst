@@ -137,6 +137,13 @@ Servo range at ss, 85 C
    Attempt 1: the load mirror twice as wide (80/8 um) and the cascode bias leg four times (40/8 um) raised the 45 dB point at ss from 1.38 to 1.42 V at 85 C and 1.71 V, and from 1.51 to 1.54 V at 27 C and 1.8 V (gain sweeps run by hand); the trim then took code 2, the point settled at 1.3088 V, 0.820 of the range, and the loop factor fell from 0.035 to 0.028, so that the point's standard error (0.053% of gain) failed its acceptance (cal at ss, 85 C, `signoff sim` on the circuits of commit 8701bf1 with the change). Not kept.
    An error amplifier whose gates auto-zero to a fixed common mode, with the offset stored on an output-side capacitor, would keep its gain independent of vctrl; it is not built.
 
+Conversion error at ss
+   conv_dc reads 3.69 LSB at ss against 1.32 at tt and ff (CI rehearsal of commit c781641): after the line fit the codes bow +-3.7 LSB over the range, odd about mid-scale.
+   Its first chunk of eight levels was run again at ss and at tt from the rehearsal's own decks, with the S/H, residue, DAC and comparator nodes saved (run by hand under the sign-off tool's start-up file).
+   The first pass's S/H output at R(15) follows the sampled input less the DAC's D1 level within 2.6 mV at both.
+   In the second pass the S/H output at R(0) lies 22 to 82 mV from the residue at R(15) less the DAC's D2 level at ss, and 0.6 to 4 mV at tt, while the DAC's own level is within 3 mV of D2 times 100 mV at both; the third decision carries this into the codes, which lie -7.6 to +0.7 LSB from the ideal at ss and -3.1 to +0.7 at tt.
+   The error is not proportional to the residue (two levels with the same residue, 0.379 V, miss by 61 and 81 mV), so it lies in what bank B holds or in its flip at R(16), not in the residue amplifier's gain; it is not yet traced and the row stays open.
+
 Loop factor at ff
    With the cascoded error amplifier the loop factor read 0.0978 at ff, 0 C (cal, `signoff sim`, commit b36988c), against the 0.1 that keeps the update noise in the gain budget, and 0.0795 and 0.0424 at tt.
    The update is a current from the pair into the filter for a fixed window, so the loop factor falls with the filter capacitance, which is 30 um square (1.8 pF) in place of 27 um (1.46 pF).
