@@ -142,7 +142,7 @@ Conversion error at ss
    Its first chunk of eight levels was run again at ss and at tt from the rehearsal's own decks, with the S/H, residue, DAC and comparator nodes saved (run by hand under the sign-off tool's start-up file).
    The first pass's S/H output at R(15) follows the sampled input less the DAC's D1 level within 2.6 mV at both.
    In the second pass the S/H output at R(0) lies 22 to 82 mV from the residue at R(15) less the DAC's D2 level at ss, and 0.6 to 4 mV at tt, while the DAC's own level is within 3 mV of D2 times 100 mV at both; the third decision carries this into the codes, which lie -7.6 to +0.7 LSB from the ideal at ss and -3.1 to +0.7 at tt.
-   The error is not proportional to the residue (two levels with the same residue, 0.379 V, miss by 61 and 81 mV), so it lies in what bank B holds or in its flip at R(16), not in the residue amplifier's gain; it is not yet traced and the row stays open.
+   The error is not proportional to the residue (two levels with the same residue, 0.379 V, miss by 61 and 82 mV), so it lies in what bank B holds or in its flip at R(16), not in the residue amplifier's gain; it is not yet traced and the row stays open.
 
 Loop factor at ff
    With the cascoded error amplifier the loop factor read 0.0978 at ff, 0 C (cal, `signoff sim`, commit b36988c), against the 0.1 that keeps the update noise in the gain budget, and 0.0795 and 0.0424 at tt.
