@@ -98,6 +98,7 @@ CPU time from the operating system, in the CI rehearsal of commit c781641 with e
 | conv_sine, tt (70 frames) | 24.5 | 18.2 |
 
 The whole of CI took 43.8 minutes on 8 cores and 288 CPU-minutes (`.ci/run` on a fresh clone of commit c781641, empty HOME), within the 60 minutes asked for.
+Run again on a fresh clone of commit f1a7de0, whose changes after c781641 are to docs and pending texts only, it gave the same figures in every row in 48.1 minutes and 325 CPU-minutes.
 The benches run as many frames as in the rehearsal of commit cc917d7, which took 84.2 minutes and 592 CPU-minutes; the machine of this rehearsal is faster: cal at ss, 85 C on commit 4c8d75b, whose transients are those of commit cc917d7, took 14.4 CPU-s a frame on it, against 31.6 to 32.4 for the 85 C points of that rehearsal.
 No side run was made again in this rehearsal: at ff, 85 C the trim took code 11 (code 10 before the OTA's cascode diode changed) and the predicted point lay between the side runs.
 The servo's side runs at chgtol 1e-15 take most of it, and the conversions start only after their own trim and side runs.
